@@ -1,18 +1,26 @@
-* probe
-V1 a 0 1
-X1 a 0 bolometer r25=100k
-Vd d 0 1.65
-Vg g 0 1.0
-Vs s 0 0.33
-XM1 d g s 0 sg13_hv_nmos w=250u l=8u ng=10
-Vdd p 0 3.3
-XM2 0 gp p p sg13_hv_pmos w=100u l=40u ng=4
-Vgp gp 0 2.0
-.op
+* probe control variables across analyses
+Vg g 0 1.0 ac 1
+Rs g 0 1k
 .control
-run
-let idn = -i(vd)
-let idp = -i(vdd)
-print idn idp
+set g0 = 1.4
+op
+let x = $g0 + v(g)
+set g1 = "$&x"
+op
+echo g1 is $g1
+alter vg dc = $g1
+op
+print v(g)
+set n = 0
+while $n < 3
+  op
+  let m = $n + 1
+  set n = "$&m"
+end
+echo n is $n
+let y = abs($g1 - 3)
+if $&y < 0.5
+  echo small
+end
 .endc
 .end

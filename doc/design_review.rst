@@ -1,0 +1,117 @@
+Design review of the channel plan
+=================================
+
+The plan was reviewed before any circuit existed, by working concrete cases
+through it at the worst corner. A second round read the plan again once the
+first cut was being built. Each finding is listed with its failing case, its
+severity, the fix taken and the bench or run that covers it. Severity is
+*blocks* (a binding row fails without the fix) or *margin* (a row passes with
+little room).
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_hot MN1's flicker current, integrated with weight T\ :sup:`2`
+       from 1 Hz, is 0.4 to 0.6 of the Johnson power with a 2000 um\ :sup:`2`
+       device, because the reset does not difference 1/f away.
+     - blocks noise
+     - MN1 W·L at least 2·10\ :sup:`4` um\ :sup:`2`, MP1 at least 4000 um\ :sup:`2`;
+       flicker integrated from 1 Hz with the window weight.
+     - ``noise`` bench, ``share_mn1_flicker`` and ``share_mp1``
+   * - R2
+     - MN1's gate capacitance (about 20 pF) sits on the offset DAC's top plate
+       and cuts its range from 0.55 V to 0.19 V.
+     - blocks trim
+     - Gate counted in the top plate; 7×7 um offset units.
+     - ``dac`` bench (``offset_range_v``), ``trim`` bench
+   * - R3
+     - A bolometer read twice in 10 us is 0.78 K warmer the second time at
+       85 °C, and a code found on a cold bolometer is 0.5 V off one frame
+       later.
+     - blocks trim, function
+     - One bolometer instance per pixel with its own row switch, each started
+       at its frame-periodic state T_sub + ΔT_row·a/(1 − a), a = 0.241.
+     - ``channel`` bench (two pixels), ``trim`` bench (both orders)
+   * - R4
+     - A self-heating detector bends the integrator ramp by 1.3 % at 25 °C,
+       so a linearity bench with it measures the bolometer.
+     - blocks linearity
+     - High-impedance test current in the linearity bench.
+     - ``linearity`` bench
+   * - R5
+     - Top-plate charge is fixed when dac_rst releases; a register still
+       holding the last row's code makes every code look like the reset code.
+     - blocks trim, function
+     - Code 0 forced on both arrays for all of dac_rst, released one cycle
+       before any row code, one blanking row after rst_n.
+     - ``sequencer`` bench (transistor level); ``channel`` bench runs blanking
+       then two rows with two codes
+   * - R6
+     - At DC the bolometer's electro-thermal loop gain is 7 at 25 °C, so
+       ``.op`` has no valid point, and DAC top plates float.
+     - blocks noise, stability
+     - Detector shunted in every ``.op``/``.ac``/``.noise``; top plates and
+       C_int pinned by noiseless 1 TΩ paths; op checked.
+     - ``noise`` bench (``op_vbolo``, ``op_load_error_pct``), ``stability``
+       bench
+   * - R7
+     - A 40 kΩ reference tap under the offset LSB array puts 8.2 nV/√Hz on
+       MN1's gate at 85 °C.
+     - blocks noise
+     - Every node under the offset bottom plates at most 1.2 kΩ; VCM driven
+       through 1 kΩ in every bench, its noise counted.
+     - ``noise`` bench, ``share_references``
+   * - R8
+     - OTA noise through C_sum and the buffer's noise in the read slot were in
+       no budget line; total 0.71 to 0.89.
+     - margin
+     - C_sh 10 pF; OTA noise as a single sample; buffer noise on the bus
+       counted.
+     - ``noise`` bench, ``share_ota`` and ``share_buffer``
+   * - R9
+     - A buffer that starts fully off needs 30 ns more to wake, 101 to 111 ns
+       at −20 °C.
+     - blocks settle
+     - Timed from buf_en at the level shifter's input; bias and compensation
+       nodes parked while off.
+     - ``settle`` bench at −20 and 85 °C
+   * - R10
+     - row_en and smp falling on one edge let MN1 pull int 18 mV/ns.
+     - margin
+     - row_en 1 to 94, sample at 93, rst held whenever row_en is low.
+     - ``sequencer`` bench; ``channel`` bench
+   * - R11
+     - A bisection trim with the sequencer in the netlist takes 74 min per
+       corner.
+     - blocks CI time
+     - Analog netlist only, secant search, two judged runs after a 16.7 ms
+       hold.
+     - CI time in the README
+
+Noted without a failing row: the offset DAC's top-plate kT/C is sampled once
+a frame and is a column offset that changes from frame to frame (7 to 9 fC at
+85 °C). The noise row counts only nodes switched within a row, so the
+``noise`` bench prints it beside the row as ``dac_frame_fc``.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by

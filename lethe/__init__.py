@@ -1,0 +1,1 @@
+"""lethe-readout: measurement and model code for the column channel."""

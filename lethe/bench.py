@@ -1,0 +1,153 @@
+"""Decks around the analog channel for command benches (trim, model).
+
+The analog part (channel_core) runs with bench strobes in place of the
+sequencer, through its own level shifters, as the sequencer would drive them.
+"""
+
+import math
+import os
+import re
+import subprocess
+
+from . import timing
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARENTS = ("offset_load", "bias_dac", "offset_dac", "integrator", "sh_buffer", "channel_core")
+
+# bolometer: thermistor law and thermal constants, as in cells/bolometer.spice
+ACTIVATION_EV = 0.1992
+BOLTZMANN_EV = 8.617333e-5
+HEAT_CAPACITY = 4.34e-10
+CONDUCTANCE = 3.7e-8
+FRAME = 16.7e-3
+BIAS_TIME = 94 * timing.PERIOD - timing.PERIOD  # row_en cycles 1..94
+
+
+class RunError(RuntimeError):
+    """ngspice failed or printed no figure."""
+
+
+def resistance(r25, kelvin):
+    return r25 * math.exp(ACTIVATION_EV / BOLTZMANN_EV * (1 / kelvin - 1 / 298.15))
+
+
+def periodic_rise(r25, celsius, volts=1.0):
+    """Frame-periodic rise of a pixel at the start of its row: dT_row * a / (1 - a)."""
+    kelvin = celsius + 273.15
+    row = volts ** 2 / resistance(r25, kelvin) * BIAS_TIME / HEAT_CAPACITY
+    carried = math.exp(-FRAME * CONDUCTANCE / HEAT_CAPACITY)
+    return row * carried / (1 - carried)
+
+
+def includes(header, netlist):
+    lines = [f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT}/cells/{name}.spice"' for name in PARENTS]
+    return "\n".join(lines)
+
+
+def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
+    """Supplies, VCM through 1 kohm, the core, its bench strobes, and one pixel per row that has one.
+
+    pixels: {row index: (r25, dt, t0)}; rows: [(kind, code)].
+    """
+    spans = timing.levels(rows, blank_cycles)
+    first = timing.starts(rows, blank_cycles)
+    codes = " ".join(f"c{bit}" for bit in range(28))
+    lines = [
+        "Vdda vdda 0 {vdd}",
+        "Vddd vddd 0 {vddd}",
+        "Vcmx vcmx 0 {vdd/2}",
+        "Rcm vcmx vcm 1k",
+        f"Xcore vdda vddd 0 vcm det bus row_en row_enb {codes} dac_rst_l row_en_l rst_l smp_l buf_en_l channel_core",
+        f"Cbus bus 0 {bus_pf}p",
+        "* bus termination at the readout's input",
+        "Rbus bus vcmx 100meg",
+        "* column line to the pixels, with its leakage; the channel's row_en switch joins it to det",
+        "Ccolumn column 0 0.5p",
+        "Rcolumn column vdda 10g",
+        "Rdet det vdda 10g",
+        "XE column row_enb det vdda sg13_hv_pmos w=2u l=0.4u",
+    ]
+    for name in [*timing.STROBES, *(f"c{bit}" for bit in range(28))]:
+        pin = name if name.startswith("c") else f"{name}_l"
+        lines.append(f"V{pin} {pin}s 0 pwl({timing.pwl(spans[name], '{vddd}')})")
+        lines.append(f"R{pin} {pin}s {pin} 100")
+    for row, (r25, dt, t0) in pixels.items():
+        # row select from the array's row driver, active low over its row, through 1 kohm
+        idle = [(0, first[row]), (first[row + 1], timing.FOREVER)]
+        lines.append(f"Vsel{row} sels{row} 0 pwl({timing.pwl(idle, '{vdd}')})")
+        lines.append(f"Rsel{row} sels{row} selb{row} 1k")
+        lines.append(f"XB{row} vdda p{row} bolometer r25={r25:.6g} dt={dt:.6g} t0={t0:.6g}")
+        lines.append(f"XR{row} column selb{row} p{row} vdda sg13_hv_pmos w=2u l=0.4u")
+    return "\n".join(lines)
+
+
+SHORT_BLANK = 10  # a search run needs the top plates reset, not a whole blanking row
+SAMPLE = 93       # cycle of the sample instant
+RELEASE = 10      # cycle at which rst falls
+MIDROW = 50
+
+
+def core_deck(header, netlist, rows, pixels, measures, blank_cycles=SHORT_BLANK, max_step=100e-9, title="core run"):
+    """A transient deck of channel_core over the rows, ending one cycle after the last."""
+    stop = (timing.starts(rows, blank_cycles)[-1] + 1) * timing.PERIOD
+    lines = [f"* {title}", includes(header, netlist), fixture(pixels, rows, blank_cycles)]
+    lines.append(".save v(xcore.int) v(vdda) v(bus) " + " ".join(f"v(p{row})" for row in pixels))
+    lines += measures
+    lines += [f".tran 10n {stop:.6g} 0 {max_step:.6g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def residual_measures(name, rows, row, blank_cycles=SHORT_BLANK):
+    """int at the sample instant and at the release of rst, 2 ns before each edge."""
+    start = timing.starts(rows, blank_cycles)[row] * timing.PERIOD
+    at_release = start + RELEASE * timing.PERIOD - 2e-9
+    at_sample = start + SAMPLE * timing.PERIOD - 2e-9
+    return [f".meas tran {name}_reset find v(xcore.int) at={at_release:.9g}",
+            f".meas tran {name}_end find v(xcore.int) at={at_sample:.9g}"]
+
+
+def pixel(r25, celsius, dt=0.0):
+    """(r25, dt, t0) of a pixel at its frame-periodic state."""
+    return (r25, dt, periodic_rise(r25, celsius + dt))
+
+
+def find_bias(one, celsius, r25=100e3, offset=6400):
+    """Bias code value that puts 1.000 V across a nominal pixel at mid-row. one(rows, pixels, measures) runs a deck."""
+    from . import trim
+
+    def residual(value):
+        rows = [("blank", 0), ("pixel", timing.code_word(*trim.split(value), *trim.split(offset)))]
+        at = (timing.starts(rows, SHORT_BLANK)[1] + MIDROW) * timing.PERIOD
+        got = one(rows, {1: pixel(r25, celsius)}, [f".meas tran vtop find v(vdda) at={at:.9g}",
+                                                    f".meas tran vbottom find v(p1) at={at:.9g}"])
+        return got["vtop"] - got["vbottom"] - 1.0
+    return trim.secant(residual, first=(6000, 7000), tolerance=0.0005)
+
+
+def find_offset(one, celsius, bias, r25, dt=0.0):
+    """Offset code value that brings int back to its reset level at the sample instant."""
+    from . import trim
+
+    def residual(value):
+        rows = [("blank", 0), ("pixel", timing.code_word(*trim.split(bias), *trim.split(value)))]
+        got = one(rows, {1: pixel(r25, celsius, dt)}, residual_measures("row", rows, 1))
+        return got["row_end"] - got["row_reset"]
+    return trim.secant(residual, first=(5000, 7000), tolerance=0.002)
+
+
+def run(deck_text, folder, name):
+    """Run a deck in folder; returns {figure: value} of its 'name = value' lines."""
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as out:
+        out.write(deck_text)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    text = open(log).read()
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|aborted", text):
+        raise RunError(f"ngspice failed on {name}; see {log}")
+    values = {}
+    for key, value in re.findall(r"(?m)^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        values[key.lower()] = float(value)
+    return values

@@ -1,0 +1,116 @@
+"""Window integration of current noise into integrator charge."""
+
+import math
+
+import numpy as np
+import pytest
+
+from lethe import noise
+
+T = 8.3e-6
+EULER = 0.5772156649015329
+
+
+def sweep(density_of_f, start=1.0, stop=1e7, per_decade=10):
+    f = np.logspace(math.log10(start), math.log10(stop), int(math.log10(stop / start) * per_decade) + 1)
+    return f, density_of_f(f)
+
+
+def test_white_current_gives_half_window():
+    # white S: Q^2 = S * T / 2
+    s = 1.645e-25
+    f, density = sweep(lambda f: np.full_like(f, math.sqrt(s)))
+    assert noise.window_charge_sq(f, density, T) == pytest.approx(s * T / 2, rel=0.01)
+
+
+def test_white_current_scales_with_window():
+    s = 1e-24
+    f, density = sweep(lambda f: np.full_like(f, math.sqrt(s)))
+    ratio = noise.window_charge_sq(f, density, 2 * T) / noise.window_charge_sq(f, density, T)
+    assert ratio == pytest.approx(2.0, rel=0.01)
+
+
+def test_flicker_current_closed_form():
+    # S = K/f from f1: Q^2 = K T^2 (ln(1/(pi f1 T)) + 3/2 - gamma - ln 2)
+    k = 3e-22
+    f, density = sweep(lambda f: np.sqrt(k / f))
+    expected = k * T ** 2 * (math.log(1 / (math.pi * 1.0 * T)) + 1.5 - EULER - math.log(2))
+    assert noise.window_charge_sq(f, density, T) == pytest.approx(expected, rel=0.01)
+
+
+def test_flicker_counts_from_one_hertz_not_from_the_window():
+    # a reset does not cancel 1/f: starting at 1 Hz rather than 1 kHz adds ln(1000) in T^2 units
+    k = 3e-22
+    f, density = sweep(lambda f: np.sqrt(k / f))
+    low = noise.window_charge_sq(f, density, T, f_low=1.0)
+    high = noise.window_charge_sq(f[30:], density[30:], T, f_low=1e3)
+    assert (low - high) / (k * T ** 2) == pytest.approx(math.log(1000), rel=0.02)
+
+
+def test_johnson_charge_of_100k_at_25c():
+    # 0.83 fC over 8.3 us
+    q = math.sqrt(noise.johnson_charge_sq(100e3, 298.15, T))
+    assert q == pytest.approx(0.826e-15, rel=0.01)
+
+
+def test_johnson_charge_refuses_zero_resistance():
+    with pytest.raises(noise.NoiseInputError):
+        noise.johnson_charge_sq(0.0, 298.15, T)
+
+
+@pytest.mark.parametrize("f, density", [
+    ([1.0], [1e-12]),
+    ([1.0, 10.0], [1e-12]),
+    ([1.0, 10.0, 5.0], [1e-12] * 3),
+    ([1.0, 10.0], [1e-12, float("nan")]),
+    ([1.0, 10.0], [1e-12, -1e-12]),
+    ([100.0, 1000.0], [1e-12, 1e-12]),
+])
+def test_bad_spectra_fail(f, density):
+    with pytest.raises(noise.NoiseInputError):
+        noise.window_charge_sq(np.array(f), np.array(density), T)
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(noise.NoiseInputError):
+        noise.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_wrdata_garbled_line_fails():
+    with pytest.raises(noise.NoiseInputError):
+        noise.read_wrdata("tests/cases/noise_garbled.txt")
+
+
+def test_wrdata_short_row_fails():
+    with pytest.raises(noise.NoiseInputError):
+        noise.read_wrdata("tests/cases/noise_short_row.txt")
+
+
+def test_device_totals_split_flicker():
+    columns = noise.read_wrdata("tests/cases/noise_two_devices.txt")
+    devices = noise.device_totals(columns)
+    assert set(devices) == {"n.xm1.nmos", "rs"}
+    total, flicker = devices["n.xm1.nmos"]
+    # two flicker generators of one name add in power: sqrt(3^2 + 4^2) = 5
+    assert flicker[0] == pytest.approx(5e-12)
+    assert total[0] == pytest.approx(6e-12)
+
+
+def test_wrdata_repeated_scale_kept_once():
+    columns = noise.read_wrdata("tests/cases/noise_repeated_scale.txt")
+    assert list(columns["frequency"]) == [1.0, 10.0, 100.0]
+
+
+def test_band_power_of_white_noise():
+    f, density = sweep(lambda f: np.full_like(f, 10e-9), stop=1e6)
+    assert noise.band_power(f, density) == pytest.approx(1e-16 * (1e6 - 1), rel=0.01)
+
+
+def test_band_power_of_flicker_is_logarithmic():
+    f, density = sweep(lambda f: np.sqrt(1e-12 / f), stop=1e6)
+    assert noise.band_power(f, density) == pytest.approx(1e-12 * math.log(1e6), rel=0.01)
+
+
+def test_band_power_refuses_a_late_start():
+    with pytest.raises(noise.NoiseInputError):
+        noise.band_power(np.array([10.0, 100.0]), np.array([1e-9, 1e-9]))
