@@ -50,7 +50,7 @@ def channel_deck(header, netlist, bias, offset, celsius):
              f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vcmx vcmx 0 {vdd/2}", "Rcm vcmx vcm 1k",
              f"Xdut vdda vddd 0 clk rst_n fsync lsync {slot} {codes} vcm det bus row_en row_enb channel",
-             "Cbus bus 0 5p", "* column line to the pixels", "Ccolumn det 0 0.5p",
+             "Cbus bus 0 5p", *bench.COLUMN,
              "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100"]
     lines += logic_source("rst_n", [(0.32e-6, 1)])
     lines += logic_source("fsync", [(FIRST_EDGE - 50e-9, 1), (FIRST_EDGE + 50e-9, 0)])
@@ -64,14 +64,9 @@ def channel_deck(header, netlist, bias, offset, celsius):
 
     # pixels A and B on the column, each behind its row select and the channel's row_en
     for name, start, dt in (("a", start_a, 0.0), ("b", start_b, STEP_K)):
-        r25, dt, t0 = bench.pixel(NOMINAL, celsius, dt)
-        lines += [f"Vsel{name} sel{name}_s 0 pwl(0 {{vdd}} {start - 20e-9:.9g} {{vdd}} {start - 19e-9:.9g} 0 "
-                  f"{start + row - 20e-9:.9g} 0 {start + row - 19e-9:.9g} {{vdd}})",
-                  f"Rsel{name} sel{name}_s selb{name} 1k",
-                  f"Vs{name} vdda top{name} 0",
-                  f"XB{name} top{name} p{name} bolometer r25={r25:.6g} dt={dt:.6g} t0={t0:.6g}",
-                  f"XR{name} q{name} selb{name} p{name} vdda sg13_hv_pmos w=2u l=0.4u",
-                  f"XE{name} det row_enb q{name} vdda sg13_hv_pmos w=2u l=0.4u"]
+        select = (f"0 {{vdd}} {start - 20e-9:.9g} {{vdd}} {start - 19e-9:.9g} 0 "
+                  f"{start + row - 20e-9:.9g} 0 {start + row - 19e-9:.9g} {{vdd}}")
+        lines += bench.pixel_lines(name, select, *bench.pixel(NOMINAL, celsius, dt))
     period = timing.PERIOD
     lines.append(".save v(bus) i(vsa) i(vsb) i(vdda) i(vddd) v(xdut.xcore.int) v(xdut.xcore.sum) v(det)")
     for name, start in (("a", start_a), ("b", start_b)):

@@ -14,8 +14,6 @@ XREFR vdda vcm 0 range_bias_lsbl range_bias_vtop range_offset_lsbh range_offset_
 * top-plate reset to 1 us at 3.3 V levels through 1 kohm
 Vrst rst_s 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 Rrst rst_s rst 1k
-Vrstb rstb_s 0 pwl(0 0 1u 0 1.001u {vdd})
-Rrstb rstb_s rstb 1k
 
 * code counter, one code per 500 ns from 1.5 us: the 13.6 kohm bias tap settles in 12 time constants
 Vcount0 count0 0 pwl(0 0 2.0000u 0 2.0010u {vdd} 2.5000u {vdd} 2.5010u 0 3.0000u 0 3.0010u {vdd} 
@@ -129,8 +127,8 @@ Elsb6 lsb6_s 0 vol='v(count6)*sweep + v(full)*(1-sweep)'
 Rlsb6 lsb6_s lsb6 1k
 
 * arrays under test, top plates held near 0 V by bench capacitors after a reset to 0 V
-XBS top_bias msb0 msb1 msb2 msb3 msb4 msb5 msb6 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 rst rstb 0 vdda bias_lsbl vdda 0 bias_dac
-XOS top_offset msb0 msb1 msb2 msb3 msb4 msb5 msb6 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 rst rstb 0 offset_lsbh 0 vdda 0 offset_dac
+XBS top_bias msb0 msb1 msb2 msb3 msb4 msb5 msb6 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 rst 0 vdda bias_lsbl vdda 0 bias_dac
+XOS top_offset msb0 msb1 msb2 msb3 msb4 msb5 msb6 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 rst 0 offset_lsbh 0 vdda 0 offset_dac
 Cbias top_bias 0 {chold_bias}
 Coffset top_offset 0 {chold_offset}
 
@@ -141,8 +139,8 @@ Vrowb rowb_s 0 pwl(0 {vdd} 1.5u {vdd} 1.501u 0 10.8u 0 10.801u {vdd} 11.5u {vdd}
 Rrowb rowb_s row_enb 1k
 Vcode code_s 0 pwl(0 0 11u 0 11.001u {vdd})
 Rcode code_s code 1k
-XBR gbias code code code code code code code code code code code code code code rst rstb range_bias_vtop vdda range_bias_lsbl vdda 0 bias_dac
-XOR goffset code code code code code code code code code code code code code code rst rstb range_offset_vtop range_offset_lsbh 0 vdda 0 offset_dac
+XBR gbias code code code code code code code code code code code code code code rst range_bias_vtop vdda range_bias_lsbl vdda 0 bias_dac
+XOR goffset code code code code code code code code code code code code code code rst range_offset_vtop range_offset_lsbh 0 vdda 0 offset_dac
 XBD vdda pixel bolometer r25=100k shunt=1
 XSW pixel row_enb det vdda sg13_hv_pmos w=20u l=0.45u
 XIN det gbias sum vdda cg_input
@@ -155,6 +153,7 @@ save top_bias top_offset gbias goffset
 
 * MSB sweep, then the LSB arrays to full scale on the same held plates
 tran 20n 67u
+rusage time tranpoints
 meas tran gb0 find v(gbias) at=10.7u
 meas tran gb1 find v(gbias) at=20.8u
 meas tran go0 find v(goffset) at=10.7u

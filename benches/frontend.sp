@@ -13,8 +13,6 @@ XREF vdda vcm 0 bias_lsbl bias_vtop offset_lsbh offset_vtop refs
 * strobes at 3.3 V levels through 1 kohm: dac_rst to 10 us, codes at 11 us, row 12 to 21.3 us
 Vrst rst_s 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 Rrst rst_s rst 1k
-Vrstb rstb_s 0 pwl(0 0 10u 0 10.001u {vdd})
-Rrstb rstb_s rstb 1k
 Vrow row_s 0 pwl(0 0 12u 0 12.001u {vdd})
 Rrow row_s row_en 1k
 Vrowb rowb_s 0 pwl(0 {vdd} 12u {vdd} 12.001u 0)
@@ -84,8 +82,8 @@ XSW pixel row_enb det vdda sg13_hv_pmos w=20u l=0.45u
 XIN det gbias sum vdda cg_input
 Viload sum load_sum 0
 XLD load_sum goffset row_en 0 offset_load
-XBDAC gbias bm0 bm1 bm2 bm3 bm4 bm5 bm6 bl0 bl1 bl2 bl3 bl4 bl5 bl6 rst rstb bias_vtop vdda bias_lsbl vdda 0 bias_dac
-XODAC goffset om0 om1 om2 om3 om4 om5 om6 ol0 ol1 ol2 ol3 ol4 ol5 ol6 rst rstb offset_vtop offset_lsbh 0 vdda 0 offset_dac
+XBDAC gbias bm0 bm1 bm2 bm3 bm4 bm5 bm6 bl0 bl1 bl2 bl3 bl4 bl5 bl6 rst bias_vtop vdda bias_lsbl vdda 0 bias_dac
+XODAC goffset om0 om1 om2 om3 om4 om5 om6 ol0 ol1 ol2 ol3 ol4 ol5 ol6 rst offset_vtop offset_lsbh 0 vdda 0 offset_dac
 
 * integrator stand-in: sum held at VCM through 100 ohm
 Vsum sumx vcm 0

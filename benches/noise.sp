@@ -1,8 +1,9 @@
 * noise: electronics noise over the 8.3 us window, referred to integrator charge
 * Method: .noise estimates, as ngspice has no periodic noise analysis and its devices are silent
-* in transient. Copy F holds the summing node at VCM and gives the current noise into it, which the
-* post script integrates with |sin(pi f T)/(pi f)|^2 from 1 Hz. Copy I closes the integrator and
-* gives the OTA's noise on int at the sample (smp closed) and on sum when rst opens, and the
+* in transient. In copy F the OTA, as a follower, holds the summing node at VCM; the current it
+* feeds in is the current noise into the integrator, which the post script integrates with
+* |sin(pi f T)/(pi f)|^2 from 1 Hz. The OTA's own noise on that node is taken once more, at the
+* sample. Copy I closes the integrator and gives the OTA's noise on sum when rst opens and the
 * buffer's noise on the bus in its slot, each taken once. kT/C of the C_int reset and of the S/H
 * come from the netlist's capacitances. Bolometers are shunted and noiseless, top plates are pinned
 * by noiseless paths of over 1 Tohm at gate voltages searched so that the op shows 1.000 V across the
@@ -116,10 +117,13 @@ XRSi qi 0 pi vdda sg13_hv_pmos w=2u l=0.4u
 XESi deti 0 qi vdda sg13_hv_pmos w=2u l=0.4u
 Ccoli deti 0 0.5p
 
-* copy F: summing node held at VCM; v(meas) is the current into it
+* copy F: the OTA as a follower holds the summing node at VCM plus its own noise, as the
+* integrator's loop does; v(meas) is the current it feeds in, so the OTA's noise reaches it
+* through the front end's output conductance and C_sum, and is weighted over the window
 Rcmf vcmx vcmf 1k
-XF vdda 0 vcmf detf sumf gpf gnf rowf drstf drstbf kf0 kf1 kf2 kf3 kf4 kf5 kf6 kf7 kf8 kf9 kf10 kf11 kf12 kf13 kf14 kf15 kf16 kf17 kf18 kf19 kf20 kf21 kf22 kf23 kf24 kf25 kf26 kf27 front_end
-Ehold hold 0 vcmf 0 1
+XBIASF vcmf vdda 0 ibof ibbf bias
+XOTAF vcmf hold hold ibof vdda 0 ota_fc
+XF vdda 0 vcmf detf sumf gpf gnf rowf drstf kf0 kf1 kf2 kf3 kf4 kf5 kf6 kf7 kf8 kf9 kf10 kf11 kf12 kf13 kf14 kf15 kf16 kf17 kf18 kf19 kf20 kf21 kf22 kf23 kf24 kf25 kf26 kf27 front_end
 Vsense hold held 0
 Vac held sumf dc 0 ac 1
 Hmeas meas 0 Vsense 1
@@ -134,7 +138,7 @@ XOTAC vcmc innc outc iboc vdda 0 ota_fc
 * copy I: the integrator closed, the S/H and the buffer onto 5 pF
 Rcmi vcmx vcmi 1k
 XBIASI vcmi vdda 0 iboi ibbi bias
-XFI vdda 0 vcmi deti sumi gpi gni rowi drsti drstbi ki0 ki1 ki2 ki3 ki4 ki5 ki6 ki7 ki8 ki9 ki10 ki11 ki12 ki13 ki14 ki15 ki16 ki17 ki18 ki19 ki20 ki21 ki22 ki23 ki24 ki25 ki26 ki27 front_end
+XFI vdda 0 vcmi deti sumi gpi gni rowi drsti ki0 ki1 ki2 ki3 ki4 ki5 ki6 ki7 ki8 ki9 ki10 ki11 ki12 ki13 ki14 ki15 ki16 ki17 ki18 ki19 ki20 ki21 ki22 ki23 ki24 ki25 ki26 ki27 front_end
 * reset closed while the gate pins are searched, so copy I can sink any imbalance
 Vrst rstl 0 {vddd}
 Vsmp smpl 0 {vddd}
@@ -176,7 +180,7 @@ op
 let e = v(vdda) - v(pf) - 1
 set e1 = "$&e"
 set n = 0
-let go = abs($e1) > 0.0002
+let go = abs($e1) gt 0.0002
 while $&go
   let g = $g1 - $e1 * ($g1 - $g0) / ($e1 - $e0)
   set g0 = $g1
@@ -188,7 +192,7 @@ while $&go
   set e1 = "$&e"
   let m = $n + 1
   set n = "$&m"
-  let go = abs($e1) > 0.0002 and $n < 12
+  let go = abs($e1) gt 0.0002 and $n lt 12
 end
 
 * offset gate: load current equal to the detector's
@@ -203,7 +207,7 @@ op
 let d = i(vsense)
 set d1 = "$&d"
 set n = 0
-let go = abs($d1) > 1e-9
+let go = abs($d1) gt 1e-9
 while $&go
   let h = $h1 - $d1 * ($h1 - $h0) / ($d1 - $d0)
   set h0 = $h1
@@ -215,7 +219,7 @@ while $&go
   set d1 = "$&d"
   let m = $n + 1
   set n = "$&m"
-  let go = abs($d1) > 1e-9 and $n < 12
+  let go = abs($d1) gt 1e-9 and $n lt 12
 end
 
 * op check: 1.000 +- 0.001 V, load within 1 %
@@ -228,12 +232,12 @@ let t_bolo = v(tb)
 let gate_p = v(gpf)
 let gate_n = v(gnf)
 print op_vbolo op_load_error_pct r_bolo t_bolo gate_p gate_n i_det
-let bad = abs(op_vbolo - 1) > 0.001
+let bad = abs(op_vbolo - 1) gt 0.001
 if $&bad
   echo Error: the op misses 1.000 V across the detector
   quit
 end
-let bad = abs(op_load_error_pct) > 1
+let bad = abs(op_load_error_pct) gt 1
 if $&bad
   echo Error: the op misses the load current by more than 1 %
   quit
@@ -252,19 +256,19 @@ alter vpinn dc = $h1
 
 * capacitances from the netlist: summing node (front end, then the OTA's input), top plate
 ac lin 1 10k 10k
-let c_front = abs(i(vsense)) / (2 * pi * 1e4)
+let c_front = abs(i(vsense)) / 62831.853
 print c_front
 set c_front = "$&c_front"
 alter vac acmag = 0
 alter vinn acmag = 1
 ac lin 1 10k 10k
-let c_ota_in = abs(i(vinn)) / (2 * pi * 1e4)
+let c_ota_in = abs(i(vinn)) / 62831.853
 let c_sum = $c_front + c_ota_in
 print c_ota_in c_sum
 alter vinn acmag = 0
 alter iinj acmag = 1
 ac lin 1 10k 10k
-let c_top_offset = 1 / (2 * pi * 1e4 * abs(v(gnf)))
+let c_top_offset = 1 / (62831.853 * abs(v(gnf)))
 print c_top_offset
 alter iinj acmag = 0
 alter vac acmag = 1
@@ -279,16 +283,18 @@ noise v(meas) vac dec 10 1 1g 1
 setplot previous
 wrdata noise_front.txt all
 
-* copy I integrating, smp closed: OTA on int, buffer on the bus
+* copy F: the OTA's noise on the held node, for the sample
+noise v(hold) vac dec 10 1 1g 1
+setplot previous
+wrdata noise_hold.txt all
+
+* copy I integrating, smp closed: the buffer on the bus
 alter vrst dc = 0
 op
 let int_offset_mv = 1000 * (v(inti) - v(vcmi))
 print int_offset_mv
 let vh = v(vddd)
 set vh = "$&vh"
-noise v(inti) vac dec 10 1 1g 1
-setplot previous
-wrdata noise_int.txt all
 noise v(busi) vac dec 10 1 1g 1
 setplot previous
 wrdata noise_bus.txt all

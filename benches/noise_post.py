@@ -1,10 +1,11 @@
 """Noise figure of the channel from the noise bench's spectra and operating point.
 
 Reads from $SIGNOFF_DIR the run log (name = value lines) and four spectra: the
-current into the held summing node (noise_front.txt), the OTA's noise on int
-while integrating (noise_int.txt) and on sum in reset (noise_rst.txt), and the
-buffer's noise on the bus (noise_bus.txt). Prints the ratio of electronics to
-Johnson charge with the share of each source, in units of the Johnson power.
+current that the OTA, as a follower, feeds into the summing node
+(noise_front.txt), the OTA's noise on that node (noise_hold.txt) and on sum in
+reset (noise_rst.txt), and the buffer's noise on the bus (noise_bus.txt).
+Prints the ratio of electronics to Johnson charge with the share of each
+source, in units of the Johnson power.
 """
 
 import math
@@ -18,13 +19,14 @@ from lethe import noise  # noqa: E402
 
 # generators of copy F by instance path, first match wins
 FRONT_GROUPS = [
+    ("ota", re.compile(r"(^|\.)x(ota|bias)f\.", re.I)),
     ("mn1", re.compile(r"(^|\.)xf\.xload\.xm1\.", re.I)),
     ("load_switch", re.compile(r"(^|\.)xf\.xload\.", re.I)),
     ("mp1", re.compile(r"(^|\.)xf\.xinput\.", re.I)),
     ("references", re.compile(r"(^|\.)xf\.x(refs|bdac|odac)\.|^rcmf$", re.I)),
 ]
-OTA = re.compile(r"(^|\.)xinti\.", re.I)
-OTA_ALONE = re.compile(r"(^|\.)xinti\.xloop\.xota\.", re.I)
+OTA_FOLLOWER = re.compile(r"(^|\.)x(ota|bias)f\.", re.I)
+OTA_LOOP = re.compile(r"(^|\.)xinti\.xloop\.xota\.|(^|\.)xbiasi\.", re.I)
 BUFFER = re.compile(r"(^|\.)xshi\.xbuf\.", re.I)
 
 SCALARS = ("t_window", "r_bolo", "t_bolo", "c_int", "c_sh", "c_sum", "c_top_offset", "gm_offset")
@@ -87,7 +89,7 @@ def budget(folder):
     window = values["t_window"]
     f, devices = spectrum(folder, "noise_front.txt")
 
-    shares = dict.fromkeys(("mn1_thermal", "mn1_flicker", "mp1", "load_switch", "references", "other"), 0.0)
+    shares = dict.fromkeys(("mn1_thermal", "mn1_flicker", "mp1", "load_switch", "references", "other", "ota"), 0.0)
     for device, (total, flicker) in devices.items():
         group = group_of(device)
         if group == "mn1":
@@ -99,8 +101,8 @@ def budget(folder):
 
     # single samples: OTA at the sample and frozen at the reset, the two kT/C, the buffer in its slot
     kt = noise.BOLTZMANN * values["t_bolo"]
-    shares["ota"] = (values["c_int"] ** 2 * voltage_sq(folder, "noise_int.txt", OTA)
-                     + values["c_sum"] ** 2 * voltage_sq(folder, "noise_rst.txt", OTA_ALONE))
+    shares["ota"] += (values["c_int"] ** 2 * voltage_sq(folder, "noise_hold.txt", OTA_FOLLOWER)
+                      + values["c_sum"] ** 2 * voltage_sq(folder, "noise_rst.txt", OTA_LOOP))
     shares["ktc"] = kt * values["c_int"] + kt / values["c_sh"] * values["c_int"] ** 2
     shares["buffer"] = values["c_int"] ** 2 * voltage_sq(folder, "noise_bus.txt", BUFFER)
     johnson = noise.johnson_charge_sq(values["r_bolo"], values["t_bolo"], window)

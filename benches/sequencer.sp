@@ -9,8 +9,8 @@ Vddd vddd 0 {vddd}
 * The lsync pulses at cycles 1 (no blanking yet) and 153 (mid row) must be
 * ignored.
 
-* Logic levels only: relaxed tolerances and KLU cut the run time about 2x.
-.options reltol=1e-3 vntol=1e-4 abstol=1e-10 trtol=20 klu
+* Logic levels only, so a looser reltol. KLU stalls on the clock edges here.
+.options reltol=1e-3
 
 * clock and controls, 1 ns edges through 1 kohm
 Vclk clk_src 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)

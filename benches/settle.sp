@@ -35,9 +35,6 @@ Rpre vpre busd 1k
 XPN busd pre bus 0 sg13_hv_nmos w=10u l=0.45u
 XPP busd preb bus vdda sg13_hv_pmos w=20u l=0.4u
 
-* 1 Tohm from every node to ground: parked nodes of the buffer float otherwise
-*.option rshunt=1e12
-
 * follower check: a second buffer, always on, unity gain into 5 pF, input through 1 kohm
 Vfoli fonr 0 {vddd}
 Xlfol fonr fon fonb vddd vdda 0 level_shifter
@@ -62,6 +59,7 @@ let err = abs(v(bus) - v_final)
 meas tran t_last when err = 0.5m fall = last
 let t_rise_ns = 1e9*(t_last - t_en)
 print t_rise_ns
+* slew over 20 % to 80 % of the step
 let v20 = vcm_c - 0.8
 let v80 = vcm_c - 0.2
 meas tran t20 when v(bus) = $&v20 rise = 1
@@ -84,6 +82,7 @@ let err = abs(v(bus) - v_final)
 meas tran t_last when err = 0.5m fall = last
 let t_fall_ns = 1e9*(t_last - t_en)
 print t_fall_ns
+* slew over 20 % to 80 % of the step
 let v20 = vcm_c + 0.8
 let v80 = vcm_c + 0.2
 meas tran t20 when v(bus) = $&v20 fall = 1
@@ -94,7 +93,8 @@ print slew_fall_vus
 let t_settle_ns = max($rise_ns, t_fall_ns)
 print t_settle_ns
 
-* follower error at VCM - 0.5 V and VCM + 0.5 V
+* follower error at VCM - 0.5 V and VCM + 0.5 V; these operating points
+* also hold the parked buffer, with no shunt on any node
 alter vfol dc = $&vcm_c - 0.5
 op
 let follow_err_lo_mv = 1e3*(v(fout) - v(fin))

@@ -42,9 +42,11 @@ Cbus bus 0 5p
 * OTA's loop at DC only; the MN1 gate is trimmed below so it carries no current
 Lfb int sum 1e12
 
-* 1 Tohm from every node to ground: C_sh, the parked bus and the parked
-* buffer's inner nodes float otherwise
-.option rshunt=1e12
+* operating point: C_sh holds its sample behind an open T-gate, whose leakage
+* alone leaves no operating point; 1 Gohm noiseless to int (corner 16 Hz, over
+* the hot leakage) gives it the sampled level. The parked buffer and the
+* parked bus need no such path.
+Rhold xsh.hold int 1e9 noisy=0
 
 * bus buffer alone in unity gain into 5 pF, cut at its inverting input
 Vbon bon 0 {vdd}
@@ -83,7 +85,9 @@ repeat 3
 end
 let imbalance_na = 1e9*i(lfb)
 let mn1_gate_v = $vg1
-print imbalance_na mn1_gate_v
+let hold_v = v(xsh.hold)
+let int_v = v(int)
+print imbalance_na mn1_gate_v hold_v int_v
 
 * each state: series voltage then shunt current injected at the cut;
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(return)/v(forward), Ti = i(return)/i(forward)

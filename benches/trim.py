@@ -17,7 +17,7 @@ from lethe import bench, timing, trim  # noqa: E402
 
 NOMINAL = 100e3
 HOLD_ROWS = 1670  # 16.7 ms of rows between blanking and the judged rows
-SCALES = {"m10": 0.9, "p10": 1.1}
+SCALES = {"p10": 1.1, "m10": 0.9}
 
 
 def main():
@@ -25,9 +25,9 @@ def main():
     folder, celsius = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_TEMP"])
     count = [0]
 
-    def one(rows, pixels, measures, blank_cycles=bench.SHORT_BLANK, max_step=100e-9):
+    def one(rows, pixels, measures, blank_cycles=bench.SHORT_BLANK, max_step=100e-9, stop=None):
         count[0] += 1
-        text = bench.core_deck(header, netlist, rows, pixels, measures, blank_cycles, max_step, "trim run")
+        text = bench.core_deck(header, netlist, rows, pixels, measures, blank_cycles, max_step, "trim run", stop)
         return bench.run(text, folder, f"run{count[0]:02d}")
 
     bias, bias_miss, _ = bench.find_bias(one, celsius)
@@ -35,9 +35,12 @@ def main():
     print(f"bias_vbolo_error_mv = {bias_miss * 1e3:.4g}")
 
     # offset code per pixel, right after the top-plate reset
-    codes = {}
+    codes, first, previous = {}, (5000, 7000), None
     for label, scale in SCALES.items():
-        value, miss, trials = bench.find_offset(one, celsius, bias, NOMINAL * scale)
+        if previous:
+            first = bench.offset_guess(previous[1], celsius, NOMINAL * previous[0], NOMINAL * scale)
+        value, miss, trials = bench.find_offset(one, celsius, bias, NOMINAL * scale, first=first)
+        previous = (scale, trials)
         codes[label] = value
         print(f"offset_code_{label} = {value}")
         print(f"search_residual_{label}_mv = {miss * 1e3:.4g}")
@@ -57,11 +60,13 @@ def main():
             start = first[row] * timing.PERIOD
             pixels[row] = (r25, dt, t0 * math.exp(start * bench.CONDUCTANCE / bench.HEAT_CAPACITY))
             measures += bench.residual_measures(f"{label}_{position}", rows, row, timing.ROW)
-        # breakpoints every 50 ns through the judged rows keep the steps short there
+        # breakpoints every 50 ns through the judged rows keep the steps short there; the run
+        # ends after the last sample
         begin = first[-3] * timing.PERIOD
-        pace = " ".join(f"{begin + n * 50e-9:.9g} {n % 2 * 1e-3:g}" for n in range(4 * timing.ROW + 1))
+        stop = (first[-2] + bench.SAMPLE + 1) * timing.PERIOD
+        pace = " ".join(f"{begin + n * 50e-9:.9g} {n % 2 * 1e-3:g}" for n in range(int((stop - begin) / 50e-9) + 1))
         measures += [f"Vpace pace 0 pwl(0 0 {pace})", "Rpace pace 0 1meg"]
-        got = one(rows, pixels, measures, timing.ROW, max_step=20e-6)
+        got = one(rows, pixels, measures, timing.ROW, max_step=20e-6, stop=stop)
         for position, label in enumerate(order):
             name = f"{label}_{position}"
             residual = got[f"{name}_end"] - got[f"{name}_reset"]

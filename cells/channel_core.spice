@@ -1,4 +1,4 @@
-* Column channel, analog part: front end, DACs, integrator, S/H buffer and the 33 level shifters
+* Column channel, analog part: front end, integrator, S/H buffer and the 33 level shifters
 .subckt channel_core vdda vddd vss vcm det bus row_en row_enb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 dac_rst_l row_en_l rst_l smp_l buf_en_l r25=100k
 
 * code bits to 3.3 V
@@ -38,24 +38,16 @@ XLrst rst_l irst irstb vddd vdda vss level_shifter
 XLsmp smp_l smp smpb vddd vdda vss level_shifter
 XLbuf_en buf_en_l en enb vddd vdda vss level_shifter
 
-* bias currents and reference taps
+* bias currents
 XBIAS vcm vdda vss ibo ibb bias
-XREFS vdda vcm vss bias_lsbl bias_vtop offset_lsbh offset_vtop refs
 
-* bias DAC on MP1's gate: code[13:7] MSB array, code[6:0] LSB array
-XBDAC gate_p k7 k8 k9 k10 k11 k12 k13 k0 k1 k2 k3 k4 k5 k6 drst drstb bias_vtop vdda bias_lsbl vdda vss bias_dac
-* offset DAC on MN1's gate: code[27:21] MSB array, code[20:14] LSB array
-XODAC gate_n k21 k22 k23 k24 k25 k26 k27 k14 k15 k16 k17 k18 k19 k20 drst drstb offset_vtop offset_lsbh vss vdda vss offset_dac
-
-* detector interface and offset load into the summing node
-XINPUT det gate_p sum vdda cg_input
-XLOAD sum gate_n row_en vss offset_load r25={r25}
+* front end into the summing node
+XFE vdda vss vcm det sum gate_p gate_n row_en drst k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 front_end r25={r25}
 
 * reset integrator and sample-and-hold onto the bus
 XINT sum int vcm irst irstb ibo vdda vss integrator
 XSH int bus smp smpb en enb ibb vdda vss sh_buffer
 
-* wiring estimates: summing node from MP1 and MN1 to the OTA, int to the S/H
-Csum_wire sum vss 0.3p
+* int wiring to the S/H
 Cint_wire int vss 0.2p
 .ends channel_core

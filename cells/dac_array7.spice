@@ -1,5 +1,9 @@
 * Seven-bit binary capacitor array, bottom plates switched between two references
 .subckt dac_array7 top b0 b1 b2 b3 b4 b5 b6 refh refl vdda vss side=4u
+* every unit is its own instance, so each draws its own mismatch
+* transmission gates pass any reference level; bit high selects refh
+* switch width grows with the group from bit 2, keeping each group's settling
+* and its switch noise on the top plate in proportion
 
 * bit 0: 1 unit
 XI0N bn0 b0 vss vss sg13_hv_nmos w=1u l=0.45u

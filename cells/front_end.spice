@@ -1,13 +1,13 @@
 * Front end: detector interface, offset load, both DACs and their reference taps
-.subckt front_end vdda vss vcm det sum gate_p gate_n row_en drst drstb k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 r25=100k
+.subckt front_end vdda vss vcm det sum gate_p gate_n row_en drst k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 r25=100k
 
 * reference taps
 XREFS vdda vcm vss bias_lsbl bias_vtop offset_lsbh offset_vtop refs
 
 * bias DAC on MP1's gate: code[13:7] MSB array, code[6:0] LSB array
-XBDAC gate_p k7 k8 k9 k10 k11 k12 k13 k0 k1 k2 k3 k4 k5 k6 drst drstb bias_vtop vdda bias_lsbl vdda vss bias_dac
+XBDAC gate_p k7 k8 k9 k10 k11 k12 k13 k0 k1 k2 k3 k4 k5 k6 drst bias_vtop vdda bias_lsbl vdda vss bias_dac
 * offset DAC on MN1's gate: code[27:21] MSB array, code[20:14] LSB array
-XODAC gate_n k21 k22 k23 k24 k25 k26 k27 k14 k15 k16 k17 k18 k19 k20 drst drstb offset_vtop offset_lsbh vss vdda vss offset_dac
+XODAC gate_n k21 k22 k23 k24 k25 k26 k27 k14 k15 k16 k17 k18 k19 k20 drst offset_vtop offset_lsbh vss vdda vss offset_dac
 
 * detector interface and offset load into the summing node
 XINPUT det gate_p sum vdda cg_input

@@ -12,7 +12,7 @@ import subprocess
 from . import timing
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARENTS = ("offset_load", "bias_dac", "offset_dac", "integrator", "sh_buffer", "channel_core")
+PARENTS = ("offset_load", "bias_dac", "offset_dac", "front_end", "integrator", "sh_buffer", "channel_core")
 
 # bolometer: thermistor law and thermal constants, as in cells/bolometer.spice
 ACTIVATION_EV = 0.1992
@@ -45,6 +45,26 @@ def includes(header, netlist):
     return "\n".join(lines)
 
 
+COLUMN = [
+    "* bus termination at the readout's input",
+    "Rbus bus vcmx 100meg",
+    "* column line to the pixels, with its leakage; the channel's row_en switch joins it to det",
+    "Ccolumn column 0 0.5p",
+    "Rcolumn column vdda 10g",
+    "Rdet det vdda 10g",
+    "XE column row_enb det vdda sg13_hv_pmos w=2u l=0.4u",
+]
+
+
+def pixel_lines(name, select, r25, dt, t0):
+    """One pixel: its bolometer from vdda through a current sense, and its row select (active low, 1 kohm)."""
+    return [f"Vsel{name} sels{name} 0 pwl({select})",
+            f"Rsel{name} sels{name} selb{name} 1k",
+            f"Vs{name} vdda top{name} 0",
+            f"XB{name} top{name} p{name} bolometer r25={r25:.6g} dt={dt:.6g} t0={t0:.6g}",
+            f"XR{name} column selb{name} p{name} vdda sg13_hv_pmos w=2u l=0.4u"]
+
+
 def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
     """Supplies, VCM through 1 kohm, the core, its bench strobes, and one pixel per row that has one.
 
@@ -60,13 +80,7 @@ def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
         "Rcm vcmx vcm 1k",
         f"Xcore vdda vddd 0 vcm det bus row_en row_enb {codes} dac_rst_l row_en_l rst_l smp_l buf_en_l channel_core",
         f"Cbus bus 0 {bus_pf}p",
-        "* bus termination at the readout's input",
-        "Rbus bus vcmx 100meg",
-        "* column line to the pixels, with its leakage; the channel's row_en switch joins it to det",
-        "Ccolumn column 0 0.5p",
-        "Rcolumn column vdda 10g",
-        "Rdet det vdda 10g",
-        "XE column row_enb det vdda sg13_hv_pmos w=2u l=0.4u",
+        *COLUMN,
     ]
     for name in [*timing.STROBES, *(f"c{bit}" for bit in range(28))]:
         pin = name if name.startswith("c") else f"{name}_l"
@@ -75,10 +89,7 @@ def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
     for row, (r25, dt, t0) in pixels.items():
         # row select from the array's row driver, active low over its row, through 1 kohm
         idle = [(0, first[row]), (first[row + 1], timing.FOREVER)]
-        lines.append(f"Vsel{row} sels{row} 0 pwl({timing.pwl(idle, '{vdd}')})")
-        lines.append(f"Rsel{row} sels{row} selb{row} 1k")
-        lines.append(f"XB{row} vdda p{row} bolometer r25={r25:.6g} dt={dt:.6g} t0={t0:.6g}")
-        lines.append(f"XR{row} column selb{row} p{row} vdda sg13_hv_pmos w=2u l=0.4u")
+        lines += pixel_lines(row, timing.pwl(idle, "{vdd}"), r25, dt, t0)
     return "\n".join(lines)
 
 
@@ -88,13 +99,14 @@ RELEASE = 10      # cycle at which rst falls
 MIDROW = 50
 
 
-def core_deck(header, netlist, rows, pixels, measures, blank_cycles=SHORT_BLANK, max_step=100e-9, title="core run"):
-    """A transient deck of channel_core over the rows, ending one cycle after the last."""
-    stop = (timing.starts(rows, blank_cycles)[-1] + 1) * timing.PERIOD
+def core_deck(header, netlist, rows, pixels, measures, blank_cycles=SHORT_BLANK, max_step=100e-9, title="core run",
+              stop=None):
+    """A transient deck of channel_core over the rows, ending one cycle after the last unless told."""
+    stop = stop or (timing.starts(rows, blank_cycles)[-1] + 1) * timing.PERIOD
     lines = [f"* {title}", includes(header, netlist), fixture(pixels, rows, blank_cycles)]
     lines.append(".save v(xcore.int) v(vdda) v(bus) " + " ".join(f"v(p{row})" for row in pixels))
     lines += measures
-    lines += [f".tran 10n {stop:.6g} 0 {max_step:.6g}", ".end"]
+    lines += [f".tran 10n {stop:.9g} 0 {max_step:.6g}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -122,10 +134,10 @@ def find_bias(one, celsius, r25=100e3, offset=6400):
         got = one(rows, {1: pixel(r25, celsius)}, [f".meas tran vtop find v(vdda) at={at:.9g}",
                                                     f".meas tran vbottom find v(p1) at={at:.9g}"])
         return got["vtop"] - got["vbottom"] - 1.0
-    return trim.secant(residual, first=(6000, 7000), tolerance=0.0005)
+    return trim.secant(residual, first=(6000, 7000), tolerance=0.0005, rising=False)
 
 
-def find_offset(one, celsius, bias, r25, dt=0.0):
+def find_offset(one, celsius, bias, r25, dt=0.0, first=(5000, 7000)):
     """Offset code value that brings int back to its reset level at the sample instant."""
     from . import trim
 
@@ -133,7 +145,20 @@ def find_offset(one, celsius, bias, r25, dt=0.0):
         rows = [("blank", 0), ("pixel", timing.code_word(*trim.split(bias), *trim.split(value)))]
         got = one(rows, {1: pixel(r25, celsius, dt)}, residual_measures("row", rows, 1))
         return got["row_end"] - got["row_reset"]
-    return trim.secant(residual, first=(5000, 7000), tolerance=0.002)
+    return trim.secant(residual, first=first, tolerance=0.002, rising=True)
+
+
+def offset_guess(trials, celsius, r25_from, r25_to, window=8.3e-6, c_int=2e-12):
+    """Two first codes for a pixel of r25_to, from a finished search on r25_from: the detector
+    current changes by about 1 V over each resistance, and the residual per code is the search's."""
+    from . import trim
+
+    best = min(trials, key=lambda trial: abs(trial[1]))[0]
+    per_code = trim.slope(trials) or 3e-3
+    kelvin = celsius + 273.15
+    change = (1 / resistance(r25_to, kelvin) - 1 / resistance(r25_from, kelvin)) * window / c_int
+    center = best + change / per_code
+    return int(round(center)), int(round(center + 100 * (1 if change >= 0 else -1)))
 
 
 def run(deck_text, folder, name):

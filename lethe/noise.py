@@ -56,7 +56,7 @@ def window_charge_sq(f, density, t_window, f_low=F_LOW):
         raise NoiseInputError(f"the spectrum starts at {f[0]:g} Hz, above {f_low:g} Hz")
     if t_window <= 0:
         raise NoiseInputError("the window must be positive")
-    power = np.maximum(density, 1e-300) ** 2
+    power = np.maximum(density ** 2, 1e-300)
     f_max = f[-1]
     split = min(MEAN_FROM / t_window, f_max)
 
@@ -86,7 +86,7 @@ def band_power(f, density, f_low=F_LOW):
     if f[0] > f_low * 1.0001:
         raise NoiseInputError(f"the spectrum starts at {f[0]:g} Hz, above {f_low:g} Hz")
     grid = np.logspace(math.log10(f_low), math.log10(f[-1]), max(int(math.log10(f[-1] / f_low) * 400), 2))
-    return float(np.trapezoid(_loglog(grid, f, np.maximum(density, 1e-300) ** 2), grid))
+    return float(np.trapezoid(_loglog(grid, f, np.maximum(density ** 2, 1e-300)), grid))
 
 
 def johnson_charge_sq(resistance, temperature_k, t_window):
@@ -94,6 +94,21 @@ def johnson_charge_sq(resistance, temperature_k, t_window):
     if not (resistance > 0 and temperature_k > 0 and t_window > 0):
         raise NoiseInputError("Johnson charge needs a positive resistance, temperature and window")
     return 4 * BOLTZMANN * temperature_k / resistance * t_window / 2
+
+
+NAME_START = re.compile(r"^(frequency|onoise_|inoise_)")
+
+
+def header_names(line):
+    """Vector names of a wrdata header. Some generators' names hold spaces ('1/f noise'), so a
+    name runs on until the next word that opens a noise vector."""
+    names = []
+    for word in line.split():
+        if NAME_START.match(word) or not names:
+            names.append(word)
+        else:
+            names[-1] += " " + word
+    return names
 
 
 def read_wrdata(path):
@@ -105,7 +120,7 @@ def read_wrdata(path):
     lines = [line for line in text.split("\n") if line.strip()]
     if len(lines) < 3:
         raise NoiseInputError(f"{path}: too few lines for a spectrum")
-    names = lines[0].split()
+    names = header_names(lines[0])
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
@@ -128,24 +143,29 @@ def read_wrdata(path):
     return columns
 
 
-FLICKER = re.compile(r"_(flicker|1overf)$", re.I)
+FLICKER = re.compile(r"_(flicker|1overf|1/f noise)$", re.I)
 
 
 def device_totals(columns, prefix="onoise_"):
-    """Split noise vectors into each generator's total and its flicker part: {device: (total, flicker)}."""
+    """Split noise vectors into each generator's total and its flicker part: {device: (total, flicker)}.
+
+    A device's total is a vector whose name is followed by others that extend it with '_' and a
+    generator's name; a vector that neither extends nor is extended is a device of one generator.
+    """
     names = [name for name in columns if name.lower().startswith(prefix) and name.lower() != prefix + "spectrum"]
-    devices = [name for name in names if not any(other != name and other.startswith(name + "_") for other in names)
-               and not any(name.startswith(other + "_") for other in names)]
-    found = {}
+    known = set(names)
+    parts = {}
     for name in names:
-        owner = [other for other in names if name.startswith(other + "_")]
-        if not owner:
-            continue
-        found.setdefault(owner[0], []).append(name)
+        owner = next((name[:cut] for cut, char in enumerate(name) if char == "_" and cut > len(prefix)
+                      and name[:cut] in known), None)
+        if owner is None:
+            parts.setdefault(name, [])
+        else:
+            parts.setdefault(owner, []).append(name)
     result = {}
-    for device in set(found) | set(devices):
+    for device, found in parts.items():
         total = columns[device]
-        flicker_parts = [columns[part] for part in found.get(device, []) if FLICKER.search(part)]
+        flicker_parts = [columns[part] for part in found if FLICKER.search(part)]
         flicker = np.sqrt(sum(part ** 2 for part in flicker_parts)) if flicker_parts else np.zeros_like(total)
         result[device[len(prefix):]] = (total, flicker)
     return result

@@ -25,12 +25,17 @@ def split(value):
     return msb, value - msb * MSB_STEP
 
 
-def secant(evaluate, first=(6000, 7000), tolerance=0.002, most=8):
+def secant(evaluate, first=(6000, 7000), tolerance=0.002, most=12, rising=True):
     """Search v for evaluate(v) = 0. Returns (v, residual, trials), trials a list of (v, residual).
 
-    evaluate takes an integer code value and returns the residual in volts. The
-    search stops within tolerance, on a repeated code, or after most runs; the
-    best code tried is returned, which may miss where no code can reach zero.
+    evaluate takes an integer code value and returns the residual in volts. Secant
+    steps, clamped, until the residual changes sign; then false position inside the
+    bracket, halving the retained end's residual when one end sticks (Illinois), so
+    that a residual clipped by a saturated integrator still converges. The search
+    stops within tolerance, when the bracket closes to one code, or after most runs;
+    the best code tried is returned, which may miss where no code reaches zero.
+    rising says whether the residual grows with the code; it sets the direction
+    while both ends are clipped alike.
     """
     trials = []
 
@@ -38,31 +43,57 @@ def secant(evaluate, first=(6000, 7000), tolerance=0.002, most=8):
         value = min(max(int(round(value)), 0), LAST)
         for done, residual in trials:
             if done == value:
-                return residual
+                return value, residual
         residual = evaluate(value)
         if residual is None or not math.isfinite(residual):
             raise SearchError(f"the run at code {value} gave no residual")
         trials.append((value, residual))
-        return residual
+        return value, residual
 
-    a, b = first
-    fa, fb = run(a), run(b)
+    a, fa = run(first[0])
+    b, fb = run(first[1])
+    bracket, stuck = None, 0
     while len(trials) < most and abs(fb) > tolerance:
-        if fb == fa:
-            break
-        step = -fb * (b - a) / (fb - fa)
-        # keep a wild step within the range the slope can be trusted over
-        step = max(min(step, 4 * abs(b - a) + 200), -4 * abs(b - a) - 200)
-        nxt = min(max(int(round(b + step)), 0), LAST)
-        if nxt == b:
-            # within a code: try the neighbour on the other side of zero
-            nxt = min(max(b + (1 if (fb < 0) == (fb - fa) * (b - a) > 0 else -1), 0), LAST)
-            if any(done == nxt for done, _ in trials):
+        if (fa < 0) != (fb < 0):
+            bracket = (a, fa, b, fb)
+        if bracket:
+            low, flow, high, fhigh = bracket
+            if abs(high - low) <= 1:
                 break
-        a, fa = b, fb
-        b, fb = nxt, run(nxt)
+            guess = high - fhigh * (high - low) / (fhigh - flow)
+            # keep strictly inside the bracket
+            guess = min(max(guess, min(low, high) + 1), max(low, high) - 1)
+            value, residual = run(guess)
+            if (residual < 0) == (fhigh < 0):
+                flow = flow / 2 if stuck else flow
+                stuck, high, fhigh = 1, value, residual
+            else:
+                stuck, low, flow, high, fhigh = 0, high, fhigh, value, residual
+            bracket = (low, flow, high, fhigh)
+            a, fa, b, fb = low, flow, high, fhigh
+            continue
+        toward = -1 if (fb > 0) == rising else 1
+        if fb == fa or b == a or ((fb - fa) / (b - a) > 0) != rising:
+            step = toward * (4 * abs(b - a) + 200)
+        else:
+            step = -fb * (b - a) / (fb - fa)
+        step = max(min(step, 4 * abs(b - a) + 200), -4 * abs(b - a) - 200)
+        value, residual = run(b + step)
+        if value == b:
+            break
+        a, fa, b, fb = b, fb, value, residual
     best = min(trials, key=lambda trial: abs(trial[1]))
     return best[0], best[1], trials
+
+
+def slope(trials, limit=0.8):
+    """Residual per code from the two trials nearest zero that are not clipped, or None."""
+    usable = sorted((trial for trial in trials if abs(trial[1]) < limit), key=lambda trial: abs(trial[1]))
+    for index, (value, residual) in enumerate(usable):
+        for other, other_residual in usable[index + 1:]:
+            if other != value:
+                return (other_residual - residual) / (other - value)
+    return None
 
 
 def worst(residuals):

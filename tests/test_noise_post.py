@@ -36,8 +36,9 @@ def test_known_case_gives_known_ratio():
     assert code == 0
     ktc = K * 298.15 * 2e-12 + K * 298.15 / 1e-11 * (2e-12) ** 2
     flicker = 1e-22 * T ** 2 * (math.log(1 / (math.pi * T)) + 1.5 - EULER - math.log(2))
-    # only the OTA's (and integrator's) generators count on int and sum, only the buffer's on the bus
-    ota = (2e-12 ** 2 * (20e-9) ** 2 + 3e-12 ** 2 * (30e-9) ** 2) * BAND
+    # the OTA's current through the front end over the window, then its voltage once at the
+    # sample and once frozen at the reset; only the buffer's generators count on the bus
+    ota = 0.05 * QJ2 + (2e-12 ** 2 * (20e-9) ** 2 + 3e-12 ** 2 * (30e-9) ** 2) * BAND
     buffer = 2e-12 ** 2 * (40e-9) ** 2 * BAND
     assert values["share_mn1_thermal"] == pytest.approx(0.25, rel=0.01)
     assert values["share_mn1_flicker"] == pytest.approx(flicker / QJ2, rel=0.01)
@@ -70,7 +71,7 @@ def test_missing_scalar_fails(tmp_path):
     assert code != 0 and "ratio" not in values and "c_sh" in error
 
 
-@pytest.mark.parametrize("name", ["noise_front.txt", "noise_int.txt", "noise_rst.txt", "noise_bus.txt"])
+@pytest.mark.parametrize("name", ["noise_front.txt", "noise_hold.txt", "noise_rst.txt", "noise_bus.txt"])
 def test_missing_spectrum_fails(tmp_path, name):
     shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
     (tmp_path / name).unlink()
@@ -99,7 +100,7 @@ def test_generators_that_miss_the_total_fail(tmp_path):
     # a dropped generator column leaves the total unexplained
     shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
     rows = [line.split() for line in (tmp_path / "noise_front.txt").read_text().split("\n") if line.strip()]
-    kept = [row[:6] for row in rows]
+    kept = [row[:6] + row[8:] for row in rows]
     (tmp_path / "noise_front.txt").write_text("\n".join(" ".join(row) for row in kept) + "\n")
     code, values, error = run(tmp_path)
     assert code != 0 and "ratio" not in values and "total" in error

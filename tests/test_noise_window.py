@@ -114,3 +114,22 @@ def test_band_power_of_flicker_is_logarithmic():
 def test_band_power_refuses_a_late_start():
     with pytest.raises(noise.NoiseInputError):
         noise.band_power(np.array([10.0, 100.0]), np.array([1e-9, 1e-9]))
+
+
+def test_wrdata_names_with_spaces_stay_whole():
+    columns = noise.read_wrdata("tests/cases/noise_spaced_names.txt")
+    assert "onoise_n.xr1.nr1_parasitic resistance 1 thermal noise" in columns
+    assert columns["onoise_n.xr1.nr1_thermal noise"][0] == pytest.approx(3e-12)
+    devices = noise.device_totals(columns)
+    assert set(devices) == {"n.xr1.nr1"}
+    total, flicker = devices["n.xr1.nr1"]
+    assert flicker[0] == pytest.approx(4e-12)
+
+
+def test_device_names_that_extend_each_other_stay_apart():
+    ones = np.ones(3)
+    columns = {"frequency": ones, "onoise_spectrum": ones, "onoise_rcm": ones, "onoise_rcm2": 2 * ones,
+               "onoise_rcm_thermal": ones, "onoise_rcm2_thermal": 2 * ones}
+    devices = noise.device_totals(columns)
+    assert set(devices) == {"rcm", "rcm2"}
+    assert devices["rcm2"][0][0] == 2

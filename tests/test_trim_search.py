@@ -27,7 +27,7 @@ def test_linear_residual_found_in_few_runs():
 
 
 def test_falling_residual_found_too():
-    value, _, _ = trim.secant(lambda v: -0.002 * (v - 9100.2))
+    value, _, _ = trim.secant(lambda v: -0.002 * (v - 9100.2), rising=False)
     assert value == 9100
 
 
@@ -60,3 +60,28 @@ def test_worst_refuses_missing_residual():
         trim.worst([("a", 0.01), ("b", math.nan)])
     with pytest.raises(trim.SearchError):
         trim.worst([])
+
+
+def clipped(target, slope=0.0035, rail=1.2):
+    # an integrator that saturates 1.2 V from mid-scale
+    return lambda value: max(-rail, min(rail, slope * (value - target)))
+
+
+@pytest.mark.parametrize("target", [1234.6, 7900.3, 9950.8, 12400.1])
+def test_clipped_residual_still_converges(target):
+    value, residual, trials = trim.secant(clipped(target), first=(5000, 7000))
+    assert abs(value - target) <= 1
+    assert abs(residual) < 0.004
+    assert len(trials) <= 12
+
+
+def test_slope_ignores_clipped_trials():
+    trials = [(5000, -1.2), (7000, 1.2), (6000, 0.1), (6100, 0.45)]
+    assert trim.slope(trials) == pytest.approx(0.35 / 100)
+    assert trim.slope([(5000, -1.2), (7000, 1.2)]) is None
+
+
+def test_falling_clipped_residual_goes_the_right_way():
+    value, _, _ = trim.secant(lambda v: max(-1.2, min(1.2, -0.0035 * (v - 11000.4))), first=(5000, 7000),
+                              rising=False)
+    assert value == 11000

@@ -24,10 +24,29 @@ inverting input is on the diode side. Fix: inputs swapped.
 the gates of the tail and output sink, so their bias line drops 130 mV and
 takes 100 ns to recover. Fix: 4 pF on the bias line; 57 ns.
 
+**Parked buffer nodes floated.** With the enable switches in the sources of
+the tail and of both output devices, and their gates still biased, the output
+and the two source nodes formed islands between off switches, and the
+channel's operating point failed. Fix: the switches moved to the drains, so
+each parked current source holds its own drain at its rail, and the output is
+high-Z. The drain switches took away the source degeneration and the on
+current rose to 600–627 uA at tt; both currents were cut to 0.8 of their old
+values (tail 120 uA, output 280 uA), giving 504–523 uA in the slot.
+
+**Buffer slew.** Falling slew was 28 V/us at tt, 85 °C. After the drain
+switches it is 47 V/us at tt but 32.5 to 35.6 V/us at ss_cold, under the 40
+V/us target of the plan, limited by 120 uA on 3 pF and 280 uA on 8 pF. A
+100 fF charge-cancelling capacitor from enb to the bias line over-cancelled
+(29–38 V/us), and a class-AB feed-forward (1 pF from the Miller node to the
+sink's gate) raised the margin to 75° but stretched the rising settle to
+70–100 ns; both were removed. Settling still meets its row at every corner
+(55 ns worst).
+
 **Stability bench had no operating point.** A floating reset-load plate, the
 OTA left open-loop at DC, and floating parked-buffer nodes. Fix: the load
 plate goes to vcm, a 1e12 H inductor across C_int closes the loop at DC only,
-and the bench pins the remaining nodes.
+and the bench pins the C_sh top plate through 1 GΩ (1 TΩ left it 0.57 V off
+int at ff_hot, against the switch leakage).
 
 ## Channel benches
 
@@ -44,8 +63,8 @@ line and det while no pixel is selected, and the hold node while smp is
 open. Fix: the benches terminate the bus (100 MΩ to VCM, the readout's
 input) and give the column line its 10 GΩ leakage; the sequencer's reset
 state holds rst, smp and dac_rst high until the first blanking row, so the
-hold node and the top plates start defined; the parked buffer is being
-reworked so that no node of its own floats.
+hold node and the top plates start defined; the parked buffer was reworked so
+that no node of its own floats (above).
 
 **Noise bench top plates sat at 6 mV instead of their pins.** A 1 TΩ pin
 carries 1 pA per volt, and the off reset switches leak more than that, so the
