@@ -36,10 +36,10 @@ def logic_source(name, points, high="{vddd}"):
     return [f"V{name} {name}_s 0 pwl({' '.join(pairs)})", f"R{name} {name}_s {name} 100"]
 
 
-def channel_deck(header, netlist, bias, offset, celsius):
+def channel_deck(header, netlist, bias, offset, celsius, rows=2):
     row = timing.ROW * timing.PERIOD
     start_a, start_b = FIRST_EDGE + row, FIRST_EDGE + 2 * row
-    stop = start_b + row + 50e-9
+    stop = (start_b if rows == 2 else start_a) + row + 50e-9
     bias_word = timing.code_word(*trim.split(bias), 0, 0)
     offset_word = timing.code_word(0, 0, *trim.split(offset)) >> 14
     slot = " ".join(f"slot_{bit}" for bit in range(7))
@@ -51,7 +51,9 @@ def channel_deck(header, netlist, bias, offset, celsius):
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vcmx vcmx 0 {vdd/2}", "Rcm vcmx vcm 1k",
              f"Xdut vdda vddd 0 clk rst_n fsync lsync {slot} {codes} vcm det bus row_en row_enb channel",
              "Cbus bus 0 5p", *bench.COLUMN,
-             "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100"]
+             "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100",
+             "* ngspice needs these to pass the standard cells' clock edges (lethe/bench.py)",
+             *bench.LOGIC_OPTIONS]
     lines += logic_source("rst_n", [(0.32e-6, 1)])
     lines += logic_source("fsync", [(FIRST_EDGE - 50e-9, 1), (FIRST_EDGE + 50e-9, 0)])
     lines += logic_source("lsync", sorted([(start - 50e-9, 1) for start in (FIRST_EDGE, start_a, start_b)]
@@ -69,14 +71,15 @@ def channel_deck(header, netlist, bias, offset, celsius):
         lines += bench.pixel_lines(name, select, *bench.pixel(NOMINAL, celsius, dt))
     period = timing.PERIOD
     lines.append(".save v(bus) i(vsa) i(vsb) i(vdda) i(vddd) v(xdut.xcore.int) v(xdut.xcore.sum) v(det)")
-    for name, start in (("a", start_a), ("b", start_b)):
+    for name, start in (("a", start_a), ("b", start_b))[:rows]:
         lines += [f".meas tran q{name} integ i(vs{name}) from={start + 10 * period:.9g} to={start + 93 * period:.9g}",
                   f".meas tran bus_{name} find v(bus) at={start + 98 * period - 2e-9:.9g}"]
-    # power over row B: buffer off in cycles 1..94, on in its slot 95..97
-    lines += [f".meas tran ia_off avg i(vdda) from={start_b + 1 * period:.9g} to={start_b + 95 * period:.9g}",
-              f".meas tran id_off avg i(vddd) from={start_b + 1 * period:.9g} to={start_b + 95 * period:.9g}",
-              f".meas tran ia_on avg i(vdda) from={start_b + 95 * period:.9g} to={start_b + 98 * period:.9g}",
-              f".meas tran id_on avg i(vddd) from={start_b + 95 * period:.9g} to={start_b + 98 * period:.9g}"]
+    # power over the last row: buffer off in cycles 1..94, on in its slot 95..97
+    last = start_b if rows == 2 else start_a
+    lines += [f".meas tran ia_off avg i(vdda) from={last + 1 * period:.9g} to={last + 95 * period:.9g}",
+              f".meas tran id_off avg i(vddd) from={last + 1 * period:.9g} to={last + 95 * period:.9g}",
+              f".meas tran ia_on avg i(vdda) from={last + 95 * period:.9g} to={last + 98 * period:.9g}",
+              f".meas tran id_on avg i(vddd) from={last + 95 * period:.9g} to={last + 98 * period:.9g}"]
     lines += [f".tran 10n {stop:.9g} 0 50n", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -92,16 +95,17 @@ def main():
 
     def one(rows, pixels, measures):
         count[0] += 1
-        return bench.run(bench.core_deck(header, netlist, rows, pixels, measures, title="code search"),
-                         folder, f"search{count[0]:02d}")
+        return bench.run(bench.core_deck(header, netlist, rows, pixels, measures, title="code search",
+                                         options=bench.LOGIC_OPTIONS), folder, f"search{count[0]:02d}")
 
-    bias, bias_miss, _ = bench.find_bias(one, celsius)
-    offset, offset_miss, _ = bench.find_offset(one, celsius, bias, NOMINAL)
+    # gain and power need int well inside its swing, not exactly at mid-scale
+    bias, bias_miss, _ = bench.find_bias(one, celsius, tolerance=0.003)
+    offset, offset_miss, _ = bench.find_offset(one, celsius, bias, NOMINAL, tolerance=0.05)
     print(f"bias_code = {bias}")
     print(f"offset_code = {offset}")
     print(f"search_residual_mv = {offset_miss * 1e3:.4g}")
 
-    got = bench.run(channel_deck(header, netlist, bias, offset, celsius), folder, "channel")
+    got = bench.run(channel_deck(header, netlist, bias, offset, celsius, 2 if figures == "gain" else 1), folder, "channel")
     if figures == "gain":
         step = got["bus_b"] - got["bus_a"]
         expected = (got["qb"] - got["qa"]) / C_INT

@@ -105,16 +105,15 @@ Bpinnf gnf pinn i = v(gnf, pinn) * 1e-12
 Bpinpi gpi pinp i = v(gpi, pinp) * 1e-12
 Bpinni gni pinn i = v(gni, pinn) * 1e-12
 
-* detector bolometers, shunted (noiseless), behind two closed row switches
+* detector bolometers, shunted (noiseless), behind their pixel's closed row switch. The switch is
+* the pixel array's, not the channel's: its noise is printed apart and left out of the ratio
 Vdetf vdda topf 0
 XBf topf pf bolometer r25=100k shunt=1
-XRSf qf 0 pf vdda sg13_hv_pmos w=2u l=0.4u
-XESf detf 0 qf vdda sg13_hv_pmos w=2u l=0.4u
+XRSf detf 0 pf vdda sg13_hv_pmos w=2u l=0.4u
 Ccolf detf 0 0.5p
 Vdeti vdda topi 0
 XBi topi pi bolometer r25=100k shunt=1
-XRSi qi 0 pi vdda sg13_hv_pmos w=2u l=0.4u
-XESi deti 0 qi vdda sg13_hv_pmos w=2u l=0.4u
+XRSi deti 0 pi vdda sg13_hv_pmos w=2u l=0.4u
 Ccoli deti 0 0.5p
 
 * copy F: the OTA as a follower holds the summing node at VCM plus its own noise, as the
@@ -256,19 +255,19 @@ alter vpinn dc = $h1
 
 * capacitances from the netlist: summing node (front end, then the OTA's input), top plate
 ac lin 1 10k 10k
-let c_front = abs(i(vsense)) / 62831.853
+let c_front = abs(imag(i(vsense))) / 62831.853
 print c_front
 set c_front = "$&c_front"
 alter vac acmag = 0
 alter vinn acmag = 1
 ac lin 1 10k 10k
-let c_ota_in = abs(i(vinn)) / 62831.853
+let c_ota_in = abs(imag(i(vinn))) / 62831.853
 let c_sum = $c_front + c_ota_in
 print c_ota_in c_sum
 alter vinn acmag = 0
 alter iinj acmag = 1
 ac lin 1 10k 10k
-let c_top_offset = 1 / (62831.853 * abs(v(gnf)))
+let c_top_offset = 1 / (62831.853 * abs(imag(v(gnf))))
 print c_top_offset
 alter iinj acmag = 0
 alter vac acmag = 1

@@ -25,8 +25,9 @@ FRONT_GROUPS = [
     ("mp1", re.compile(r"(^|\.)xf\.xinput\.", re.I)),
     ("references", re.compile(r"(^|\.)xf\.x(refs|bdac|odac)\.|^rcmf$", re.I)),
 ]
+PIXEL = re.compile(r"(^|\.)xrs[fi]\.", re.I)
 OTA_FOLLOWER = re.compile(r"(^|\.)x(ota|bias)f\.", re.I)
-OTA_LOOP = re.compile(r"(^|\.)xinti\.xloop\.xota\.|(^|\.)xbiasi\.", re.I)
+ANY = re.compile(r".")
 BUFFER = re.compile(r"(^|\.)xshi\.xbuf\.", re.I)
 
 SCALARS = ("t_window", "r_bolo", "t_bolo", "c_int", "c_sh", "c_sum", "c_top_offset", "gm_offset")
@@ -67,16 +68,19 @@ def spectrum(folder, name):
     return columns["frequency"], devices
 
 
-def voltage_sq(folder, name, pattern):
-    """Variance on a node from the generators whose path matches, taken once over the sweep."""
+def voltage_sq(folder, name, pattern, exclude=None):
+    """Variance on a node from the generators whose path matches (and not exclude), taken once over the sweep."""
     f, devices = spectrum(folder, name)
-    chosen = [total for device, (total, _) in devices.items() if pattern.search(device)]
+    chosen = [total for device, (total, _) in devices.items()
+              if pattern.search(device) and not (exclude and exclude.search(device))]
     if not chosen:
         raise noise.NoiseInputError(f"{name}: no generator matches {pattern.pattern}")
     return noise.band_power(f, sum(total ** 2 for total in chosen) ** 0.5)
 
 
 def group_of(device):
+    if PIXEL.search(device):
+        return "pixel_switch"
     for name, pattern in FRONT_GROUPS:
         if pattern.search(device):
             return name
@@ -90,6 +94,7 @@ def budget(folder):
     f, devices = spectrum(folder, "noise_front.txt")
 
     shares = dict.fromkeys(("mn1_thermal", "mn1_flicker", "mp1", "load_switch", "references", "other", "ota"), 0.0)
+    apart = {"pixel_switch": 0.0}
     for device, (total, flicker) in devices.items():
         group = group_of(device)
         if group == "mn1":
@@ -97,25 +102,26 @@ def budget(folder):
             shares["mn1_thermal"] += noise.window_charge_sq(f, thermal, window)
             shares["mn1_flicker"] += noise.window_charge_sq(f, flicker, window)
         else:
-            shares[group] += noise.window_charge_sq(f, total, window)
+            (apart if group in apart else shares)[group] += noise.window_charge_sq(f, total, window)
 
-    # single samples: OTA at the sample and frozen at the reset, the two kT/C, the buffer in its slot
+    # single samples: the OTA's noise at the sample; everything on sum frozen when rst opens (OTA,
+    # reset switch, front end, VCM); the two kT/C; the buffer in its slot
     kt = noise.BOLTZMANN * values["t_bolo"]
-    shares["ota"] += (values["c_int"] ** 2 * voltage_sq(folder, "noise_hold.txt", OTA_FOLLOWER)
-                      + values["c_sum"] ** 2 * voltage_sq(folder, "noise_rst.txt", OTA_LOOP))
+    shares["ota"] += values["c_int"] ** 2 * voltage_sq(folder, "noise_hold.txt", OTA_FOLLOWER)
+    shares["reset_frozen"] = values["c_sum"] ** 2 * voltage_sq(folder, "noise_rst.txt", ANY, PIXEL)
     shares["ktc"] = kt * values["c_int"] + kt / values["c_sh"] * values["c_int"] ** 2
     shares["buffer"] = values["c_int"] ** 2 * voltage_sq(folder, "noise_bus.txt", BUFFER)
     johnson = noise.johnson_charge_sq(values["r_bolo"], values["t_bolo"], window)
 
     # printed beside the row: the offset DAC's top-plate kT/C, one draw a frame
     frame = math.sqrt(kt / values["c_top_offset"]) * values["gm_offset"] * window
-    return shares, johnson, frame
+    return shares, johnson, frame, apart
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        shares, johnson, frame = budget(folder)
+        shares, johnson, frame, apart = budget(folder)
     except noise.NoiseInputError as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1
@@ -123,6 +129,9 @@ def main():
     print(f"ratio = {math.sqrt(total / johnson):.5g}")
     for name, value in shares.items():
         print(f"share_{name} = {value / johnson:.4g}")
+    # the pixel's own row switch is not the channel's electronics
+    for name, value in apart.items():
+        print(f"share_{name}_not_counted = {value / johnson:.4g}")
     print(f"q_johnson_fc = {math.sqrt(johnson) * 1e15:.4g}")
     print(f"q_electronics_fc = {math.sqrt(total) * 1e15:.4g}")
     print(f"dac_frame_fc = {frame * 1e15:.4g}")

@@ -9,8 +9,10 @@ Vddd vddd 0 {vddd}
 * The lsync pulses at cycles 1 (no blanking yet) and 153 (mid row) must be
 * ignored.
 
-* Logic levels only, so a looser reltol. KLU stalls on the clock edges here.
-.options reltol=1e-3
+* Logic levels only, so a looser reltol. The kit's cells stop ngspice at a
+* clock edge (timestep too small) unless every node carries some capacitance:
+* 10 fF on every node, and 1 Tohm for the nodes that float inside a cell.
+.options reltol=1e-3 cshunt=1e-14 rshunt=1e12
 
 * clock and controls, 1 ns edges through 1 kohm
 Vclk clk_src 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)

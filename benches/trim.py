@@ -3,11 +3,16 @@
 Runs the analog channel (channel_core) with bench strobes through its level
 shifters. The bias code is searched first for 1.000 V across the nominal
 pixel; then each pixel at -10 % and +10 % of nominal gets its offset code right
-after the top-plate reset. Two judged runs hold the top plates for 16.7 ms
-after blanking and read both pixels, in both orders.
+after the top-plate reset. Two judged runs, one for each order, run blanking,
+a hold, and both pixels.
+
+The frame's droop is applied as charge: an operating point at the hold state
+gives the leakage into each top plate, and the hold row injects what that
+leakage carries in 16.7 ms. A 16.7 ms transient is not used, because ngspice's
+round-off on the 254 unit capacitors of a floating top plate moves it by 19 to
+126 mV over a frame, four orders above the physical droop.
 """
 
-import math
 import os
 import sys
 
@@ -16,7 +21,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from lethe import bench, timing, trim  # noqa: E402
 
 NOMINAL = 100e3
-HOLD_ROWS = 1670  # 16.7 ms of rows between blanking and the judged rows
+FRAME = 16.7e-3
+PLATES = {"bias": ("xcore.gate_p", "xcore.xfe.bias_vtop"), "offset": ("xcore.gate_n", "xcore.xfe.offset_vtop")}
 SCALES = {"p10": 1.1, "m10": 0.9}
 
 
@@ -46,27 +52,41 @@ def main():
         print(f"search_residual_{label}_mv = {miss * 1e3:.4g}")
         print(f"search_runs_{label} = {len(trials)}")
 
-    # judged: blanking, a frame's hold, then both pixels in each order
+    # leakage into each top plate at the hold state, from an operating point with the reset switch
+    # open and each plate held at its reset level; a transient can't resolve it (see above)
+    lines = ["* top-plate leakage", bench.includes(header, netlist), bench.fixture({}, [("idle", 0)])]
+    lines = "\n".join(lines).replace("Vdac_rst_l dac_rst_ls 0 pwl(", "Vdac_rst_l dac_rst_ls 0 0 pwl(").split("\n")
+    for name, (plate, level) in PLATES.items():
+        lines.append(f"Epin_{name} {plate} 0 {level} 0 1")
+    lines += [".control", "op"] + [f"let leak_{name} = i(epin_{name})" for name in PLATES]
+    lines += ["print " + " ".join(f"leak_{name}" for name in PLATES), ".endc", ".end"]
+    count[0] += 1
+    leaks = bench.run("\n".join(lines) + "\n", folder, f"run{count[0]:02d}")
+    for name in PLATES:
+        # an unconnected pin would read exactly zero
+        if leaks[f"leak_{name}"] == 0:
+            raise bench.RunError(f"the {name} top-plate pin reads no current; is {PLATES[name][0]} the plate?")
+        print(f"leak_{name}_fa = {leaks[f'leak_{name}'] * 1e15:.4g}")
+
+    # judged: blanking, a hold row that gives each top plate its frame of leakage, then both
+    # pixels in each order
     judged = []
     for order in (("m10", "p10"), ("p10", "m10")):
-        rows = [("blank", 0)] + [("idle", 0)] * HOLD_ROWS
+        rows = [("blank", 0), ("idle", 0)]
         rows += [("pixel", timing.code_word(*trim.split(bias), *trim.split(codes[label]))) for label in order]
         first = timing.starts(rows, timing.ROW)
         pixels, measures = {}, []
+        begin, end = first[1] * timing.PERIOD + 1e-6, first[2] * timing.PERIOD - 1e-6
+        for name, (plate, _) in PLATES.items():
+            current = leaks[f"leak_{name}"] * FRAME / (end - begin)
+            measures.append(f"Idroop_{name} 0 {plate} pwl(0 0 {begin:.9g} 0 {begin + 1e-9:.9g} {current:.6g} "
+                            f"{end:.9g} {current:.6g} {end + 1e-9:.9g} 0)")
         for position, label in enumerate(order):
             row = len(rows) - 2 + position
-            r25, dt, t0 = bench.pixel(NOMINAL * SCALES[label], celsius)
-            # one frame of cooling from just after its previous read brings it to t0 at its row
-            start = first[row] * timing.PERIOD
-            pixels[row] = (r25, dt, t0 * math.exp(start * bench.CONDUCTANCE / bench.HEAT_CAPACITY))
+            pixels[row] = bench.pixel(NOMINAL * SCALES[label], celsius)
             measures += bench.residual_measures(f"{label}_{position}", rows, row, timing.ROW)
-        # breakpoints every 50 ns through the judged rows keep the steps short there; the run
-        # ends after the last sample
-        begin = first[-3] * timing.PERIOD
         stop = (first[-2] + bench.SAMPLE + 1) * timing.PERIOD
-        pace = " ".join(f"{begin + n * 50e-9:.9g} {n % 2 * 1e-3:g}" for n in range(int((stop - begin) / 50e-9) + 1))
-        measures += [f"Vpace pace 0 pwl(0 0 {pace})", "Rpace pace 0 1meg"]
-        got = one(rows, pixels, measures, timing.ROW, max_step=20e-6, stop=stop)
+        got = one(rows, pixels, measures, timing.ROW, stop=stop)
         for position, label in enumerate(order):
             name = f"{label}_{position}"
             residual = got[f"{name}_end"] - got[f"{name}_reset"]

@@ -6,7 +6,7 @@ XR2 bias_lsbl bias_vtop vss rppd w=0.5u l=1935u b=0
 * bias top-plate level 0.25 vdda: code 0 below the ss_cold gate, full scale above the ff_hot gate
 XR3 bias_vtop vss vss rppd w=0.5u l=654u b=0
 
-* offset string, 13.7 uA
+* offset string, 14 uA
 XR4 vdda offset_vtop vss rppd w=0.5u l=385u b=0
 * offset top-plate level 0.165 vdda: MN1 weakly inverted at reset even at ff_hot
 XR5 offset_vtop offset_lsbh vss rppd w=0.5u l=73.6u b=0

@@ -115,3 +115,43 @@ Second round
      - Severity
      - Fix
      - Covered by
+   * - S1
+     - When rst opens, the noise on the summing node is frozen and integrated:
+       C_sum times the reset-state noise on sum, a share the first budget
+       left out.
+     - blocks noise
+     - The noise bench runs ``.noise`` in the reset state and counts C_sum
+       times the whole noise on sum as one sample; a 10 pF reset load on int
+       lowers that noise (148 µV to 82 µV at tt).
+     - ``noise`` bench, ``share_reset_frozen``
+   * - S2
+     - The integrator's margin was checked only with C_sh attached; with smp
+       open it was 52° (unity gain near the folding pole).
+     - blocks stability
+     - 2 pF fixed load on int and the reset load; the bench takes the smallest
+       margin of reset, integrating with smp open and with smp closed.
+     - ``stability`` bench, ``int_pm_deg`` (71° at tt)
+   * - S3
+     - The offset top plate is reset with MN1 off; its inversion charge at
+       ff_hot and a VCM-ratio vtop left no trim code at ss_cold or ff_hot.
+     - blocks trim
+     - Offset MSB array swings vss to vdda, double-area LSB units, vtop =
+       0.165 vdda chosen from a sweep at both corners.
+     - ``dac`` bench (``offset_range_v``), ``trim`` bench
+   * - S4
+     - fsync and lsync had no direction or timing, so the sequencer and its
+       user could disagree on blanking and on which row a code belongs to.
+     - blocks function
+     - Both are inputs sampled on the rising clock edge; lsync starts a row
+       at cycle 0 when the sequencer is idle or in cycle 99, fsync with it
+       makes that row a blanking row; codes are latched on that edge.
+     - ``sequencer`` bench at transistor level; the self-checking logic bench
+       is not built yet (listed in ``signoff/pending``)
+   * - S5
+     - The read slot was fixed at cycles 95 to 97, so two channels on one bus
+       would drive it together.
+     - blocks function in an array
+     - A slot input sets buf_en from cycle 95 of a row to cycle 80 of the
+       next; slots 81 to 94 fall back to 95.
+     - ``sequencer`` bench; two channels in different slots are for the
+       logic bench, not built yet (listed in ``signoff/pending``)

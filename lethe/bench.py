@@ -93,6 +93,13 @@ def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
     return "\n".join(lines)
 
 
+# The kit's standard cells stop ngspice at a clock edge ("timestep too small") unless every node
+# carries some capacitance; 10 fF on every node (and 1 Tohm for the nodes that float in a cell)
+# lets a 60-flop chain run 30 us where 1 fF stopped at 20 us. Whole-channel runs use it, and the
+# code searches before them too, so that both see the same circuit. It adds 2.5 pF to each DAC top
+# plate (one per unit capacitor), which the search absorbs.
+LOGIC_OPTIONS = (".options cshunt=1e-14 rshunt=1e12",)
+
 SHORT_BLANK = 10  # a search run needs the top plates reset, not a whole blanking row
 SAMPLE = 93       # cycle of the sample instant
 RELEASE = 10      # cycle at which rst falls
@@ -100,10 +107,10 @@ MIDROW = 50
 
 
 def core_deck(header, netlist, rows, pixels, measures, blank_cycles=SHORT_BLANK, max_step=100e-9, title="core run",
-              stop=None):
+              stop=None, options=()):
     """A transient deck of channel_core over the rows, ending one cycle after the last unless told."""
     stop = stop or (timing.starts(rows, blank_cycles)[-1] + 1) * timing.PERIOD
-    lines = [f"* {title}", includes(header, netlist), fixture(pixels, rows, blank_cycles)]
+    lines = [f"* {title}", includes(header, netlist), fixture(pixels, rows, blank_cycles), *options]
     lines.append(".save v(xcore.int) v(vdda) v(bus) " + " ".join(f"v(p{row})" for row in pixels))
     lines += measures
     lines += [f".tran 10n {stop:.9g} 0 {max_step:.6g}", ".end"]
@@ -124,7 +131,7 @@ def pixel(r25, celsius, dt=0.0):
     return (r25, dt, periodic_rise(r25, celsius + dt))
 
 
-def find_bias(one, celsius, r25=100e3, offset=6400):
+def find_bias(one, celsius, r25=100e3, offset=6400, tolerance=0.0005):
     """Bias code value that puts 1.000 V across a nominal pixel at mid-row. one(rows, pixels, measures) runs a deck."""
     from . import trim
 
@@ -134,10 +141,10 @@ def find_bias(one, celsius, r25=100e3, offset=6400):
         got = one(rows, {1: pixel(r25, celsius)}, [f".meas tran vtop find v(vdda) at={at:.9g}",
                                                     f".meas tran vbottom find v(p1) at={at:.9g}"])
         return got["vtop"] - got["vbottom"] - 1.0
-    return trim.secant(residual, first=(6000, 7000), tolerance=0.0005, rising=False)
+    return trim.secant(residual, first=(6000, 7000), tolerance=tolerance, rising=False)
 
 
-def find_offset(one, celsius, bias, r25, dt=0.0, first=(5000, 7000)):
+def find_offset(one, celsius, bias, r25, dt=0.0, first=(5000, 7000), tolerance=0.002):
     """Offset code value that brings int back to its reset level at the sample instant."""
     from . import trim
 
@@ -145,7 +152,7 @@ def find_offset(one, celsius, bias, r25, dt=0.0, first=(5000, 7000)):
         rows = [("blank", 0), ("pixel", timing.code_word(*trim.split(bias), *trim.split(value)))]
         got = one(rows, {1: pixel(r25, celsius, dt)}, residual_measures("row", rows, 1))
         return got["row_end"] - got["row_reset"]
-    return trim.secant(residual, first=first, tolerance=0.002, rising=True)
+    return trim.secant(residual, first=first, tolerance=tolerance, rising=True)
 
 
 def offset_guess(trials, celsius, r25_from, r25_to, window=8.3e-6, c_int=2e-12):
@@ -173,6 +180,6 @@ def run(deck_text, folder, name):
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|aborted", text):
         raise RunError(f"ngspice failed on {name}; see {log}")
     values = {}
-    for key, value in re.findall(r"(?m)^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text):
+    for key, value in re.findall(r"(?m)^\s*([a-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text):
         values[key.lower()] = float(value)
     return values

@@ -3,7 +3,9 @@
 // we are idle or in cycle 99, and fsync at that edge makes it a blanking row.
 // Every strobe and the 28-bit code register are flip-flop outputs computed from
 // the next cycle's state, so the level shifters and analog switches see no
-// glitches. Pixel rows are refused after reset until one blanking row is done.
+// glitches. Pixel rows are refused after reset until one blanking row is done;
+// until that row starts, the top plates stay in reset and the S/H tracks, so no
+// analog node is left floating from power-up.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -46,8 +48,11 @@ module sequencer (
     logic [6:0] pending_slot;
     logic [1:0] read_left;
 
-    // inverted reset strobe, so that every flop resets to 0
+    // inverted strobes, so that every flop resets to 0 and these start high
     logic rst_inactive;
+    logic smp_inactive;
+    logic dac_rst_inactive;
+    logic waiting;
 
     logic [6:0] slot_legal;
     logic       row_end;
@@ -93,6 +98,7 @@ module sequencer (
             next_blanking = blanking;
         end
         next_pixel = next_active && !next_blanking;
+        waiting    = !primed_now && !next_active;
     end
 
     // read slot: this row's late slot, or the previous pixel row's early slot
@@ -123,10 +129,10 @@ module sequencer (
             code         <= '0;
             dac_load     <= 1'b0;
             row_en       <= 1'b0;
-            rst_inactive <= 1'b0;
-            smp          <= 1'b0;
-            buf_en       <= 1'b0;
-            dac_rst      <= 1'b0;
+            rst_inactive     <= 1'b0;
+            smp_inactive     <= 1'b0;
+            buf_en           <= 1'b0;
+            dac_rst_inactive <= 1'b0;
         end else begin
             cycle        <= next_cycle;
             active       <= next_active;
@@ -145,12 +151,14 @@ module sequencer (
             dac_load     <= start && !fsync;
             row_en       <= next_pixel && next_cycle >= ROW_ON_FIRST && next_cycle <= ROW_ON_LAST;
             rst_inactive <= next_pixel && next_cycle >= INTEGRATE_FIRST && next_cycle <= INTEGRATE_LAST;
-            smp          <= next_pixel && next_cycle >= SAMPLE_FIRST && next_cycle <= SAMPLE_LAST;
+            smp_inactive <= !(waiting || next_pixel && next_cycle >= SAMPLE_FIRST && next_cycle <= SAMPLE_LAST);
             buf_en       <= next_read_left != 2'd0;
-            dac_rst      <= next_active && next_blanking && next_cycle <= DAC_RESET_LAST;
+            dac_rst_inactive <= !(waiting || next_active && next_blanking && next_cycle <= DAC_RESET_LAST);
         end
     end
 
-    assign rst = !rst_inactive;
+    assign rst     = !rst_inactive;
+    assign smp     = !smp_inactive;
+    assign dac_rst = !dac_rst_inactive;
 
 endmodule

@@ -37,8 +37,9 @@ def test_known_case_gives_known_ratio():
     ktc = K * 298.15 * 2e-12 + K * 298.15 / 1e-11 * (2e-12) ** 2
     flicker = 1e-22 * T ** 2 * (math.log(1 / (math.pi * T)) + 1.5 - EULER - math.log(2))
     # the OTA's current through the front end over the window, then its voltage once at the
-    # sample and once frozen at the reset; only the buffer's generators count on the bus
-    ota = 0.05 * QJ2 + (2e-12 ** 2 * (20e-9) ** 2 + 3e-12 ** 2 * (30e-9) ** 2) * BAND
+    # sample; all that is on sum in reset, frozen once; only the buffer's generators on the bus
+    ota = 0.05 * QJ2 + 2e-12 ** 2 * (20e-9) ** 2 * BAND
+    frozen = 3e-12 ** 2 * ((30e-9) ** 2 + (1e-9) ** 2) * BAND
     buffer = 2e-12 ** 2 * (40e-9) ** 2 * BAND
     assert values["share_mn1_thermal"] == pytest.approx(0.25, rel=0.01)
     assert values["share_mn1_flicker"] == pytest.approx(flicker / QJ2, rel=0.01)
@@ -46,7 +47,10 @@ def test_known_case_gives_known_ratio():
     assert values["share_ktc"] == pytest.approx(ktc / QJ2, rel=0.01)
     assert values["share_ota"] == pytest.approx(ota / QJ2, rel=0.01)
     assert values["share_buffer"] == pytest.approx(buffer / QJ2, rel=0.01)
-    expected = math.sqrt(0.25 + 0.10 + (flicker + ktc + ota + buffer) / QJ2)
+    assert values["share_reset_frozen"] == pytest.approx(frozen / QJ2, rel=0.01)
+    # the pixel's switch is printed, and left out of the ratio
+    assert values["share_pixel_switch_not_counted"] == pytest.approx(1.0, rel=0.01)
+    expected = math.sqrt(0.25 + 0.10 + (flicker + ktc + ota + frozen + buffer) / QJ2)
     assert values["ratio"] == pytest.approx(expected, rel=0.01)
     assert values["q_johnson_fc"] == pytest.approx(0.826, rel=0.01)
 
@@ -101,6 +105,7 @@ def test_generators_that_miss_the_total_fail(tmp_path):
     shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
     rows = [line.split() for line in (tmp_path / "noise_front.txt").read_text().split("\n") if line.strip()]
     kept = [row[:6] + row[8:] for row in rows]
+    assert len(kept[0]) == len(rows[0]) - 2
     (tmp_path / "noise_front.txt").write_text("\n".join(" ".join(row) for row in kept) + "\n")
     code, values, error = run(tmp_path)
     assert code != 0 and "ratio" not in values and "total" in error

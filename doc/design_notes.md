@@ -3,6 +3,34 @@
 Each entry is a failure met while building the channel, with its cause and
 the fix. Figures are from the schematic at tt unless a corner is named.
 
+## Front end and DACs
+
+**MP1's bulk on det bootstrapped the bias gate.** det moves from blanking into
+the row, and the gate follows it through MP1's well, so code 0 landed 0.4 V
+above vtop and missed ss_cold. Fix: MP1's bulk to vdda; the remaining
+bootstrap is 0.01 to 0.06 V.
+
+**No offset trim code at one of ss_cold and ff_hot.** The top plate is reset
+while the load switch is open, so MN1's source and drain sit at vss and at
+ff_hot its channel is inverted; once a row lifts its source by 1/3 V, code 0
+lands 0.1 to 0.35 V above vtop. With the MSB array swinging vss to VCM, ff_hot
+needed vtop below 0.61 V and ss_cold above 0.62 V, and a divider of vdda or VCM
+moves 20 % the wrong way between them. Fix: the offset MSB array swings vss to
+vdda, the LSB units are doubled so the LSB span and its 1.2 kΩ tap stay near
+14 uA, and vtop = 0.165 vdda, chosen from a sweep at both corners. Trim codes
+now sit at 19 % (ff_hot) and 81 % (ss_cold) of full scale.
+
+**Reset switch leakage.** The PMOS half of the top-plate reset T-gate leaks
+1.3 pA through its well junction at ff_hot, 0.4 mV of droop over a frame on
+the offset gate. Fix: an NMOS-only reset switch (2.4 fA).
+
+**Negative LSB steps in the dac bench.** The 13.6 kΩ bias LSB tap, shared by
+two DACs, did not settle in 100 ns per code. Fix: the bench gives each DAC its
+own references and 500 ns per code.
+
+**Offset code search oscillated** and produced array codes above 127. Fix:
+secant steps on ln(i_load/i_det), with the code clamped to 0..12827.
+
 ## Integrator and S/H buffer
 
 **OTA gain 84 dB.** NMOS cascodes at L = 0.5 um (gm·ro about 50) and folding
@@ -48,6 +76,34 @@ plate goes to vcm, a 1e12 H inductor across C_int closes the loop at DC only,
 and the bench pins the C_sh top plate through 1 GΩ (1 TΩ left it 0.57 V off
 int at ff_hot, against the switch leakage).
 
+## Level shifters, bias and sequencer
+
+**Shifter bench thresholds.** `meas ... val={vdd/2}` failed, since parameters
+are not vectors inside `.control`. Fix: thresholds from `let` on the supply
+vectors, substituted with `$&`.
+
+**Flop outputs undriven after mapping.** Yosys's `check` saw every flop
+output as undriven after `dfflibmap`, as it did not know the cells' pin
+directions. Fix: `read_liberty -lib` before synthesis.
+
+**Netlist pin order.** Yosys's `write_spice` gives the Liberty pin order and
+no supply pins. Fix: `flow/spice_from_yosys.py` writes each instance in the
+order of the kit's cell SPICE, from the JSON netlist.
+
+**Bias current spread.** Each 5 uA sink is VCM over an rppd resistor less an
+NMOS gate-source voltage, so it is 3.58, 5.00 and 6.76 uA at ss_cold, tt and
+ff_hot. The OTA and the buffer meet their rows over that spread; a
+resistor forced to VCM by a small amplifier would halve it.
+
+**Transistor-level sequencer stops at a clock edge.** ngspice stops with
+"timestep too small, trouble with node clk" after 1 to 10 us of a run; a
+plain chain of 60 of the kit's dfrbpq flops stops the same way at 9.6 us, so
+it is neither the sequencer's logic nor its sources. Tried without success:
+reltol 1e-3 with KLU, 50 fF on clk, the trapezoidal method, a buf_8 clock
+driver, a smooth clock edge, itl4 = 100, a 50 Ω and 1 pF clock, 2 fF on every
+net, gmin 1e-10 with rshunt 1e10, and rshunt 1e12 (which passed 6 us but not
+the whole run).
+
 ## Channel benches
 
 **Bolometer model returned NaN in the operating point.** During gmin and
@@ -77,3 +133,17 @@ transistors, 508 capacitor units) took 60 to 170 s, and a search needs 10 to
 12 of them. Fix: a search run uses a 10-cycle blanking row (the top plates
 need only their reset, not a whole row), which halves it; the judged runs
 keep the full blanking row and the 16.7 ms hold.
+
+**Judged trim runs lose the top-plate charge in ngspice.** After blanking and a
+16.7 ms hold, the bias gate had risen 34 mV and the offset gate 4.5 mV at tt,
+and the judged residuals came out near +1 V against 2 mV in the search. The
+hold has no physical cause for it: an operating point puts the reset switch's
+leakage at 0.2 fA (tt) to 2 fA (ff_hot), a microvolt over the frame. A probe
+of the reset switch on one large cap_cmim holds to 5 uV; the same switch on
+254 unit cap_cmim, or on 254 plain 55 mΩ + 24 fF branches (the cap_cmim
+subcircuit's series resistor), drifts 19 to 126 mV over 16.7 ms, with a
+sign and size that change with the step limit (2 to 1000 us), the
+integration method and the matrix solver (KLU 3 to 126 mV). It is round-off
+in the floating node's 254 stiff branches (55 mΩ against femtofarads), not a
+leakage. No fix yet: the trim row stays open, and the droop is to be taken
+from the leakage in an operating point instead of a 16.7 ms transient.
