@@ -28,7 +28,48 @@ every strobe through 33 level shifters.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn yet), from
+`signoff run signoff/channel.toml` on a clean clone, 2026-12-19, at the
+corners of `signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V
+−20 °C, ff_hot 3.6 V 85 °C). "Worst" is the worst corner; mismatch rows are
+the worst of 20 fixed-seed samples at tt. Rows not met are in
+`signoff/pending` with their reasons.
+
+| row | figure | limit | worst | at | status |
+|---|---|---|---|---|---|
+| function_tt | channel.gain_ratio | 0.8 to 1.2 | none | tt | open: the whole-channel run is stopped for CI time |
+| function | channel.gain_ratio | 0.8 to 1.2 | none | all | open, as above |
+| noise | noise.ratio | ≤ 0.75 | 1.131 | ss_cold | open (0.730 tt, 0.693 ff_hot) |
+| noise_stretch | noise.ratio | ≤ 0.6 | 1.131 | ss_cold | stretch, not met |
+| trim | trim.residual_mv | ≤ 50 mV | 1889 mV | ff_hot | open (113 tt, 96 ss_cold) |
+| dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 1.000 | all | met |
+| dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9998 | ff_hot | met |
+| dac_offset_msb_monotonic | dac.offset_msb_min_step | > 0 | 1.000 | all | met |
+| dac_offset_lsb_monotonic | dac.offset_lsb_min_step | > 0 | 0.9999 | ff_hot | met |
+| dac_bias_overlap | dac.bias_overlap | ≤ 0.9 | 0.784 | ss_cold | met |
+| dac_offset_overlap | dac.offset_overlap | ≤ 0.9 | 0.788 | ss_cold | met |
+| dac_bias_msb_monotonic_mc | dac.bias_msb_min_step | > 0 | 0.964 | tt, 20 samples | met |
+| dac_bias_lsb_monotonic_mc | dac.bias_lsb_min_step | > 0 | 0.929 | tt, 20 samples | met |
+| dac_offset_msb_monotonic_mc | dac.offset_msb_min_step | > 0 | 0.968 | tt, 20 samples | met |
+| dac_offset_lsb_monotonic_mc | dac.offset_lsb_min_step | > 0 | 0.985 | tt, 20 samples | met |
+| dac_bias_overlap_mc | dac.bias_overlap | ≤ 0.9 | 0.817 | tt, 20 samples | met |
+| dac_offset_overlap_mc | dac.offset_overlap | ≤ 0.9 | 0.814 | tt, 20 samples | met |
+| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0017 % | ss_cold | met |
+| settle | settle.t_settle_ns | ≤ 100 ns | 55.4 ns | ss_cold, 85 °C | met |
+| power_off | power.off_mw | ≤ 0.4 mW | none | tt | open: the sequencer's own run stops at a clock edge; the analog part alone draws 0.248 mW |
+| power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; the analog part alone draws 2.25 mW in the slot |
+| stability_integrator | stability.int_pm_deg | ≥ 60° | 70.8° | ff_hot | met |
+| stability_buffer | stability.buf_pm_deg | ≥ 60° | 62.6° | ff_hot | met |
+| model_agreement | model.agree_pct | ≤ 5 % | none | | open: no model yet |
+| nedt | model.nedt_mk | ≤ 72 mK | none | | stretch, no model yet |
+| logic_bench, logic_bench_checks, logic_reset | logic.* | | none | | open: no logic bench yet |
+| flow_* | flow.* | | none | | open: no flow script yet |
+
+The noise ratio at tt splits into shares of the Johnson power (0.83 fC) as
+follows: MN1 thermal 0.234, MN1 flicker 0.014, MP1 0.066, OTA 0.097, frozen
+at the reset 0.049, kT/C 0.014, buffer in its slot 0.049, references 0.008.
+The offset DAC's top-plate kT/C, one draw a frame and not counted by the
+row, is 1.6 fC at tt.
 
 ## Design notes in brief
 
@@ -70,7 +111,10 @@ On a fresh machine two commands do all the set-up:
 | `make channel` | installs the Python packages, synthesizes the sequencer and runs the whole channel at typical, printing its figures |
 | `make test` | the same installs and build, then the unit tests, `signoff run signoff/channel.toml` whole, and the open items |
 
-`.ci/run` runs `make test` after installing whatever a machine lacks. CI_TIME
+`.ci/run` runs `make test` after installing whatever a machine lacks. On
+8 cores it took 42 minutes on a clean clone (2026-12-19, with the
+whole-channel bench stopped at 40 minutes); it now stops that bench at 25
+minutes.
 
 ## Layout of the repository
 

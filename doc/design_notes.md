@@ -145,5 +145,28 @@ subcircuit's series resistor), drifts 19 to 126 mV over 16.7 ms, with a
 sign and size that change with the step limit (2 to 1000 us), the
 integration method and the matrix solver (KLU 3 to 126 mV). It is round-off
 in the floating node's 254 stiff branches (55 mΩ against femtofarads), not a
-leakage. No fix yet: the trim row stays open, and the droop is to be taken
-from the leakage in an operating point instead of a 16.7 ms transient.
+leakage. Fix: the trim bench takes each top plate's leakage from an
+operating point at the hold state (the plate held at its reset level by an
+ideal source, whose current is the leakage), and a hold row injects what
+that leakage carries in 16.7 ms.
+
+**Top-plate leakage breaks the trim row.** That operating point gives 4 pA
+into the bias top plate and -1.3 pA out of the offset top plate at tt, and
+19 pA and 5.6 pA at ff_hot, where the plan counted on femtoamperes of
+junction leakage. The directions match gate current in the kit's model:
+MP1's gate sits 2.5 V below its well (bulk on vdda, chosen against the
+bootstrap above), MN1's 0.5 V above its bulk, on 5120 and 20480 um². Over a
+frame the bias gate moves 5 mV at tt and 25 mV at ff_hot, which is 0.5 %
+and more of the detector current, and the judged residuals come to 113, 96
+and 1889 mV at tt, ss_cold and ff_hot against 50 mV. Not fixed yet; the
+candidates are a larger bias top plate, a lower gate-to-well voltage on MP1
+(a separate well bias), or a code search made at the row's place in the
+frame, since a fixed droop at a fixed row is a trimmable offset.
+
+**Whole-channel run too slow for CI.** With the sequencer as transistors the
+channel runs at about 2 CPU-minutes per simulated microsecond (about 1000
+time points a microsecond at 0.2 s each); the analog part alone with bench
+strobes takes 150 points a microsecond, and the sequencer alone 115. Every
+clock edge forces short steps on the whole matrix. The 31 us function run
+takes about an hour, so the function rows stay open; the power bench runs the
+analog part and the sequencer apart and adds their supply power.
