@@ -169,4 +169,8 @@ time points a microsecond at 0.2 s each); the analog part alone with bench
 strobes takes 150 points a microsecond, and the sequencer alone 115. Every
 clock edge forces short steps on the whole matrix. The 31 us function run
 takes about an hour, so the function rows stay open; the power bench runs the
-analog part and the sequencer apart and adds their supply power.
+analog part and the sequencer apart and adds their supply power. The
+sequencer's own run then stopped at 4 us at a clock edge even with 10 fF on
+every node (the 60-flop chain had passed 30 us with it), so the power rows
+stay open too, with the analog part's 0.248 mW (buffer off) and 2.25 mW (in
+the slot) at tt.
