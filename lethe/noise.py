@@ -36,12 +36,8 @@ def _loglog(f_new, f, density_sq):
     return np.exp(np.interp(np.log(f_new), np.log(f), np.log(density_sq)))
 
 
-def window_charge_sq(f, density, t_window, f_low=F_LOW):
-    """Charge variance (C^2) from an amplitude density (A/sqrt(Hz)) given at frequencies f.
-
-    The density is taken straight on log-log axes between points and flat past
-    the last one; a white tail above the sweep adds S/(2 pi^2 f_max).
-    """
+def checked(f, density, f_low):
+    """Frequencies and amplitude densities as arrays, or NoiseInputError if they can't be integrated."""
     f = np.asarray(f, dtype=float)
     density = np.asarray(density, dtype=float)
     if f.ndim != 1 or f.shape != density.shape or len(f) < 2:
@@ -54,6 +50,16 @@ def window_charge_sq(f, density, t_window, f_low=F_LOW):
         raise NoiseInputError("a noise density is negative")
     if f[0] > f_low * 1.0001:
         raise NoiseInputError(f"the spectrum starts at {f[0]:g} Hz, above {f_low:g} Hz")
+    return f, density
+
+
+def window_charge_sq(f, density, t_window, f_low=F_LOW):
+    """Charge variance (C^2) from an amplitude density (A/sqrt(Hz)) given at frequencies f.
+
+    The density is taken straight on log-log axes between points and flat past
+    the last one; a white tail above the sweep adds S/(2 pi^2 f_max).
+    """
+    f, density = checked(f, density, f_low)
     if t_window <= 0:
         raise NoiseInputError("the window must be positive")
     power = np.maximum(density ** 2, 1e-300)
@@ -75,16 +81,7 @@ def window_charge_sq(f, density, t_window, f_low=F_LOW):
 
 def band_power(f, density, f_low=F_LOW):
     """Variance (V^2) of an amplitude density over the sweep from f_low up, taken once: no window, no tail."""
-    f = np.asarray(f, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if f.ndim != 1 or f.shape != density.shape or len(f) < 2:
-        raise NoiseInputError("a spectrum needs two or more points, one density for each frequency")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density))):
-        raise NoiseInputError("a spectrum holds a value that is not a number")
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0) or np.any(density < 0):
-        raise NoiseInputError("frequencies must be positive and rising, densities not negative")
-    if f[0] > f_low * 1.0001:
-        raise NoiseInputError(f"the spectrum starts at {f[0]:g} Hz, above {f_low:g} Hz")
+    f, density = checked(f, density, f_low)
     grid = np.logspace(math.log10(f_low), math.log10(f[-1]), max(int(math.log10(f[-1] / f_low) * 400), 2))
     return float(np.trapezoid(_loglog(grid, f, np.maximum(density ** 2, 1e-300)), grid))
 
