@@ -108,7 +108,7 @@ On a fresh machine two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make channel` | installs the Python packages, synthesizes the sequencer and runs the whole channel at typical, printing its figures |
+| `make channel` | installs the Python packages, synthesizes the sequencer and runs the whole-channel bench at typical; the run needs about an hour and the bench's 25-minute cap stops it first for now (see `signoff/pending`) |
 | `make test` | the same installs and build, then the unit tests, `signoff run signoff/channel.toml` whole, and the open items |
 
 `.ci/run` runs `make test` after installing whatever a machine lacks. On
