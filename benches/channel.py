@@ -49,7 +49,7 @@ def channel_deck(header, netlist, bias, offset, celsius, rows=2):
              f'.include "{bench.ROOT}/build/sequencer/sequencer.spice"',
              f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vcmx vcmx 0 {vdd/2}", "Rcm vcmx vcm 1k",
-             f"Xdut vdda vddd 0 clk rst_n fsync lsync {slot} {codes} vcm det bus row_en row_enb channel",
+             f"Xdut vdda vddd 0 clk rst_n fsync lsync {slot} {codes} vcm column det bus row_en row_enb channel",
              "Cbus bus 0 5p", *bench.COLUMN,
              "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100",
              "* ngspice needs these to pass the standard cells' clock edges (lethe/bench.py)",

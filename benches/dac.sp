@@ -142,8 +142,7 @@ Rcode code_s code 1k
 XBR gbias code code code code code code code code code code code code code code rst range_bias_vtop vdda range_bias_lsbl vdda 0 bias_dac
 XOR goffset code code code code code code code code code code code code code code rst range_offset_vtop range_offset_lsbh 0 vdda 0 offset_dac
 XBD vdda pixel bolometer r25=100k shunt=1
-XSW pixel row_enb det vdda sg13_hv_pmos w=20u l=0.45u
-XIN det gbias sum vdda cg_input
+XIN pixel det gbias sum row_enb vdda cg_input
 XLD sum goffset row_en 0 offset_load
 Vsum sumx vcm 0
 Rsum sumx sum 100

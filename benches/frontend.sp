@@ -74,12 +74,10 @@ Rol5 ol5_s ol5 1k
 Vol6 ol6_s 0 pwl(0 0 11u 0 11.001u {vdd*(floor(offset_lsb/64)-2*floor(offset_lsb/128))})
 Rol6 ol6_s ol6 1k
 
-* detector and its row switch, with ammeters for the two currents
+* detector on the column, with ammeters for the two currents
 Videt vdda bolo_top 0
 XBD bolo_top pixel bolometer r25=100k shunt=1
-XSW pixel row_enb det vdda sg13_hv_pmos w=20u l=0.45u
-
-XIN det gbias sum vdda cg_input
+XIN pixel det gbias sum row_enb vdda cg_input
 Viload sum load_sum 0
 XLD load_sum goffset row_en 0 offset_load
 XBDAC gbias bm0 bm1 bm2 bm3 bm4 bm5 bm6 bl0 bl1 bl2 bl3 bl4 bl5 bl6 rst bias_vtop vdda bias_lsbl vdda 0 bias_dac

@@ -11,8 +11,8 @@ Rcm vcmr vcm 1k
 Xbias vcm vdda 0 ibo ibb bias
 
 * MP1 and MN1 on sum as loads, biased off so only the test current reaches C_int
-Xdet vdda det bolometer r25=100k shunt=1
-Xcg det vdda sum vdda cg_input
+Xdet vdda column bolometer r25=100k shunt=1
+Xcg column det vdda sum 0 vdda cg_input
 Xload sum gate_n 0 0 offset_load r25=100k
 Rgn vcm gate_n 1k
 

@@ -109,12 +109,12 @@ Bpinni gni pinn i = v(gni, pinn) * 1e-12
 * the pixel array's, not the channel's: its noise is printed apart and left out of the ratio
 Vdetf vdda topf 0
 XBf topf pf bolometer r25=100k shunt=1
-XRSf detf 0 pf vdda sg13_hv_pmos w=2u l=0.4u
-Ccolf detf 0 0.5p
+XRSf colf 0 pf vdda sg13_hv_pmos w=2u l=0.4u
+Ccolf colf 0 0.5p
 Vdeti vdda topi 0
 XBi topi pi bolometer r25=100k shunt=1
-XRSi deti 0 pi vdda sg13_hv_pmos w=2u l=0.4u
-Ccoli deti 0 0.5p
+XRSi coli 0 pi vdda sg13_hv_pmos w=2u l=0.4u
+Ccoli coli 0 0.5p
 
 * copy F: the OTA as a follower holds the summing node at VCM plus its own noise, as the
 * integrator's loop does; v(meas) is the current it feeds in, so the OTA's noise reaches it
@@ -122,7 +122,7 @@ Ccoli deti 0 0.5p
 Rcmf vcmx vcmf 1k
 XBIASF vcmf vdda 0 ibof ibbf bias
 XOTAF vcmf hold hold ibof vdda 0 ota_fc
-XF vdda 0 vcmf detf sumf gpf gnf rowf drstf kf0 kf1 kf2 kf3 kf4 kf5 kf6 kf7 kf8 kf9 kf10 kf11 kf12 kf13 kf14 kf15 kf16 kf17 kf18 kf19 kf20 kf21 kf22 kf23 kf24 kf25 kf26 kf27 front_end
+XF vdda 0 vcmf colf detf sumf gpf gnf rowf rowbf drstf kf0 kf1 kf2 kf3 kf4 kf5 kf6 kf7 kf8 kf9 kf10 kf11 kf12 kf13 kf14 kf15 kf16 kf17 kf18 kf19 kf20 kf21 kf22 kf23 kf24 kf25 kf26 kf27 front_end
 Vsense hold held 0
 Vac held sumf dc 0 ac 1
 Hmeas meas 0 Vsense 1
@@ -137,7 +137,7 @@ XOTAC vcmc innc outc iboc vdda 0 ota_fc
 * copy I: the integrator closed, the S/H and the buffer onto 5 pF
 Rcmi vcmx vcmi 1k
 XBIASI vcmi vdda 0 iboi ibbi bias
-XFI vdda 0 vcmi deti sumi gpi gni rowi drsti ki0 ki1 ki2 ki3 ki4 ki5 ki6 ki7 ki8 ki9 ki10 ki11 ki12 ki13 ki14 ki15 ki16 ki17 ki18 ki19 ki20 ki21 ki22 ki23 ki24 ki25 ki26 ki27 front_end
+XFI vdda 0 vcmi coli deti sumi gpi gni rowi rowbi drsti ki0 ki1 ki2 ki3 ki4 ki5 ki6 ki7 ki8 ki9 ki10 ki11 ki12 ki13 ki14 ki15 ki16 ki17 ki18 ki19 ki20 ki21 ki22 ki23 ki24 ki25 ki26 ki27 front_end
 * reset closed while the gate pins are searched, so copy I can sink any imbalance
 Vrst rstl 0 {vddd}
 Vsmp smpl 0 {vddd}

@@ -9,9 +9,9 @@ Vcmr vcmr 0 dc {vdd/2} ac 0
 Rcm vcmr vcm 1k
 Xbias vcm vdda 0 ibo ibb bias
 
-* front end: shunted detector, MP1, MN1 with its row switch on
-Xdet vdda det bolometer r25=100k shunt=1
-Xcg det gate_p sum vdda cg_input
+* front end: shunted detector, column switch and MP1, MN1 with its row switch on
+Xdet vdda column bolometer r25=100k shunt=1
+Xcg column det gate_p sum 0 vdda cg_input
 Xload sum gate_n row_en 0 offset_load r25=100k
 Vrow row_en 0 {vdd}
 * DAC outputs: top plates (17 pF, 40 pF estimated) held at mid-range

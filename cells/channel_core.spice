@@ -1,5 +1,5 @@
 * Column channel, analog part: front end, integrator, S/H buffer and the 33 level shifters
-.subckt channel_core vdda vddd vss vcm det bus row_en row_enb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 dac_rst_l row_en_l rst_l smp_l buf_en_l r25=100k
+.subckt channel_core vdda vddd vss vcm column det bus row_en row_enb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 dac_rst_l row_en_l rst_l smp_l buf_en_l r25=100k
 
 * code bits to 3.3 V
 XLC0 c0 k0 kb0 vddd vdda vss level_shifter
@@ -42,7 +42,7 @@ XLbuf_en buf_en_l en enb vddd vdda vss level_shifter
 XBIAS vcm vdda vss ibo ibb bias
 
 * front end into the summing node
-XFE vdda vss vcm det sum gate_p gate_n row_en drst k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 front_end r25={r25}
+XFE vdda vss vcm column det sum gate_p gate_n row_en row_enb drst k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 front_end r25={r25}
 
 * reset integrator and sample-and-hold onto the bus
 XINT sum int vcm irst irstb ibo vdda vss integrator

@@ -1,5 +1,5 @@
 * Front end: detector interface, offset load, both DACs and their reference taps
-.subckt front_end vdda vss vcm det sum gate_p gate_n row_en drst k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 r25=100k
+.subckt front_end vdda vss vcm column det sum gate_p gate_n row_en row_enb drst k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 r25=100k
 
 * reference taps
 XREFS vdda vcm vss bias_lsbl bias_vtop offset_lsbh offset_vtop refs
@@ -9,8 +9,8 @@ XBDAC gate_p k7 k8 k9 k10 k11 k12 k13 k0 k1 k2 k3 k4 k5 k6 drst bias_vtop vdda b
 * offset DAC on MN1's gate: code[27:21] MSB array, code[20:14] LSB array
 XODAC gate_n k21 k22 k23 k24 k25 k26 k27 k14 k15 k16 k17 k18 k19 k20 drst offset_vtop offset_lsbh vss vdda vss offset_dac
 
-* detector interface and offset load into the summing node
-XINPUT det gate_p sum vdda cg_input
+* column switch, detector interface and offset load into the summing node
+XINPUT column det gate_p sum row_enb vdda cg_input
 XLOAD sum gate_n row_en vss offset_load r25={r25}
 
 * summing node wiring from MP1 and MN1 to the OTA

@@ -48,11 +48,10 @@ def includes(header, netlist):
 COLUMN = [
     "* bus termination at the readout's input",
     "Rbus bus vcmx 100meg",
-    "* column line to the pixels, with its leakage; the channel's row_en switch joins it to det",
+    "* column line to the pixels, with its leakage; the channel's column switch joins it to det",
     "Ccolumn column 0 0.5p",
     "Rcolumn column vdda 10g",
     "Rdet det vdda 10g",
-    "XE column row_enb det vdda sg13_hv_pmos w=2u l=0.4u",
 ]
 
 
@@ -78,7 +77,7 @@ def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
         "Vddd vddd 0 {vddd}",
         "Vcmx vcmx 0 {vdd/2}",
         "Rcm vcmx vcm 1k",
-        f"Xcore vdda vddd 0 vcm det bus row_en row_enb {codes} dac_rst_l row_en_l rst_l smp_l buf_en_l channel_core",
+        f"Xcore vdda vddd 0 vcm column det bus row_en row_enb {codes} dac_rst_l row_en_l rst_l smp_l buf_en_l channel_core",
         f"Cbus bus 0 {bus_pf}p",
         *COLUMN,
     ]
