@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/channel.toml
 export TMPDIR ?= /tmp
 
-.PHONY: deps sequencer channel test pytest signoff pending clean
+.PHONY: deps sequencer channel power channel-transistor test pytest signoff pending clean
 
 # signoff runs on the EDA Python, which must have numpy too
 EDA_PYTHON ?= /opt/eda/bin/python3
@@ -13,14 +13,26 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(EDA_PYTHON) -c 'import numpy' 2>/dev/null || $(EDA_PYTHON) -m pip install --quiet --disable-pip-version-check numpy==2.2.6
 
-# synthesized sequencer on the kit's stdcell SPICE, never committed
-sequencer: build/sequencer/sequencer.spice
-build/sequencer/sequencer.spice: rtl/sequencer.sv flow/synth_sequencer.ys flow/synth_sequencer.sh
+# synthesized sequencer, never committed: its transistor view on the kit's stdcell SPICE,
+# and its co-simulation view (gate-level netlist in Icarus by d_cosim)
+SEQUENCER := build/sequencer/sequencer.spice build/sequencer/sequencer_cosim.spice build/sequencer/sequencer_cosim
+sequencer: $(SEQUENCER)
+$(SEQUENCER) &: rtl/sequencer.sv flow/synth_sequencer.ys flow/synth_sequencer.sh flow/spice_from_yosys.py \
+		flow/sequencer_cosim.v flow/cosim_view.py
 	bash flow/synth_sequencer.sh
 
-# the whole channel at typical, with its figures
+# the whole channel at typical, with its figures (sequencer co-simulated)
 channel: deps sequencer
 	signoff sim $(CONFIG) channel --corner tt
+
+# power over a row at typical
+power: deps sequencer
+	signoff sim $(CONFIG) power --corner tt
+
+# the same benches with the sequencer as transistors; not in CI, each stopped at its bench's minutes
+channel-transistor: deps sequencer
+	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) channel --corner tt
+	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) power --corner tt
 
 # what CI runs: unit tests, then the whole sign-off, then the open items
 test: deps sequencer pytest signoff pending
@@ -37,3 +49,30 @@ pending:
 
 clean:
 	rm -rf build spec
+
+# ---- records outside CI: trim under mismatch, crossed corners
+CROSSINGS := ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,sf,fs,ss_cold_bcs,ff_hot_wcs
+SHIFTER_CROSSINGS := $(CROSSINGS),shift_1v08_3v6,shift_1v32_3v0
+# the noise bench takes 15 to 25 minutes a corner
+NOISE_CROSSINGS ?= $(CROSSINGS)
+CELL_STATE = cells of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells || echo ', with uncommitted changes')
+
+.PHONY: trim-mc crossed
+
+trim-mc: deps
+	mkdir -p build/records
+	-set -o pipefail; signoff sim corners/trim_mc.toml trim --corner tt --samples 5 -j 2 --out build/records/trim_mc \
+		| tee build/records/trim_mc.log
+
+# a missed row still leaves its figures in the log, so the doc is written either way
+crossed: deps
+	mkdir -p build/records
+	-set -o pipefail; signoff sim corners/crossed.toml shifter --corner $(SHIFTER_CROSSINGS) -j 2 \
+		--out build/records/crossed_shifter | tee build/records/crossed_shifter.log
+	-set -o pipefail; signoff sim corners/crossed.toml stability settle dac linearity --corner $(CROSSINGS) -j 2 \
+		--out build/records/crossed_blocks | tee build/records/crossed_blocks.log
+	-set -o pipefail; signoff sim corners/crossed.toml noise --corner $(NOISE_CROSSINGS) -j 2 \
+		--out build/records/crossed_noise | tee build/records/crossed_noise.log
+	$(PYTHON) flow/crossed_doc.py corners/crossed.limits.toml "make crossed NOISE_CROSSINGS=$(NOISE_CROSSINGS)" \
+		"$$(date -u +%F)" "$(CELL_STATE)" build/records/crossed_*.log > build/records/crossed_corners.md
+	cp build/records/crossed_corners.md doc/crossed_corners.md

@@ -1,14 +1,19 @@
-"""Whole channel with its sequencer as transistors: gain of two pixels 100 mK apart, and power.
+"""Whole channel (cells/channel.spice) with its sequencer: gain of two pixels 100 mK apart, and power.
 
 The codes for the nominal pixel are searched first on the analog part alone
 (bias for 1.000 V across the pixel, offset for int back at mid-scale). The
 whole channel then runs blanking and two rows: pixel A, then pixel B 100 mK
 warmer, each at its frame-periodic thermal state. The bus is read at the end
 of each read slot.
+
+The sequencer runs by d_cosim (its gate-level netlist in Icarus); with
+LETHE_SEQUENCER=transistor it runs on the kit's standard cells as transistors.
 """
 
 import argparse
 import os
+import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -36,7 +41,37 @@ def logic_source(name, points, high="{vddd}"):
     return [f"V{name} {name}_s 0 pwl({' '.join(pairs)})", f"R{name} {name}_s {name} 100"]
 
 
-def channel_deck(header, netlist, bias, offset, celsius, rows=2):
+STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+VIEWS = ("cosim", "transistor")
+
+
+def sequencer_lines(view):
+    """The sequencer's view: co-simulated gate-level netlist, or the kit's cells as transistors."""
+    if view == "cosim":
+        return [f'.include "{bench.ROOT}/build/sequencer/sequencer_cosim.spice"']
+    if view != "transistor":
+        raise ValueError(f"sequencer view {view!r} is not one of {VIEWS}")
+    return [f'.include "{bench.ROOT}/build/sequencer/sequencer.spice"',
+            f'.include "{os.environ["PDK_ROOT"]}/{STDCELL_SPICE}"',
+            "* ngspice needs these to pass the standard cells' clock edges (lethe/bench.py)",
+            *bench.LOGIC_OPTIONS]
+
+
+def search_options(view):
+    """Options of the code searches: the judged run's, so both see the same circuit."""
+    return bench.LOGIC_OPTIONS if view == "transistor" else ()
+
+
+def search_stop(measures):
+    """A search run ends just after its last measured instant: the row's end, where every code bit
+    and strobe switches at once, adds nothing to a search and once stopped ngspice there."""
+    instants = [float(value) for line in measures for value in re.findall(r"\b(?:at|to)=([-+0-9.eE]+)", line)]
+    if not instants:
+        raise ValueError(f"no measured instant in {measures}")
+    return max(instants) + 50e-9
+
+
+def channel_deck(header, netlist, bias, offset, celsius, rows=2, view="cosim", sequencer=None):
     row = timing.ROW * timing.PERIOD
     start_a, start_b = FIRST_EDGE + row, FIRST_EDGE + 2 * row
     stop = (start_b if rows == 2 else start_a) + row + 50e-9
@@ -46,14 +81,11 @@ def channel_deck(header, netlist, bias, offset, celsius, rows=2):
     codes = " ".join(f"bias_code_{bit}" for bit in range(14)) + " " + " ".join(f"offset_code_{bit}" for bit in range(14))
     lines = ["* whole channel", bench.includes(header, netlist),
              f'.include "{bench.ROOT}/cells/channel.spice"',
-             f'.include "{bench.ROOT}/build/sequencer/sequencer.spice"',
-             f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
+             *(sequencer or sequencer_lines(view)),
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vcmx vcmx 0 {vdd/2}", "Rcm vcmx vcm 1k",
              f"Xdut vdda vddd 0 clk rst_n fsync lsync {slot} {codes} vcm column det bus row_en row_enb channel",
              "Cbus bus 0 5p", *bench.COLUMN,
-             "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100",
-             "* ngspice needs these to pass the standard cells' clock edges (lethe/bench.py)",
-             *bench.LOGIC_OPTIONS]
+             "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100"]
     lines += logic_source("rst_n", [(0.32e-6, 1)])
     lines += logic_source("fsync", [(FIRST_EDGE - 50e-9, 1), (FIRST_EDGE + 50e-9, 0)])
     lines += logic_source("lsync", sorted([(start - 50e-9, 1) for start in (FIRST_EDGE, start_a, start_b)]
@@ -100,8 +132,9 @@ def sequencer_deck(header, netlist, bias, offset):
              "Vddd vddd 0 {vddd}",
              f"Xseq clk rst_n fsync lsync {slot} {codes} {' '.join(outputs)} vddd 0 sequencer",
              "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100",
-             "* ngspice needs these to pass the standard cells' clock edges (lethe/bench.py)",
-             *bench.LOGIC_OPTIONS, ".options reltol=1e-3"]
+             "* ngspice needs these to pass the standard cells' clock edges (lethe/bench.py); with gear it",
+             "* stopped at a clock edge at 4 us, with trap it passed (doc/design_notes.md)",
+             *bench.LOGIC_OPTIONS, ".options method=trap"]
     # a level shifter's input inverter and its wiring: 5 fF
     lines += [f"Cload_{name} {name} 0 5f" for name in outputs]
     lines += logic_source("rst_n", [(0.32e-6, 1)])
@@ -120,71 +153,138 @@ def sequencer_deck(header, netlist, bias, offset):
     return "\n".join(lines) + "\n"
 
 
-def power(one, header, netlist, folder, celsius, vdd, vddd):
-    """Power over a row: the analog part with bench strobes (through its own level shifters) and the
-    sequencer alone at transistor level, added; each from its own transient."""
+def gain_figures(got):
+    """Bus step over the step that the integrated detector-current step makes on nominal C_int."""
+    step = got["bus_b"] - got["bus_a"]
+    expected = (got["qb"] - got["qa"]) / C_INT
+    if expected == 0:
+        raise ValueError("the two pixels carried the same charge")
+    # more detector current pulls int, and so the bus, down
+    return {"bus_a": got["bus_a"], "bus_b": got["bus_b"], "bus_step_mv": step * 1e3,
+            "expected_step_mv": -expected * 1e3, "gain_ratio": -step / expected}
+
+
+def supply_mw(got, phase, vdd, vddd):
+    """Power from both supplies over a phase; the supply sources deliver -i."""
+    return -(got[f"ia_{phase}"] * vdd + got[f"id_{phase}"] * vddd) * 1e3
+
+
+COSIM_VIEW = "build/sequencer/sequencer_cosim.spice"
+LIBERTY = "build/sequencer/sg13g2_stdcell_typ_1p20V_25C.lib"
+NETLIST_V = "build/sequencer/sequencer.v"
+
+
+def cosim_view_with_vcd(folder):
+    """The co-simulation view, its Icarus run told to dump the netlist's activity (+vcd) into folder."""
+    text = open(os.path.join(bench.ROOT, COSIM_VIEW)).read()
+    text, found = re.subn(r'sim_args=\["([^"]+)"\]', r'sim_args=["\1" "+vcd"]', text)
+    if found != 1:
+        raise ValueError(f"{COSIM_VIEW} has {found} d_cosim sim_args, not one")
+    stale = os.path.join(folder, "sequencer.vcd")
+    if os.path.exists(stale):
+        os.remove(stale)
+    path = os.path.join(folder, "sequencer_cosim_vcd.spice")
+    with open(path, "w") as out:
+        out.write(text)
+    return [f'.include "{path}"']
+
+
+def report_power_w(text):
+    """Total power in watts from OpenSTA's report_power."""
+    found = re.search(r"(?m)^Total\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s", text)
+    if not found:
+        raise ValueError("no Total row in the report_power output")
+    return float(found.group(4))
+
+
+def sta_estimate_mw(folder):
+    """report_power of the netlist (typical Liberty) with the activity of the run's VCD."""
+    vcd = os.path.join(folder, "sequencer.vcd")
+    if not os.path.exists(vcd):
+        raise bench.RunError(f"the co-simulated run wrote no {vcd}")
+    env = dict(os.environ, LIBERTY=os.path.join(bench.ROOT, LIBERTY), NETLIST=os.path.join(bench.ROOT, NETLIST_V),
+               VCD=vcd, SCOPE="sequencer_cosim/logic_netlist")
+    done = subprocess.run(["sta", "-no_init", "-exit", os.path.join(bench.ROOT, "flow/sequencer_power.tcl")],
+                          capture_output=True, text=True, env=env, cwd=folder, timeout=600)
+    with open(os.path.join(folder, "sta_power.log"), "w") as out:
+        out.write(done.stdout + done.stderr)
+    if done.returncode != 0 or "Annotated" not in done.stdout:
+        raise bench.RunError(f"report_power failed; see {folder}/sta_power.log")
+    return report_power_w(done.stdout) * 1e3
+
+
+def offset_start(celsius):
+    """First two offset codes for the nominal pixel, on lines through the codes found at tt (7248),
+    ss_cold (10408) and ff_hot (2348); they only shorten the search."""
+    guess = 7248 - (70 if celsius < 25 else 82) * (celsius - 25)
+    guess = int(min(max(round(guess), 0), trim.LAST - 200))
+    return guess, guess + 200
+
+
+def power(one, header, netlist, folder, celsius, vdd, vddd, view):
+    """Power over a pixel row. The analog supplies come from the whole channel with its sequencer
+    co-simulated. The logic's share needs the sequencer alone at transistor level (view
+    'transistor'), which does not finish in CI's time (doc/design_notes.md); the co-simulated run's
+    activity gives OpenSTA's estimate of it in every view."""
     bias, _, _ = bench.find_bias(one, celsius, tolerance=0.02)
-    offset, _, _ = bench.find_offset(one, celsius, bias, NOMINAL, tolerance=0.3)
-    rows = [("blank", 0), ("pixel", timing.code_word(*trim.split(bias), *trim.split(offset)))]
-    row = timing.starts(rows, timing.ROW)[1] * timing.PERIOD
-    period = timing.PERIOD
-    measures = [f".meas tran ia_off avg i(vdda) from={row + 1 * period:.9g} to={row + 95 * period:.9g}",
-                f".meas tran id_off avg i(vddd) from={row + 1 * period:.9g} to={row + 95 * period:.9g}",
-                f".meas tran ia_on avg i(vdda) from={row + 95 * period:.9g} to={row + 98 * period:.9g}",
-                f".meas tran id_on avg i(vddd) from={row + 95 * period:.9g} to={row + 98 * period:.9g}"]
-    analog = bench.run(bench.core_deck(header, netlist, rows, {1: bench.pixel(NOMINAL, celsius)}, measures,
-                                       timing.ROW, title="power, analog part"), folder, "power_analog")
-    logic = bench.run(sequencer_deck(header, netlist, bias, offset), folder, "power_sequencer")
-    # supply sources deliver -i
-    analog_off = -analog["ia_off"] * vdd - analog["id_off"] * vddd
-    analog_on = -analog["ia_on"] * vdd - analog["id_on"] * vddd
+    offset, _, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=offset_start(celsius), tolerance=0.3)
     print(f"bias_code = {bias}")
     print(f"offset_code = {offset}")
-    print(f"analog_off_mw = {analog_off * 1e3:.5g}")
-    print(f"sequencer_off_mw = {-logic['iseq_off'] * vddd * 1e3:.5g}")
-    print(f"off_mw = {(analog_off - logic['iseq_off'] * vddd) * 1e3:.5g}")
-    print(f"on_mw = {(analog_on - logic['iseq_on'] * vddd) * 1e3:.5g}")
+    whole = bench.run(channel_deck(header, netlist, bias, offset, celsius, rows=1, sequencer=cosim_view_with_vcd(folder)),
+                      folder, "power_channel")
+    analog = {phase: supply_mw(whole, phase, vdd, vddd) for phase in ("off", "on")}
+    print(f"analog_off_mw = {analog['off']:.5g}")
+    print(f"analog_on_mw = {analog['on']:.5g}")
+    print(f"logic_sta_estimate_mw = {sta_estimate_mw(folder):.5g}")
+    if view != "transistor":
+        return
+    logic = bench.run(sequencer_deck(header, netlist, bias, offset), folder, "power_sequencer")
+    logic_mw = {phase: -logic[f"iseq_{phase}"] * vddd * 1e3 for phase in ("off", "on")}
+    print(f"sequencer_off_mw = {logic_mw['off']:.5g}")
+    print(f"sequencer_on_mw = {logic_mw['on']:.5g}")
+    print(f"off_mw = {analog['off'] + logic_mw['off']:.5g}")
+    print(f"on_mw = {analog['on'] + logic_mw['on']:.5g}")
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--figures", choices=("gain", "power"), default="gain")
     figures = parser.parse_args().figures
+    view = os.environ.get("LETHE_SEQUENCER", "cosim")
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder, celsius = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_TEMP"])
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     count = [0]
+    # power's whole-channel run is co-simulated in every view, and its searches with it
+    search_view = "cosim" if figures == "power" else view
 
     def one(rows, pixels, measures):
         count[0] += 1
         return bench.run(bench.core_deck(header, netlist, rows, pixels, measures, title="code search",
-                                         options=bench.LOGIC_OPTIONS), folder, f"search{count[0]:02d}")
+                                         stop=search_stop(measures), options=search_options(search_view)),
+                         folder, f"search{count[0]:02d}")
 
     if figures == "power":
-        power(one, header, netlist, folder, celsius, vdd, vddd)
+        power(one, header, netlist, folder, celsius, vdd, vddd, view)
         return 0
 
     # the gain needs int well inside its swing, not exactly at mid-scale
-    bias, bias_miss, _ = bench.find_bias(one, celsius, tolerance=0.003)
-    offset, offset_miss, _ = bench.find_offset(one, celsius, bias, NOMINAL, tolerance=0.05)
+    bias, _, _ = bench.find_bias(one, celsius, tolerance=0.003)
+    offset, offset_miss, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=offset_start(celsius), tolerance=0.05)
     print(f"bias_code = {bias}")
     print(f"offset_code = {offset}")
     print(f"search_residual_mv = {offset_miss * 1e3:.4g}")
+    print(f"search_runs = {count[0]}")
 
-    got = bench.run(channel_deck(header, netlist, bias, offset, celsius), folder, "channel")
-    step = got["bus_b"] - got["bus_a"]
-    expected = (got["qb"] - got["qa"]) / C_INT
-    print(f"bus_a = {got['bus_a']:.6g}")
-    print(f"bus_b = {got['bus_b']:.6g}")
-    print(f"bus_step_mv = {step * 1e3:.5g}")
-    print(f"expected_step_mv = {-expected * 1e3:.5g}")
-    print(f"gain_ratio = {-step / expected:.5g}")
+    got = bench.run(channel_deck(header, netlist, bias, offset, celsius, view=view), folder, "channel")
+    for name, value in gain_figures(got).items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.RunError, trim.SearchError, KeyError) as error:
+    except (bench.RunError, trim.SearchError, KeyError, ValueError) as error:
         print(f"channel: {error!r}", file=sys.stderr)
         sys.exit(1)

@@ -1,13 +1,23 @@
 * noise: electronics noise over the 8.3 us window, referred to integrator charge
-* Method: .noise estimates, as ngspice has no periodic noise analysis and its devices are silent
-* in transient. In copy F the OTA, as a follower, holds the summing node at VCM; the current it
-* feeds in is the current noise into the integrator, which the post script integrates with
-* |sin(pi f T)/(pi f)|^2 from 1 Hz. The OTA's own noise on that node is taken once more, at the
-* sample. Copy I closes the integrator and gives the OTA's noise on sum when rst opens and the
-* buffer's noise on the bus in its slot, each taken once. kT/C of the C_int reset and of the S/H
-* come from the netlist's capacitances. Bolometers are shunted and noiseless, top plates are pinned
-* by noiseless paths of over 1 Tohm at gate voltages searched so that the op shows 1.000 V across the
-* detector and the load current within 1 % of it, as a code within one LSB would.
+* Method. ngspice has no periodic noise analysis and its devices are silent in transient, so each
+* term is a .noise estimate at the instant or over the window where it acts, counted once:
+* - window: copy I integrating with smp closed; a front-end generator's noise on hold times
+*   2 pi f C_int is the current it puts on C_int through the loop and the S/H, integrated with
+*   |sin(pi f T)/(pi f)|^2 from 1 Hz. What rises above its flat low-frequency level is counted
+*   at both ends of the window there, so half of it is kept: the end at rst's fall is the reset
+*   term's. For MN1 that rise is its noise above the source corner, printed apart.
+* - sample: the same state; the white noise of the OTA and the rest of the integrator on hold,
+*   times C_int^2 (noise gain 1 + C_sum/C_int included), flat below 1/T, where its rise is the
+*   current it drives through the front end's conductance, counted in copy F's window.
+* - OTA flicker: copy F, a follower that holds the front end: once on its output times C_int^2,
+*   and through the front end over the window.
+* - reset: copy I in reset, smp open; the white part of Q = (C_int + C_sum) v(sum) - C_int v(int),
+*   frozen when rst opens. It holds the reset switch's kT/C; flicker is left to the window.
+* - S/H kT/C from the netlist's C_sh; the buffer's own generators on the bus in its slot.
+* Probes check that a fully-on hv switch and the kit's poly resistors give kT/C on 10 pF.
+* Bolometers are shunted and noiseless; top plates are pinned by noiseless paths of over 1 Tohm
+* at gate voltages searched so that the op shows 1.000 V across the detector and the load current
+* within 1 % of it, as a code within one LSB would.
 .include ../cells/offset_load.spice
 .include ../cells/bias_dac.spice
 .include ../cells/offset_dac.spice
@@ -105,20 +115,20 @@ Bpinnf gnf pinn i = v(gnf, pinn) * 1e-12
 Bpinpi gpi pinp i = v(gpi, pinp) * 1e-12
 Bpinni gni pinn i = v(gni, pinn) * 1e-12
 
-* detector bolometers, shunted (noiseless), behind their pixel's closed row switch. The switch is
-* the pixel array's, not the channel's: its noise is printed apart and left out of the ratio
+* detector bolometers, shunted (noiseless), behind their pixel's closed select switch. The switch
+* is the pixel array's, not the channel's: its noise is printed apart and left out of the ratio.
+* 24/0.4 um is the size the array needs for a share of 0.05 or less at ff_hot
 Vdetf vdda topf 0
 XBf topf pf bolometer r25=100k shunt=1
-XRSf colf 0 pf vdda sg13_hv_pmos w=2u l=0.4u
+XRSf colf 0 pf vdda sg13_hv_pmos w=24u l=0.4u ng=2
 Ccolf colf 0 0.5p
 Vdeti vdda topi 0
 XBi topi pi bolometer r25=100k shunt=1
-XRSi coli 0 pi vdda sg13_hv_pmos w=2u l=0.4u
+XRSi coli 0 pi vdda sg13_hv_pmos w=24u l=0.4u ng=2
 Ccoli coli 0 0.5p
 
-* copy F: the OTA as a follower holds the summing node at VCM plus its own noise, as the
-* integrator's loop does; v(meas) is the current it feeds in, so the OTA's noise reaches it
-* through the front end's output conductance and C_sum, and is weighted over the window
+* copy F: the OTA as a follower holds the summing node at VCM; v(meas) is the current it feeds
+* into the front end, v(hold) its own noise
 Rcmf vcmx vcmf 1k
 XBIASF vcmf vdda 0 ibof ibbf bias
 XOTAF vcmf hold hold ibof vdda 0 ota_fc
@@ -149,10 +159,33 @@ XINTI sumi inti vcmi irst irstb iboi vdda 0 integrator
 XSHI inti busi smp smpb en enb ibbi vdda 0 sh_buffer
 Cintw inti 0 0.2p
 Cbus busi 0 5p
-* DC servo across C_int: noiseless, DC gain 1e5 and 1 pA/V into sum, loop gain 1e-5 at 1 Hz
-Bservo_in 0 servo i = (v(inti) - v(vcmi)) * 1e-3 - v(servo) * 1e-8
-Cservo servo 0 1
-Bservo 0 sumi i = v(servo) * 1e-12
+* DC path across C_int: 1e12 H, noiseless, closes the loop at DC only (corner 0.1 Hz, 1 % of
+* C_int's current at 1 Hz). A servo in its place left the integrating op ill-conditioned: at tt it
+* failed gmin and source stepping
+Lcint inti sumi 1e12
+* test current into sum, off except for its own .ac: C_int as the loop sees it
+Iloop 0 sumi dc 0 ac 0
+* charge frozen on sum when rst opens, in volts on 1 pF; gains set once C_sum is known
+Eqs qs 0 sumi 0 1
+Eqi q qs inti 0 -1
+
+* noise probes: each device alone charges 10 pF from a stiff level, so it must give kT/C
+Vprobe_p vprobe_p 0 {vdd - 1}
+XPRP vprobe_p 0 probe_p vdda sg13_hv_pmos w=4u l=0.4u
+Cprobe_p probe_p 0 10p
+Vprobe_n vprobe_n 0 {vdd/2}
+XPRN vprobe_n vdda probe_n 0 sg13_hv_nmos w=2u l=0.45u
+Cprobe_n probe_n 0 10p
+Vprobe_r vprobe_r 0 {vdd/2}
+XPRR vprobe_r probe_r 0 rppd w=0.5u l=100u b=0
+Cprobe_r probe_r 0 10p
+XPRH vprobe_r probe_h 0 rhigh w=0.5u l=15u b=0
+Cprobe_h probe_h 0 10p
+* their sum through noiseless gains, for one sweep
+Eprobe1 ps1 0 probe_p 0 1
+Eprobe2 ps2 ps1 probe_n 0 1
+Eprobe3 ps3 ps2 probe_r 0 1
+Eprobe4 probe ps3 probe_h 0 1
 
 * bolometer temperature for the Johnson reference
 Btemp tb 0 v = temper + 273.15
@@ -162,14 +195,52 @@ Rtemp tb 0 1meg noisy=0
 * parked buffer's sources; 4kT/1e12 is far below any source counted here
 .options rshunt=1e12
 
+* start of the operating point: without it every op takes dynamic gmin stepping, about a minute.
+* The shifters of rst, smp and en change state during the run and are left out
+.nodeset v(ibof)={vdd-0.93} v(iboc)={vdd-0.93} v(iboi)={vdd-0.93} v(ibbi)={vdd-0.75}
++ v(xotaf.tail)={vdd/2+0.65} v(xotaf.x1)={vdd-0.43} v(xotaf.x2)={vdd-0.43} v(xotaf.pb)={vdd-1.22} v(xotaf.pc)={vdd-1.45}
++ v(xotaf.fold1)=0.49 v(xotaf.fold2)=0.49 v(xotaf.nb)=0.49 v(xotaf.vbn)=1.0 v(xotaf.vcn)=1.29
++ v(xotac.tail)={vdd/2+0.65} v(xotac.x1)={vdd-0.43} v(xotac.x2)={vdd-0.43} v(xotac.pb)={vdd-1.22} v(xotac.pc)={vdd-1.45}
++ v(xotac.fold1)=0.49 v(xotac.fold2)=0.49 v(xotac.nb)=0.49 v(xotac.vbn)=1.0 v(xotac.vcn)=1.29
++ v(xinti.xloop.xota.tail)={vdd/2+0.65} v(xinti.xloop.xota.x1)={vdd-0.43} v(xinti.xloop.xota.x2)={vdd-0.43} v(xinti.xloop.xota.pb)={vdd-1.22} v(xinti.xloop.xota.pc)={vdd-1.45}
++ v(xinti.xloop.xota.fold1)=0.49 v(xinti.xloop.xota.fold2)=0.49 v(xinti.xloop.xota.nb)=0.49 v(xinti.xloop.xota.vbn)=1.0 v(xinti.xloop.xota.vcn)=1.29
++ v(pf)={vdd-1} v(pi)={vdd-1} v(colf)={vdd-1.005} v(coli)={vdd-1.005} v(detf)={vdd-1.01} v(deti)={vdd-1.01}
++ v(xf.xload.drain)={vdd/2} v(xfi.xload.drain)={vdd/2} v(xf.xload.source)=0.3 v(xfi.xload.source)=0.3
++ v(sumi)={vdd/2} v(inti)={vdd/2} v(xinti.xloop.load)={vdd/2} v(xshi.hold)={vdd/2} v(busi)={vdd/2}
++ v(xshi.xbuf.d1)={vdd-0.76} v(xshi.xbuf.n1)={vdd-0.76} v(xshi.xbuf.d6)={vdd/2} v(xshi.xbuf.d7)={vdd/2}
++ v(xshi.xbuf.tail)={vdd/2-0.85} v(xshi.xbuf.tn)={vdd/2-0.85} v(xshi.xbuf.vbn)=0.78
++ v(xlsf0.x)={vdd} v(xlsf0.y)=0 v(xlsf1.x)={vdd} v(xlsf1.y)=0 v(xlsf2.x)={vdd} v(xlsf2.y)=0
++ v(xlsf3.x)={vdd} v(xlsf3.y)=0 v(xlsf4.x)={vdd} v(xlsf4.y)=0 v(xlsf5.x)={vdd} v(xlsf5.y)=0
++ v(xlsf6.x)=0 v(xlsf6.y)={vdd} v(xlsf7.x)={vdd} v(xlsf7.y)=0 v(xlsf8.x)={vdd} v(xlsf8.y)=0
++ v(xlsf9.x)={vdd} v(xlsf9.y)=0 v(xlsf10.x)={vdd} v(xlsf10.y)=0 v(xlsf11.x)={vdd} v(xlsf11.y)=0
++ v(xlsf12.x)={vdd} v(xlsf12.y)=0 v(xlsf13.x)=0 v(xlsf13.y)={vdd} v(xlsf14.x)={vdd} v(xlsf14.y)=0
++ v(xlsf15.x)={vdd} v(xlsf15.y)=0 v(xlsf16.x)={vdd} v(xlsf16.y)=0 v(xlsf17.x)={vdd} v(xlsf17.y)=0
++ v(xlsf18.x)={vdd} v(xlsf18.y)=0 v(xlsf19.x)={vdd} v(xlsf19.y)=0 v(xlsf20.x)=0 v(xlsf20.y)={vdd}
++ v(xlsf21.x)={vdd} v(xlsf21.y)=0 v(xlsf22.x)={vdd} v(xlsf22.y)=0 v(xlsf23.x)={vdd} v(xlsf23.y)=0
++ v(xlsf24.x)={vdd} v(xlsf24.y)=0 v(xlsf25.x)={vdd} v(xlsf25.y)=0 v(xlsf26.x)={vdd} v(xlsf26.y)=0
++ v(xlsf27.x)=0 v(xlsf27.y)={vdd} v(xldf.x)={vdd} v(xldf.y)=0 v(xlrf.x)=0 v(xlrf.y)={vdd}
++ v(xlsi0.x)={vdd} v(xlsi0.y)=0 v(xlsi1.x)={vdd} v(xlsi1.y)=0 v(xlsi2.x)={vdd} v(xlsi2.y)=0
++ v(xlsi3.x)={vdd} v(xlsi3.y)=0 v(xlsi4.x)={vdd} v(xlsi4.y)=0 v(xlsi5.x)={vdd} v(xlsi5.y)=0
++ v(xlsi6.x)=0 v(xlsi6.y)={vdd} v(xlsi7.x)={vdd} v(xlsi7.y)=0 v(xlsi8.x)={vdd} v(xlsi8.y)=0
++ v(xlsi9.x)={vdd} v(xlsi9.y)=0 v(xlsi10.x)={vdd} v(xlsi10.y)=0 v(xlsi11.x)={vdd} v(xlsi11.y)=0
++ v(xlsi12.x)={vdd} v(xlsi12.y)=0 v(xlsi13.x)=0 v(xlsi13.y)={vdd} v(xlsi14.x)={vdd} v(xlsi14.y)=0
++ v(xlsi15.x)={vdd} v(xlsi15.y)=0 v(xlsi16.x)={vdd} v(xlsi16.y)=0 v(xlsi17.x)={vdd} v(xlsi17.y)=0
++ v(xlsi18.x)={vdd} v(xlsi18.y)=0 v(xlsi19.x)={vdd} v(xlsi19.y)=0 v(xlsi20.x)=0 v(xlsi20.y)={vdd}
++ v(xlsi21.x)={vdd} v(xlsi21.y)=0 v(xlsi22.x)={vdd} v(xlsi22.y)=0 v(xlsi23.x)={vdd} v(xlsi23.y)=0
++ v(xlsi24.x)={vdd} v(xlsi24.y)=0 v(xlsi25.x)={vdd} v(xlsi25.y)=0 v(xlsi26.x)={vdd} v(xlsi26.y)=0
++ v(xlsi27.x)=0 v(xlsi27.y)={vdd} v(xldi.x)={vdd} v(xldi.y)=0 v(xlri.x)=0 v(xlri.y)={vdd}
+
+.csparam gate_p_guess = {0.89 + (vdd - 3.0) * 1.19}
 .control
 set wr_vecnames
 set wr_singlescale
 * Each analysis makes a new plot, so values that must outlive one are kept in shell variables.
 
 * bias gate: 1.000 V across the detector, by secant steps
-set g0 = 1.4
-set g1 = 1.5
+* first guesses from the searched gates at ss_cold (0.89 V) and tt (1.25 V)
+set g0 = "$&gate_p_guess"
+let g = $g0 + 0.02
+set g1 = "$&g"
 alter vpinp dc = $g0
 op
 let e = v(vdda) - v(pf) - 1
@@ -195,8 +266,8 @@ while $&go
 end
 
 * offset gate: load current equal to the detector's
-set h0 = 0.9
-set h1 = 1.0
+set h0 = 0.95
+set h1 = 0.96
 alter vpinn dc = $h0
 op
 let d = i(vsense)
@@ -264,6 +335,7 @@ ac lin 1 10k 10k
 let c_ota_in = abs(imag(i(vinn))) / 62831.853
 let c_sum = $c_front + c_ota_in
 print c_ota_in c_sum
+set c_sum = "$&c_sum"
 alter vinn acmag = 0
 alter iinj acmag = 1
 ac lin 1 10k 10k
@@ -276,33 +348,53 @@ let c_int = @c.xinti.xloop.xci.c1[capacitance]
 let c_sh = @c.xshi.xcs.c1[capacitance]
 let t_window = 8.3e-6
 print c_int c_sh t_window
+set c_int = "$&c_int"
 
-* copy F: current into the held summing node
+* probes: every device's noise charges its own 10 pF
+noise v(probe) vac dec 10 1 1g 1
+setplot previous
+wrdata noise_probe.txt all
+
+* copy F: current into the held summing node, and the OTA's noise on it
 noise v(meas) vac dec 10 1 1g 1
 setplot previous
 wrdata noise_front.txt all
-
-* copy F: the OTA's noise on the held node, for the sample
 noise v(hold) vac dec 10 1 1g 1
 setplot previous
 wrdata noise_hold.txt all
 
-* copy I integrating, smp closed: the buffer on the bus
+* copy I integrating, smp closed and the buffer in its slot
 alter vrst dc = 0
 op
 let int_offset_mv = 1000 * (v(inti) - v(vcmi))
 print int_offset_mv
 let vh = v(vddd)
 set vh = "$&vh"
+
+* C_int as the loop sees it: a current into sum over the voltage it leaves on hold
+alter iloop acmag = 1
+ac lin 1 1k 1k
+let c_int_loop = 1 / (6283.1853 * abs(v(xshi.hold)))
+print c_int_loop
+alter iloop acmag = 0
+
+* the front end over the window and the integrator at the sample, on hold; the buffer on the bus
+noise v(xshi.hold) vac dec 10 1 1g 1
+setplot previous
+wrdata noise_int.txt all
 noise v(busi) vac dec 10 1 1g 1
 setplot previous
 wrdata noise_bus.txt all
 
-* copy I in reset, smp open: the OTA's noise on sum, frozen when rst opens
+* copy I in reset, smp open: the charge frozen on sum when rst opens
+let gain_sum = ($c_int + $c_sum) * 1e12
+let gain_int = -$c_int * 1e12
+alter eqs gain = $&gain_sum
+alter eqi gain = $&gain_int
 alter vrst dc = $vh
 alter vsmp dc = 0
 alter ven dc = 0
-noise v(sumi) vac dec 10 1 1g 1
+noise v(q) vac dec 10 1 1g 1
 setplot previous
 wrdata noise_rst.txt all
 .endc

@@ -1,5 +1,5 @@
-* sequencer on the kit's standard cells, strobes through level shifters
-.include $ROOT/build/sequencer/sequencer.spice
+* sequencer's gate-level netlist (d_cosim in Icarus), strobes through level shifters
+.include $ROOT/build/sequencer/sequencer_cosim.spice
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -8,11 +8,6 @@ Vddd vddd 0 {vddd}
 * rows); edge c is at 50 ns + c * 100 ns. Inputs change 50 ns before an edge.
 * The lsync pulses at cycles 1 (no blanking yet) and 153 (mid row) must be
 * ignored.
-
-* Logic levels only, so a looser reltol. The kit's cells stop ngspice at a
-* clock edge (timestep too small) unless every node carries some capacitance:
-* 10 fF on every node, and 1 Tohm for the nodes that float inside a cell.
-.options reltol=1e-3 cshunt=1e-14 rshunt=1e12
 
 * clock and controls, 1 ns edges through 1 kohm
 Vclk clk_src 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)
@@ -142,6 +137,8 @@ let half_a = v(vdda)[0] / 2
 meas tran row_en_rise trig v(clk) val=$&half_d rise=105 targ v(hv_row_en) val=$&half_a rise=1
 meas tran row_en_fall trig v(clk) val=$&half_d rise=199 targ v(hv_row_en) val=$&half_a fall=1
 let seq_strobe_delay_ns = 1e9 * max(row_en_rise, row_en_fall)
+* printed now: linearize starts a new plot without it
+print seq_strobe_delay_ns
 
 linearize
 let half = v(vdda)[0] / 2
@@ -162,9 +159,11 @@ let at_b1 = c - blank1
 let e_dac_load = (c eq pixel1) or (c eq pixel2)
 let e_row_en = (in_p1 and (at_p1 ge 1) and (at_p1 le 94)) or (in_p2 and (at_p2 ge 1) and (at_p2 le 94))
 let e_rst = not ((in_p1 and (at_p1 ge 10) and (at_p1 le 93)) or (in_p2 and (at_p2 ge 10) and (at_p2 le 93)))
-let e_smp = (in_p1 and (at_p1 ge 83) and (at_p1 le 92)) or (in_p2 and (at_p2 ge 83) and (at_p2 le 92))
+* from reset until the first blanking row, rst, smp and dac_rst are high
+let waiting = c lt blank1
+let e_smp = waiting or (in_p1 and (at_p1 ge 83) and (at_p1 le 92)) or (in_p2 and (at_p2 ge 83) and (at_p2 le 92))
 let e_buf_en = ((at_p2 ge 10) and (at_p2 le 12)) or ((at_p2 ge 97) and (at_p2 le 99))
-let e_dac_rst = (at_b1 ge 0) and (at_b1 le 98)
+let e_dac_rst = waiting or ((at_b1 ge 0) and (at_b1 le 98))
 
 * expected code bits: {offset, bias} of the first set in row 103, inverted from row 203
 compose code_a values 0 0 1 1 1 0 1 0 0 1 0 1 0 1 1 1 0 0 0 1 0 1 1 0 1 0 1 0
@@ -190,6 +189,6 @@ foreach name dac_load row_en rst smp buf_en dac_rst code_0 code_1 code_2 code_3 
     echo wrong edges on $name
   end
 end
-print seq_errors seq_edges_checked seq_strobe_delay_ns samples
+print seq_errors seq_edges_checked samples
 .endc
 .end

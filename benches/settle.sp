@@ -44,13 +44,31 @@ Rfol vfol fin 1k
 Xfol fin fout fout fon fonb ibb3 vdda 0 miller_buf
 Cfol fout 0 5p
 
-* level shifter latches start in the state of their inputs
+* level shifter latches start in the state of their inputs, both buffers near their levels
+* (parked, and on as a follower); without this the op fell back to a transient at ss_cold
 .nodeset v(xlsmp.x)=0 v(xlsmp.y)={vdd} v(xlpre.x)=0 v(xlpre.y)={vdd} v(xlen.x)={vdd} v(xlen.y)=0
++ v(xlfol.x)=0 v(xlfol.y)={vdd} v(ibb)={vdd-0.8} v(ibb3)={vdd-0.8} v(xsh.hold)={vdd/2}
++ v(xsh.xbuf.d1)={vdd-0.03} v(xsh.xbuf.n1)={vdd-0.8} v(xsh.xbuf.tail)=1.14 v(xsh.xbuf.d6)={vdd}
++ v(xsh.xbuf.d7)=0 v(xsh.xbuf.tn)=0 v(xsh.xbuf.vbn)=0.8
++ v(xfol.d1)={vdd-0.8} v(xfol.n1)={vdd-0.8} v(xfol.d6)={vdd/2} v(xfol.d7)={vdd/2} v(xfol.tail)=0.63
++ v(xfol.tn)=0.63 v(xfol.vbn)=0.8 v(fout)={vdd/2}
 
 .csparam vcm_c = {vdd/2}
 .csparam vddd_c = {vddd}
 .control
 save v(bus) v(eni) i(vddb) v(fin) v(fout)
+* follower error at VCM - 0.5 V and VCM + 0.5 V; these operating points
+* also hold the parked buffer, with no shunt on any node
+alter vfol dc = $&vcm_c - 0.5
+op
+let follow_err_lo_mv = 1e3*(v(fout) - v(fin))
+print follow_err_lo_mv
+alter vfol dc = $&vcm_c + 0.5
+op
+let follow_err_hi_mv = 1e3*(v(fout) - v(fin))
+print follow_err_hi_mv
+alter vfol dc = $&vcm_c
+
 * rising step: bus from VCM - 1 V
 tran 0.1n 1.8u 0 0.2n
 meas tran t_en when v(eni) = $&vddd_c/2 rise = 1
@@ -93,15 +111,5 @@ print slew_fall_vus
 let t_settle_ns = max($rise_ns, t_fall_ns)
 print t_settle_ns
 
-* follower error at VCM - 0.5 V and VCM + 0.5 V; these operating points
-* also hold the parked buffer, with no shunt on any node
-alter vfol dc = $&vcm_c - 0.5
-op
-let follow_err_lo_mv = 1e3*(v(fout) - v(fin))
-print follow_err_lo_mv
-alter vfol dc = $&vcm_c + 0.5
-op
-let follow_err_hi_mv = 1e3*(v(fout) - v(fin))
-print follow_err_hi_mv
 .endc
 .end

@@ -1,20 +1,10 @@
-"""Trim bench: per-pixel offset codes by secant search, judged after a frame's hold.
-
-Runs the analog channel (channel_core) with bench strobes through its level
-shifters. The bias code is searched first for 1.000 V across the nominal
-pixel; then each pixel at -10 % and +10 % of nominal gets its offset code right
-after the top-plate reset. Two judged runs, one for each order, run blanking,
-a hold, and both pixels.
-
-The frame's droop is applied as charge: an operating point at the hold state
-gives the leakage into each top plate, and the hold row injects what that
-leakage carries in 16.7 ms. A 16.7 ms transient is not used, because ngspice's
-round-off on the 254 unit capacitors of a floating top plate moves it by 19 to
-126 mV over a frame, four orders above the physical droop.
-"""
+"""Trim bench: offset codes at the pixel's place in the frame, judged in both orders."""
 
 import os
+import re
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -22,84 +12,245 @@ from lethe import bench, timing, trim  # noqa: E402
 
 NOMINAL = 100e3
 FRAME = 16.7e-3
-PLATES = {"bias": ("xcore.gate_p", "xcore.xfe.bias_vtop"), "offset": ("xcore.gate_n", "xcore.xfe.offset_vtop")}
-SCALES = {"p10": 1.1, "m10": 0.9}
+WARMER = 5.0
+SCALES = {"m10": 0.9, "p10": 1.1}
+ORDERS = (("m10", "p10"), ("p10", "m10"))
+PLATES = {"bias": "xcore.gate_p", "offset": "xcore.gate_n"}
+# devices with a DC path into each plate: (instance, terminal current into the device). The
+# frame's droop is their current at the row's code; the current of a source pinning the plate is
+# no measure of it, as it sums 254 branches of cap_cmim's 55 mohm series resistor and reads 3 to
+# 35 pA of round-off that moves with gmin and abstol, against 0.2 to 3 fA in the devices
+LEAKS = {"bias": [("n.xcore.xfe.xinput.xm1.nsg13_hv_pmos", "ige"), ("n.xcore.xfe.xbdac.xrn.nsg13_hv_nmos", "ide")],
+         "offset": [("n.xcore.xfe.xload.xm1.nsg13_hv_nmos", "ige"), ("n.xcore.xfe.xodac.xrn.nsg13_hv_nmos", "ide")]}
+# the bias search only; an offset residual near zero moved by 5 to 14 mV at tt with reltol 1e-3,
+# so the offset searches keep the project's options
+LOOSE_OPTIONS = (".options reltol=1e-3",)
+HOLD_CYCLE = 98.5   # code latched, rst high, row_en low
+TOLERANCE = 0.002
+MOVES = 2           # code moves a pair may take after its first run
+EARLY = 10          # cycles after rst falls: int's early step stands in for a residual past a rail
+PLATE_CYCLE = 0.9   # plate settled at its code, before row_en
+
+
+def word(bias, offset):
+    return timing.code_word(*trim.split(bias), *trim.split(offset))
+
+
+def search_measures(name, rows, row):
+    start = timing.starts(rows, bench.SHORT_BLANK)[row] * timing.PERIOD
+    at = start + (bench.RELEASE + EARLY) * timing.PERIOD - 2e-9
+    return [*bench.residual_measures(name, rows, row, bench.SHORT_BLANK),
+            f".meas tran {name}_early find v(xcore.int) at={at:.9g}"]
+
+
+def offset_value(code):
+    offset = code >> 14
+    return (offset >> 7) * trim.MSB_STEP + (offset & 127)
+
+
+def plate_measures(rows):
+    starts = timing.starts(rows, bench.SHORT_BLANK)
+    lines = []
+    for row, (kind, _) in enumerate(rows):
+        if kind == "pixel":
+            at = (starts[row] + PLATE_CYCLE) * timing.PERIOD
+            lines += [f".meas tran plate_{name}_{row} find v({node}) at={at:.9g}" for name, node in PLATES.items()]
+    return lines
+
+
+def droop_sources(rows, charges):
+    """A current into each plate just before each pixel row, carrying that row's frame of leakage
+    less what the plate already holds. charges: {row: {plate: coulomb}}."""
+    starts = timing.starts(rows, bench.SHORT_BLANK)
+    lines = []
+    for name, node in PLATES.items():
+        points, held = ["0 0"], 0.0
+        for row in sorted(charges):
+            begin, end = (starts[row] - 0.9) * timing.PERIOD, (starts[row] - 0.1) * timing.PERIOD
+            current = (charges[row][name] - held) / (end - begin - 1e-9)
+            held = charges[row][name]
+            points += [f"{begin:.9g} 0", f"{begin + 1e-9:.9g} {current:.6g}", f"{end - 1e-9:.9g} {current:.6g}",
+                       f"{end:.9g} 0"]
+        lines.append(f"Idroop_{name} 0 {node} pwl({' '.join(points)})")
+    return lines
+
+
+def warm_header(header, folder):
+    text = open(header).read()
+    found = re.search(r"(?m)^\.temp\s+([-+0-9.eE]+)\s*$", text)
+    if not found:
+        raise bench.RunError(f"no .temp line in {header}")
+    warm = text[:found.start()] + f".temp {float(found.group(1)) + WARMER:g}" + text[found.end():]
+    path = os.path.join(folder, "header_warm.spice")
+    with open(path, "w") as out:
+        out.write(warm)
+    return path
 
 
 def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder, celsius = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_TEMP"])
-    count = [0]
+    count, levels, lock, printing = [0], {}, threading.Lock(), threading.Lock()
 
-    def one(rows, pixels, measures, blank_cycles=bench.SHORT_BLANK, max_step=100e-9, stop=None):
-        count[0] += 1
-        text = bench.core_deck(header, netlist, rows, pixels, measures, blank_cycles, max_step, "trim run", stop)
-        return bench.run(text, folder, f"run{count[0]:02d}")
+    def say(line):
+        with printing:
+            print(line, flush=True)
 
-    bias, bias_miss, _ = bench.find_bias(one, celsius)
+    def run_name():
+        with lock:
+            count[0] += 1
+            return f"run{count[0]:02d}"
+
+    def one(rows, pixels, measures, judged=False, loose=False):
+        measures = list(measures) + plate_measures(rows)
+        options = (f".save {' '.join(f'v({node})' for node in PLATES.values())}",) + (LOOSE_OPTIONS if loose else ())
+        stop = trim.last_instant(measures) + 50e-9
+        text = bench.core_deck(header, netlist, rows, pixels, measures, bench.SHORT_BLANK, 100e-9,
+                               "trim judged run" if judged else "trim search run", stop, options)
+        got = bench.run(text, folder, run_name())
+        for row, (kind, code) in enumerate(rows):
+            if kind == "pixel":
+                levels[code] = {name: got[f"plate_{name}_{row}"] for name in PLATES}
+        return got
+
+    def plate_level(code):
+        """Plate levels measured at a code, or at the nearest offset code run with the same bias code
+        (a code that a pair has just moved to); a few mV on the pin change the leakage by little."""
+        if code in levels:
+            return levels[code]
+        near = [other for other in levels if other & 0x3FFF == code & 0x3FFF]
+        if not near:
+            raise bench.RunError(f"no plate level measured near code word {code}")
+        return levels[min(near, key=lambda other: abs(offset_value(other) - offset_value(code)))]
+
+    def leakage(codes, head):
+        """{code word: {plate: A into the plate}} from one operating point per code at the hold state."""
+        found = {}
+        for code in codes:
+            rows = [("pixel", code)]
+            text = "\n".join([f"* top-plate leakage, code word {code}", bench.includes(head, netlist),
+                              bench.fixture({}, rows)])
+            text = trim.hold(text, (timing.starts(rows)[0] + HOLD_CYCLE) * timing.PERIOD)
+            # the S/H tracks here, so that its hold node has a DC path; smp carries nothing to the plates
+            text, replaced = re.subn(r"(?m)^(Vsmp_l smp_ls 0) 0$", r"\1 {vddd}", text)
+            if replaced != 1:
+                raise bench.RunError("no smp source in the leakage deck")
+            lines = [text]
+            level = plate_level(code)
+            lines += [f"Vpin_{name} {node} 0 {level[name]:.9g}" for name, node in PLATES.items()]
+            lines += [".control", "op"]
+            for name, devices in LEAKS.items():
+                lines.append(f"let leak_{name} = " + " ".join(f"- @{device}[{current}]" for device, current in devices))
+            lines += ["print " + " ".join(f"leak_{name}" for name in LEAKS), ".endc", ".end"]
+            got = bench.run("\n".join(lines) + "\n", folder, run_name())
+            found[code] = {name: got[f"leak_{name}"] for name in LEAKS}
+        return found
+
+    def pair(order, codes, charges=None):
+        """Blanking and two pixel rows; returns {label: residual}."""
+        rows = [("blank", 0)] + [("pixel", word(bias, codes[label])) for label in order]
+        pixels, measures = {}, []
+        for row, label in enumerate(order, start=1):
+            pixels[row] = bench.pixel(NOMINAL * SCALES[label], celsius)
+            measures += bench.residual_measures(f"{label}_{row}", rows, row, bench.SHORT_BLANK)
+        if charges is not None:
+            measures += droop_sources(rows, {row: {name: charges[rows[row][1]][name] * FRAME for name in PLATES}
+                                             for row in (1, 2)})
+        got = one(rows, pixels, measures, judged=True)
+        return {label: got[f"{label}_{row}_end"] - got[f"{label}_{row}_reset"] for row, label in enumerate(order, 1)}
+
+    def search(label, first):
+        """Offset code of a pixel alone in the first row after the top-plate reset."""
+        def residual(value):
+            rows = [("blank", 0), ("pixel", word(bias, value))]
+            got = one(rows, {1: bench.pixel(NOMINAL * SCALES[label], celsius)}, search_measures("row", rows, 1))
+            fraction = EARLY / (bench.SAMPLE - bench.RELEASE)
+            return trim.extended(got["row_reset"], got["row_early"], got["row_end"], fraction)
+        return trim.secant(residual, first=first, tolerance=TOLERANCE, rising=True)
+
+    bias, bias_miss, _ = bench.find_bias(lambda *run: one(*run, loose=True), celsius, tolerance=0.002)
     print(f"bias_code = {bias}")
     print(f"bias_vbolo_error_mv = {bias_miss * 1e3:.4g}")
 
-    # offset code per pixel, right after the top-plate reset
-    codes, first, previous = {}, (5000, 7000), None
+    # first row after blanking: each pixel searched alone, right after the top-plate reset
+    # first codes on a line through the -10 % pixel's codes found at tt and ff_hot (8225, 3250);
+    # they only shorten the search
+    guess = min(max(round(8225 - 83 * (celsius - 25)), 0), trim.LAST - 200)
+    first, slopes, previous, start = {}, {}, None, (guess, guess + 200)
     for label, scale in SCALES.items():
         if previous:
-            first = bench.offset_guess(previous[1], celsius, NOMINAL * previous[0], NOMINAL * scale)
-        value, miss, trials = bench.find_offset(one, celsius, bias, NOMINAL * scale, first=first)
-        previous = (scale, trials)
-        codes[label] = value
-        print(f"offset_code_{label} = {value}")
-        print(f"search_residual_{label}_mv = {miss * 1e3:.4g}")
-        print(f"search_runs_{label} = {len(trials)}")
+            start = bench.offset_guess(previous[1], celsius, NOMINAL * previous[0], NOMINAL * scale)
+        value, miss, trials = search(label, start)
+        previous, first[label], slopes[label] = (scale, trials), value, trim.slope(trials)
+        print(f"offset_code_first_{label} = {value}")
+        print(f"search_residual_first_{label}_mv = {miss * 1e3:.4g}")
+        print(f"search_runs_first_{label} = {len(trials)}")
 
-    # leakage into each top plate at the hold state, from an operating point with the reset switch
-    # open and each plate held at its reset level; a transient can't resolve it (see above)
-    lines = ["* top-plate leakage", bench.includes(header, netlist), bench.fixture({}, [("idle", 0)])]
-    lines = "\n".join(lines).replace("Vdac_rst_l dac_rst_ls 0 pwl(", "Vdac_rst_l dac_rst_ls 0 0 pwl(").split("\n")
-    for name, (plate, level) in PLATES.items():
-        lines.append(f"Epin_{name} {plate} 0 {level} 0 1")
-    lines += [".control", "op"] + [f"let leak_{name} = i(epin_{name})" for name in PLATES]
-    lines += ["print " + " ".join(f"leak_{name}" for name in PLATES), ".endc", ".end"]
-    count[0] += 1
-    leaks = bench.run("\n".join(lines) + "\n", folder, f"run{count[0]:02d}")
-    for name in PLATES:
-        # an unconnected pin would read exactly zero
-        if leaks[f"leak_{name}"] == 0:
-            raise bench.RunError(f"the {name} top-plate pin reads no current; is {PLATES[name][0]} the plate?")
-        print(f"leak_{name}_fa = {leaks[f'leak_{name}'] * 1e15:.4g}")
+    def settle(order, start, place, leaks=None):
+        """Codes for a pair at its place: the pair is run, and each row's code moves by the steps that
+        its pixel's search slope gives while a step beats the residual (the row before it and the
+        droop shift it); the last run is the judged one. Returns (codes, residuals)."""
+        codes = dict(start)
+        for attempt in range(MOVES + 1):
+            if leaks is not None:
+                leaks |= leakage({word(bias, code) for code in codes.values()} - set(leaks), header)
+            got = pair(order, codes, leaks)
+            moves = {label: round(got[label] / slopes[label]) for label in order
+                     if slopes[label] and abs(got[label]) > TOLERANCE}
+            moves = {label: steps for label, steps in moves.items() if steps}
+            if not moves or attempt == MOVES:
+                break
+            for label, steps in moves.items():
+                codes[label] = min(max(codes[label] - steps, 0), trim.LAST)
+        name = "_".join(order)
+        for label in order:
+            say(f"offset_code_{place}_{name}_{label} = {codes[label]}")
+            say(f"judged_{place}_{name}_{label}_mv = {got[label] * 1e3:.4g}")
+        say(f"pair_runs_{place}_{name} = {attempt + 1}")
+        return codes, got
 
-    # judged: blanking, a hold row that gives each top plate its frame of leakage, then both
-    # pixels in each order
-    judged = []
-    for order in (("m10", "p10"), ("p10", "m10")):
-        rows = [("blank", 0), ("idle", 0)]
-        rows += [("pixel", timing.code_word(*trim.split(bias), *trim.split(codes[label]))) for label in order]
-        first = timing.starts(rows, timing.ROW)
-        pixels, measures = {}, []
-        begin, end = first[1] * timing.PERIOD + 1e-6, first[2] * timing.PERIOD - 1e-6
-        for name, (plate, _) in PLATES.items():
-            current = leaks[f"leak_{name}"] * FRAME / (end - begin)
-            measures.append(f"Idroop_{name} 0 {plate} pwl(0 0 {begin:.9g} 0 {begin + 1e-9:.9g} {current:.6g} "
-                            f"{end:.9g} {current:.6g} {end + 1e-9:.9g} 0)")
-        for position, label in enumerate(order):
-            row = len(rows) - 2 + position
-            pixels[row] = bench.pixel(NOMINAL * SCALES[label], celsius)
-            measures += bench.residual_measures(f"{label}_{position}", rows, row, timing.ROW)
-        stop = (first[-2] + bench.SAMPLE + 1) * timing.PERIOD
-        got = one(rows, pixels, measures, timing.ROW, stop=stop)
-        for position, label in enumerate(order):
-            name = f"{label}_{position}"
-            residual = got[f"{name}_end"] - got[f"{name}_reset"]
-            judged.append((f"{'_'.join(order)}:{label}", residual))
-            print(f"judged_{label}_{'first' if position == 0 else 'second'}_mv = {residual * 1e3:.4g}")
+    # first row after blanking, both orders; then the last row before blanking, with the frame's
+    # droop, from the first row's codes
+    # the two orders share nothing but the bias code, so each runs on its own ngspice at once
+    codes, residuals, leaks = {}, {}, {}
+
+    def chain(order):
+        own = {}
+        for place in ("first", "last"):
+            start = first if place == "first" else codes["first", order]
+            codes[place, order], residuals[place, order] = settle(order, start, place,
+                                                                  own if place == "last" else None)
+        return own
+
+    with ThreadPoolExecutor(max_workers=len(ORDERS)) as pool:
+        for own in pool.map(chain, ORDERS):
+            leaks |= own
+    judged = [(f"{place}:{'_'.join(order)}:{label}", value) for place in ("first", "last") for order in ORDERS
+              for label, value in residuals[place, order].items()]
+    for code, currents in sorted(leaks.items()):
+        for name in PLATES:
+            print(f"leak_{name}_{offset_value(code)}_fa = {currents[name] * 1e15:.4g}")
+
     _, value = trim.worst(judged)
     print(f"residual_mv = {abs(value) * 1e3:.5g}")
+    # distance of the codes from the ends of the offset DAC's range
+    every = [code for pair_codes in codes.values() for code in pair_codes.values()]
+    print(f"offset_margin_codes = {min(min(code, trim.LAST - code) for code in every)}")
+
+    # drift: the last place's worst order again, with the leakage of a substrate 5 K warmer
+    worst_order = max(ORDERS, key=lambda order: max(abs(value) for value in residuals["last", order].values()))
+    last = codes["last", worst_order]
+    warm = leakage({word(bias, code) for code in last.values()}, warm_header(header, folder))
+    after = pair(worst_order, last, warm)
+    _, change = trim.drift(residuals["last", worst_order], after, WARMER)
+    print(f"drift_mv_per_k = {abs(change) * 1e3:.4g}")
+    print(f"runs = {count[0]}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.RunError, trim.SearchError, KeyError) as error:
+    except (bench.RunError, trim.SearchError, KeyError, ValueError) as error:
         print(f"trim: {error!r}", file=sys.stderr)
         sys.exit(1)

@@ -2,8 +2,9 @@ Design review of the channel plan
 =================================
 
 The plan was reviewed before any circuit existed, by working concrete cases
-through it at the worst corner. A second round read the plan again once the
-first cut was being built. Each finding is listed with its failing case, its
+through it at the worst corner (R1 to R11). Cases C1 to C5 were found while
+the first cut was built, and a second round (S1 to S7) read the revised plan
+with the first cut's schematic figures in hand. Each finding is listed with its failing case, its
 severity, the fix taken and the bench or run that covers it. Severity is
 *blocks* (a binding row fails without the fix) or *margin* (a row passes with
 little room).
@@ -103,8 +104,8 @@ a frame and is a column offset that changes from frame to frame (7 to 9 fC at
 85 °C). The noise row counts only nodes switched within a row, so the
 ``noise`` bench prints it beside the row as ``dac_frame_fc``.
 
-Second round
-------------
+During the first cut
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +116,7 @@ Second round
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - C1
      - When rst opens, the noise on the summing node is frozen and integrated:
        C_sum times the reset-state noise on sum, a share the first budget
        left out.
@@ -124,21 +125,21 @@ Second round
        times the whole noise on sum as one sample; a 10 pF reset load on int
        lowers that noise (148 µV to 82 µV at tt).
      - ``noise`` bench, ``share_reset_frozen``
-   * - S2
+   * - C2
      - The integrator's margin was checked only with C_sh attached; with smp
        open it was 52° (unity gain near the folding pole).
      - blocks stability
      - 2 pF fixed load on int and the reset load; the bench takes the smallest
        margin of reset, integrating with smp open and with smp closed.
      - ``stability`` bench, ``int_pm_deg`` (71° at tt)
-   * - S3
+   * - C3
      - The offset top plate is reset with MN1 off; its inversion charge at
        ff_hot and a VCM-ratio vtop left no trim code at ss_cold or ff_hot.
      - blocks trim
      - Offset MSB array swings vss to vdda, double-area LSB units, vtop =
        0.165 vdda chosen from a sweep at both corners.
      - ``dac`` bench (``offset_range_v``), ``trim`` bench
-   * - S4
+   * - C4
      - fsync and lsync had no direction or timing, so the sequencer and its
        user could disagree on blanking and on which row a code belongs to.
      - blocks function
@@ -147,7 +148,7 @@ Second round
        makes that row a blanking row; codes are latched on that edge.
      - ``sequencer`` bench at transistor level; the self-checking logic bench
        is not built yet (listed in ``signoff/pending``)
-   * - S5
+   * - C5
      - The read slot was fixed at cycles 95 to 97, so two channels on one bus
        would drive it together.
      - blocks function in an array

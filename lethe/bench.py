@@ -94,9 +94,10 @@ def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
 
 # The kit's standard cells stop ngspice at a clock edge ("timestep too small") unless every node
 # carries some capacitance; 10 fF on every node (and 1 Tohm for the nodes that float in a cell)
-# lets a 60-flop chain run 30 us where 1 fF stopped at 20 us. Whole-channel runs use it, and the
-# code searches before them too, so that both see the same circuit. It adds 2.5 pF to each DAC top
-# plate (one per unit capacitor), which the search absorbs.
+# lets a 60-flop chain run 30 us where 1 fF stopped at 20 us. Whole-channel runs with the sequencer
+# as transistors use it, and their code searches too, so that both see the same circuit; the
+# co-simulated sequencer needs neither. It adds 2.5 pF to each DAC top plate (one per unit
+# capacitor), which the search absorbs.
 LOGIC_OPTIONS = (".options cshunt=1e-14 rshunt=1e12",)
 
 SHORT_BLANK = 10  # a search run needs the top plates reset, not a whole blanking row

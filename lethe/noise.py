@@ -166,3 +166,32 @@ def device_totals(columns, prefix="onoise_"):
         flicker = np.sqrt(sum(part ** 2 for part in flicker_parts)) if flicker_parts else np.zeros_like(total)
         result[device[len(prefix):]] = (total, flicker)
     return result
+
+
+def flat_and_excess(f, density, f_from, f_to):
+    """Split an amplitude density into a flat level (its least value from f_from to f_to) and
+    what rises above that level: (flat, excess), both amplitude densities over f."""
+    f, density = checked(f, density, f[0] if len(f) else F_LOW)
+    band = (f >= f_from) & (f <= f_to)
+    if not np.any(band):
+        raise NoiseInputError(f"no point of the spectrum lies from {f_from:g} to {f_to:g} Hz")
+    level = float(np.min(density[band]))
+    flat = np.full_like(density, level)
+    excess = np.sqrt(np.clip(density ** 2 - level ** 2, 0, None))
+    return flat, excess
+
+
+def held_below(f, density, f_edge):
+    """The density with every point below f_edge replaced by its value at f_edge (log-log)."""
+    f, density = checked(f, density, f[0] if len(f) else F_LOW)
+    if not f[0] <= f_edge <= f[-1]:
+        raise NoiseInputError(f"{f_edge:g} Hz lies outside the spectrum")
+    level = float(_loglog(np.array([f_edge]), f, np.maximum(density ** 2, 1e-300))[0]) ** 0.5
+    return np.where(f < f_edge, level, density)
+
+
+def current_on_capacitor(f, voltage_density, capacitance):
+    """Amplitude density of the current that leaves a voltage density on a capacitance: v * 2 pi f C."""
+    if not capacitance > 0:
+        raise NoiseInputError("the capacitance must be positive")
+    return np.asarray(voltage_density, dtype=float) * 2 * np.pi * np.asarray(f, dtype=float) * capacitance

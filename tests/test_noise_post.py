@@ -1,4 +1,4 @@
-"""The noise bench's post script on hand-made run folders."""
+"""The noise bench's post script on hand-made run folders (tests/cases/make_noise_run.py)."""
 
 import math
 import os
@@ -6,14 +6,19 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "cases"))
+import make_noise_run as case  # noqa: E402
+
 CASE = os.path.join(HERE, "cases", "noise_run")
 SCRIPT = os.path.join(HERE, "..", "benches", "noise_post.py")
-K = 1.380649e-23
-T = 8.3e-6
 EULER = 0.5772156649015329
+T = case.T
+QJ2 = case.QJ2
+BAND = case.F[-1] - case.F[0]
 
 
 def run(folder):
@@ -27,85 +32,200 @@ def run(folder):
     return done.returncode, values, done.stderr
 
 
-QJ2 = 4 * K * 298.15 / 100e3 * T / 2
-BAND = 1e6 - 1
+def copied(tmp_path):
+    shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
+    return tmp_path
 
 
-def test_known_case_gives_known_ratio():
-    code, values, _ = run(CASE)
-    assert code == 0
-    ktc = K * 298.15 * 2e-12 + K * 298.15 / 1e-11 * (2e-12) ** 2
-    flicker = 1e-22 * T ** 2 * (math.log(1 / (math.pi * T)) + 1.5 - EULER - math.log(2))
-    # the OTA's current through the front end over the window, then its voltage once at the
-    # sample; all that is on sum in reset, frozen once; only the buffer's generators on the bus
-    ota = 0.05 * QJ2 + 2e-12 ** 2 * (20e-9) ** 2 * BAND
-    frozen = 3e-12 ** 2 * ((30e-9) ** 2 + (1e-9) ** 2) * BAND
-    buffer = 2e-12 ** 2 * (40e-9) ** 2 * BAND
-    assert values["share_mn1_thermal"] == pytest.approx(0.25, rel=0.01)
-    assert values["share_mn1_flicker"] == pytest.approx(flicker / QJ2, rel=0.01)
-    assert values["share_mp1"] == pytest.approx(0.10, rel=0.01)
-    assert values["share_ktc"] == pytest.approx(ktc / QJ2, rel=0.01)
-    assert values["share_ota"] == pytest.approx(ota / QJ2, rel=0.01)
-    assert values["share_buffer"] == pytest.approx(buffer / QJ2, rel=0.01)
-    assert values["share_reset_frozen"] == pytest.approx(frozen / QJ2, rel=0.01)
-    # the pixel's switch is printed, and left out of the ratio
+def add_generator(path, device, total, flicker=None):
+    """Append one device's column (and its flicker part) to a spectrum file and add it to the total."""
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    spectrum = rows[0].index("onoise_spectrum")
+    rows[0].append("onoise_" + device)
+    if flicker is not None:
+        rows[0].append("onoise_" + device + "_flicker")
+    for number, (row, value) in enumerate(zip(rows[1:], total)):
+        row[spectrum] = f"{math.sqrt(float(row[spectrum]) ** 2 + value ** 2):.9e}"
+        row.append(f"{value:.9e}")
+        if flicker is not None:
+            row.append(f"{flicker[number]:.9e}")
+    path.write_text("\n".join(" " + " ".join(row) for row in rows) + "\n")
+
+
+def window_numeric(density_sq, f_stop=50e6, step=1e3):
+    """Independent check: |sin(pi f T)/(pi f)|^2 on a fine linear grid, 1/(2 pi^2 f) above."""
+    f = np.arange(step, f_stop, step)
+    weight = (np.sin(np.pi * f * T) / (np.pi * f)) ** 2
+    tail = density_sq(np.array([f_stop]))[0] / (2 * np.pi ** 2 * f_stop)
+    return float(np.trapezoid(density_sq(f) * weight, f) + tail)
+
+
+def flicker_window(k):
+    return k * T ** 2 * (math.log(1 / (math.pi * T)) + 1.5 - EULER - math.log(2))
+
+
+def test_known_case_gives_known_shares():
+    code, values, error = run(CASE)
+    assert code == 0, error
+    above = window_numeric(case.mn1_above) / 2
+    edge = 1 / T
+    held = case.E_OTA ** 2 * (1 + (case.F_RISE / edge) ** 2)
+    ota_sample = case.C_INT ** 2 * (held * (edge - 1) + case.E_OTA ** 2 * (case.F[-1] - edge)
+                                    + case.E_OTA ** 2 * case.F_RISE ** 2 * (1 / edge - 1 / case.F[-1]))
+    ota_flicker = (case.C_INT ** 2 * case.K_OTA_FOLLOWER * math.log(case.F[-1])
+                   + flicker_window(case.K_OTA_FRONT) + case.W_OTA_FRONT ** 2 * T / 2)
+    frozen = 1e-24 * (case.E_RESET_SWITCH ** 2 + case.E_RESET_MN1 ** 2) * BAND
+    ktc = case.K * case.KELVIN / 1e-11 * case.C_INT ** 2
+    buffer = case.C_INT ** 2 * case.E_BUFFER ** 2 * BAND
+    expected = {
+        "mn1_degenerated": 0.25, "mn1_above_corner": above / QJ2, "mn1_flicker": flicker_window(case.K_MN1) / QJ2,
+        "mp1": 0.10, "column_switch": 0.01, "ota_sample": ota_sample / QJ2, "ota_flicker": ota_flicker / QJ2,
+        "reset_frozen": frozen / QJ2, "ktc_sample": ktc / QJ2, "buffer": buffer / QJ2,
+    }
+    for name, value in expected.items():
+        assert values["share_" + name] == pytest.approx(value, rel=0.02), name
     assert values["share_pixel_switch_not_counted"] == pytest.approx(1.0, rel=0.01)
-    expected = math.sqrt(0.25 + 0.10 + (flicker + ktc + ota + frozen + buffer) / QJ2)
-    assert values["ratio"] == pytest.approx(expected, rel=0.01)
+    assert values["ratio"] == pytest.approx(math.sqrt(sum(expected.values())), rel=0.01)
     assert values["q_johnson_fc"] == pytest.approx(0.826, rel=0.01)
+    for probe in ("pmos", "nmos", "rppd", "rhigh"):
+        assert values[f"probe_{probe}_ktc"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_a_source_at_one_instant_then_at_two(tmp_path):
+    # white noise of one OTA device: once on hold at the sample, then also frozen at the reset
+    # with the same charge, which must count exactly twice
+    one = copied(tmp_path / "one")
+    e = 3e-9
+    add_generator(one / "noise_int.txt", "n.xinti.xloop.xota.xm2.nsg13_hv_pmos", np.full_like(case.F, e))
+    two = copied(tmp_path / "two")
+    shutil.copy(one / "noise_int.txt", two / "noise_int.txt")
+    add_generator(two / "noise_rst.txt", "n.xinti.xloop.xota.xm2.nsg13_hv_pmos",
+                  np.full_like(case.F, e * case.C_INT / 1e-12))
+    _, base, _ = run(CASE)
+    _, once, _ = run(one)
+    _, twice, _ = run(two)
+    variance = case.C_INT ** 2 * e ** 2 * BAND / QJ2
+
+    def total(values):
+        return values["ratio"] ** 2
+
+    assert total(once) - total(base) == pytest.approx(variance, rel=0.02)
+    assert total(twice) - total(base) == pytest.approx(2 * variance, rel=0.02)
+
+
+def test_flicker_at_the_reset_instant_is_left_to_the_window(tmp_path):
+    folder = copied(tmp_path)
+    flicker = np.sqrt(1e-10 / case.F)
+    add_generator(folder / "noise_rst.txt", "n.xinti.xloop.xota.xm2.nsg13_hv_pmos", flicker, flicker)
+    _, values, _ = run(folder)
+    _, base, _ = run(CASE)
+    assert values["share_reset_frozen"] == pytest.approx(base["share_reset_frozen"], rel=1e-3)
+
+
+def test_front_end_on_copy_f_is_not_counted_again(tmp_path):
+    # copy F's current holds MN1 too; the window is taken on copy I only
+    folder = copied(tmp_path)
+    add_generator(folder / "noise_front.txt", "n.xf.xinput.xm1.nsg13_hv_pmos", np.full_like(case.F, 1e-12))
+    _, values, _ = run(folder)
+    _, base, _ = run(CASE)
+    assert values["ratio"] == pytest.approx(base["ratio"], rel=1e-3)
 
 
 def test_johnson_reference_follows_the_simulated_bolometer(tmp_path):
     # a warmer, lower bolometer has more Johnson charge, so the same electronics give a lower ratio
-    shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
-    log = (tmp_path / "run.log").read_text().replace("r_bolo = 100000", "r_bolo = 27300")
-    (tmp_path / "run.log").write_text(log)
-    _, warm, _ = run(tmp_path)
+    folder = copied(tmp_path)
+    log = (folder / "run.log").read_text().replace("r_bolo = 100000", "r_bolo = 27300")
+    (folder / "run.log").write_text(log)
+    _, warm, _ = run(folder)
     _, nominal, _ = run(CASE)
     assert warm["q_johnson_fc"] == pytest.approx(0.826 * math.sqrt(100 / 27.3), rel=0.01)
     assert warm["ratio"] < nominal["ratio"]
 
 
+def test_a_probe_off_kt_over_c_fails(tmp_path):
+    # a switch whose noise the model gets wrong shows as a probe at half its kT/C
+    folder = copied(tmp_path)
+    path = folder / "noise_probe.txt"
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    column = rows[0].index("onoise_n.xprn.nsg13_hv_nmos")
+    for row in rows[1:]:
+        row[column] = f"{float(row[column]) / math.sqrt(2):.9e}"
+    spectrum = rows[0].index("onoise_spectrum")
+    for row in rows[1:]:
+        row[spectrum] = f"{math.sqrt(sum(float(v) ** 2 for v in row[3:])):.9e}"
+    path.write_text("\n".join(" " + " ".join(row) for row in rows) + "\n")
+    code, values, error = run(folder)
+    assert code != 0 and "ratio" not in values and "nmos" in error
+
+
+def test_negative_density_fails(tmp_path):
+    folder = copied(tmp_path)
+    path = folder / "noise_rst.txt"
+    rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    column = rows[0].index("onoise_n.xinti.xloop.xrn.nsg13_hv_nmos")
+    rows[5][column] = "-" + rows[5][column]
+    path.write_text("\n".join(" " + " ".join(row) for row in rows) + "\n")
+    code, values, error = run(folder)
+    assert code != 0 and "ratio" not in values and "negative" in error
+
+
 def test_missing_scalar_fails(tmp_path):
-    shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
-    log = (tmp_path / "run.log").read_text().replace("c_sh = 1e-11\n", "")
-    assert "c_sh" not in log
-    (tmp_path / "run.log").write_text(log)
-    code, values, error = run(tmp_path)
-    assert code != 0 and "ratio" not in values and "c_sh" in error
+    folder = copied(tmp_path)
+    log = (folder / "run.log").read_text().replace("c_int_loop = 2e-12\n", "")
+    assert "c_int_loop" not in log
+    (folder / "run.log").write_text(log)
+    code, values, error = run(folder)
+    assert code != 0 and "ratio" not in values and "c_int_loop" in error
 
 
-@pytest.mark.parametrize("name", ["noise_front.txt", "noise_hold.txt", "noise_rst.txt", "noise_bus.txt"])
+@pytest.mark.parametrize("name", ["noise_front.txt", "noise_hold.txt", "noise_int.txt", "noise_rst.txt",
+                                  "noise_bus.txt", "noise_probe.txt"])
 def test_missing_spectrum_fails(tmp_path, name):
-    shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
-    (tmp_path / name).unlink()
-    code, values, _ = run(tmp_path)
+    folder = copied(tmp_path)
+    (folder / name).unlink()
+    code, values, _ = run(folder)
     assert code != 0 and "ratio" not in values
 
 
 def test_spectrum_without_the_buffer_fails(tmp_path):
-    shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
-    text = (tmp_path / "noise_bus.txt").read_text().replace("xshi.xbuf", "xshi.xother")
-    (tmp_path / "noise_bus.txt").write_text(text)
-    code, values, error = run(tmp_path)
+    folder = copied(tmp_path)
+    text = (folder / "noise_bus.txt").read_text().replace("xshi.xbuf", "xshi.xother")
+    (folder / "noise_bus.txt").write_text(text)
+    code, values, error = run(folder)
     assert code != 0 and "ratio" not in values and "xbuf" in error
 
 
 def test_garbled_spectrum_fails(tmp_path):
-    shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
-    lines = (tmp_path / "noise_front.txt").read_text().split("\n")
+    folder = copied(tmp_path)
+    lines = (folder / "noise_int.txt").read_text().split("\n")
     lines[5] = lines[5].replace("e", "x", 1)
-    (tmp_path / "noise_front.txt").write_text("\n".join(lines))
-    code, values, _ = run(tmp_path)
+    (folder / "noise_int.txt").write_text("\n".join(lines))
+    code, values, _ = run(folder)
     assert code != 0 and "ratio" not in values
 
 
 def test_generators_that_miss_the_total_fail(tmp_path):
     # a dropped generator column leaves the total unexplained
-    shutil.copytree(CASE, tmp_path, dirs_exist_ok=True)
-    rows = [line.split() for line in (tmp_path / "noise_front.txt").read_text().split("\n") if line.strip()]
-    kept = [row[:6] + row[8:] for row in rows]
-    assert len(kept[0]) == len(rows[0]) - 2
-    (tmp_path / "noise_front.txt").write_text("\n".join(" ".join(row) for row in kept) + "\n")
-    code, values, error = run(tmp_path)
+    folder = copied(tmp_path)
+    rows = [line.split() for line in (folder / "noise_int.txt").read_text().split("\n") if line.strip()]
+    column = rows[0].index("onoise_n.xfi.xinput.xm1.nsg13_hv_pmos")
+    kept = [row[:column] + row[column + 1:] for row in rows]
+    (folder / "noise_int.txt").write_text("\n".join(" ".join(row) for row in kept) + "\n")
+    code, values, error = run(folder)
     assert code != 0 and "ratio" not in values and "total" in error
+
+
+def test_induced_gate_part_of_the_frozen_charge_is_printed_and_counted_once(tmp_path):
+    folder = copied(tmp_path)
+    e = 5e-9
+    add_generator(folder / "noise_rst.txt", "n.xfi.xinput.xm1.nsg13_hv_pmos", np.full_like(case.F, e))
+    rows = [line.split() for line in (folder / "noise_rst.txt").read_text().split("\n") if line.strip()]
+    rows[0].append("onoise_n.xfi.xinput.xm1.nsg13_hv_pmos_igig")
+    for row in rows[1:]:
+        row.append(f"{e:.9e}")
+    (folder / "noise_rst.txt").write_text("\n".join(" " + " ".join(row) for row in rows) + "\n")
+    _, values, error = run(folder)
+    _, base, _ = run(CASE)
+    part = 1e-24 * e ** 2 * BAND / QJ2
+    assert values["share_reset_frozen_induced_gate_part"] == pytest.approx(part, rel=0.02), error
+    assert values["share_reset_frozen"] - base["share_reset_frozen"] == pytest.approx(part, rel=0.02)

@@ -133,3 +133,49 @@ def test_device_names_that_extend_each_other_stay_apart():
     devices = noise.device_totals(columns)
     assert set(devices) == {"rcm", "rcm2"}
     assert devices["rcm2"][0][0] == 2
+
+
+def test_flat_and_excess_split_a_rising_density():
+    # flat 1 up to 1 MHz, 3 above: the flat level is 1 and the excess sqrt(8) above
+    f = np.logspace(0, 9, 91)
+    density = np.where(f < 1e6, 1.0, 3.0)
+    flat, excess = noise.flat_and_excess(f, density, 1e3, 1e5)
+    assert flat[0] == pytest.approx(1.0) and flat[-1] == pytest.approx(1.0)
+    assert excess[10] == pytest.approx(0.0)
+    assert excess[-1] == pytest.approx(math.sqrt(8))
+
+
+def test_flat_level_is_the_least_in_its_band_whichever_end_it_sits():
+    f = np.logspace(0, 6, 61)
+    falling = np.linspace(3.0, 1.0, 61)
+    rising = falling[::-1].copy()
+    assert noise.flat_and_excess(f, falling, 10, 1e6)[0][0] == pytest.approx(1.0)
+    assert noise.flat_and_excess(f, rising, 10, 1e6)[0][0] == pytest.approx(rising[10])
+
+
+def test_flat_and_excess_refuses_an_empty_band():
+    f = np.logspace(0, 3, 31)
+    with pytest.raises(noise.NoiseInputError):
+        noise.flat_and_excess(f, np.ones_like(f), 1e4, 1e5)
+
+
+def test_held_below_keeps_the_density_at_the_edge():
+    f = np.logspace(0, 6, 61)
+    density = 1e-9 * np.sqrt(1 + (1e4 / f) ** 2)
+    held = noise.held_below(f, density, 1e5)
+    assert held[0] == pytest.approx(1e-9 * math.sqrt(1.01), rel=1e-3)
+    assert held[-1] == pytest.approx(density[-1])
+
+
+def test_held_below_refuses_an_edge_outside_the_sweep():
+    f = np.logspace(0, 3, 31)
+    with pytest.raises(noise.NoiseInputError):
+        noise.held_below(f, np.ones_like(f), 1e4)
+
+
+def test_current_on_capacitor_of_a_known_case():
+    # 1 uV/sqrt(Hz) on 2 pF at 1 MHz: 2 pi 1e6 2e-12 1e-6 = 12.57 pA/sqrt(Hz)
+    current = noise.current_on_capacitor(np.array([1e6]), np.array([1e-6]), 2e-12)
+    assert current[0] == pytest.approx(12.566e-12, rel=1e-3)
+    with pytest.raises(noise.NoiseInputError):
+        noise.current_on_capacitor(np.array([1e6]), np.array([1e-6]), 0.0)

@@ -174,3 +174,234 @@ sequencer's own run then stopped at 4 us at a clock edge even with 10 fF on
 every node (the 60-flop chain had passed 30 us with it), so the power rows
 stay open too, with the analog part's 0.248 mW (buffer off) and 2.25 mW (in
 the slot) at tt.
+
+## Trim, droop and crossed corners
+
+**The top-plate leakage was round-off, not gate current.** The first droop
+figures (4 pA into the bias plate at tt, 19 pA at ff_hot) were the current of
+the source that pinned the plate in an operating point. That current is the
+sum of 254 branches through the cap_cmim subcircuit's 55 mΩ series resistor,
+and it moves with the solver's settings, not with the circuit: 9.5 pA at tt
+with the project's options, 26 pA with gmin 1e-15, 35 pA with abstol 1e-16,
+and 17 pA into a bias DAC with no MP1 at all. The kit's hv PSP cards carry no
+gate current (iginvlw and igovw are zero), so MP1's and MN1's gate currents read
+exactly zero, and the only DC path onto a plate is its reset switch's drain:
+0.18 fA at tt and 2.2 fA at ff_hot (2.7 fA at 90 °C). Over 16.7 ms that is
+microvolts on the gate. Fix: the trim bench takes each plate's leakage from
+the terminal currents of the devices on it (reset switch drain, MP1 or MN1
+gate) in an operating point at the row's code, and never from the pinning
+source. The 16.7 ms transient that drifted 19 to 126 mV is the same round-off
+integrated over a frame.
+
+**Offset search stuck at the integrator's rails.** Starting 2000 codes apart,
+both first residuals sat near a rail, the secant step was clamped to the range's
+end, and the false-position steps crept in from a clipped bracket: 6 runs and
+still 1 V off at tt. Fix: the search reads int 1 µs after rst falls as well, and
+once the residual nears a rail it uses that early step scaled to the whole
+window, which keeps growing with the distance from the code. The search now
+takes 5 runs a pixel at tt.
+
+**Leakage operating point did not converge** (gmin and source stepping failed,
+then a transient op that did not finish in minutes). At the hold state smp is
+open and the S/H hold node has no DC path. Fix: the leakage deck closes smp;
+the S/H carries nothing to the top plates.
+
+## Noise accounting, the column switch and the buffer
+
+Figures in this section are from the noise bench on the schematic unless a
+standalone probe is named (a deck of the front end or of the S/H buffer
+alone, at the corner given).
+
+**Noise bench took 19 minutes at ss_cold.** Every operating point of the
+bench (10 460 equations) failed Newton's first attempt and went through
+dynamic gmin stepping, about 2700 iterations and a minute each, and the
+bench makes about 20 of them. Fix: nodesets on the level shifters' latches,
+the OTAs' inner nodes, the parked buffer, the front end and the summing
+nodes. The op now converges in 58 iterations at ss_cold and the bench runs
+in 9 minutes there. At tt the first version still timed out at 30 minutes:
+the nodesets held the rst, smp and en shifters in the state of the first op,
+and the op after rst opened then failed gmin stepping, source stepping and
+the transient fallback. Those three shifters are left out now. The same op
+was ill-conditioned by the noiseless DC servo across C_int (DC gain 1e5 into
+a TΩ node), so the DC path across C_int is now a noiseless 1e12 H inductor,
+as in the stability bench, which leaves 1 % of C_int's current at 1 Hz.
+
+**OTA sample counted on the follower (S4).** The OTA's noise at the sample
+was taken on copy F, a unity follower with about 2 pF on its output, and
+gave 0.43 of the Johnson power at ss_cold. Taken instead on the closed
+integrator with smp closed (copy I, hold node), where the loop gain is about
+0.48 and 13 pF hang on int, it is 0.039. A first version integrated the
+white part on hold from 1 Hz and read 0.21: below about 10 kHz that part
+rises as 1/f, since the OTA drives a current through the front end's output
+conductance onto C_int. That current belongs to the window, so the sample now
+takes the density below 1/T at its value at 1/T.
+
+**Window from the follower's sense current.** Copy F's current showed the
+front end's noise unfiltered up to 1 GHz, where the follower loses its loop
+gain; MN1 read 0.26 at ss_cold. The window now takes each front-end
+generator on copy I's hold, times 2 pi f C_int (C_int as the loop sees it,
+from a test current), so the loop and the S/H filter it as they do the
+signal. MN1 reads 0.107 degenerated and 0.019 above its source corner.
+
+**Reset instant counted twice.** The reset switch was counted once in
+kT·C_int and again in C_sum² v²(sum), and the OTA's noise at rst's fall sat
+both in the follower's window and in the frozen term. The frozen charge is
+now one .noise output, Q = (C_int + C_sum) v(sum) − C_int v(int), with the
+reset switch in it (1.4 kT·C_int at ss_cold) and flicker left to the window.
+The front end's noise that rises above its flat level is blue, and the
+window counts it at both ends, so the window keeps half of it and the end at
+rst's fall is the frozen term's.
+
+**Frozen charge at reset, 0.37 at ss_cold.** The largest parts were the
+front end's fast current noise (MN1 0.13, MP1 0.059, load switch 0.022),
+which the island of sum keeps for about R_sw·C_island before rst opens, and
+the reset switch (0.088). A larger or smaller reset load did not move it
+(0.369 at 20 pF, 0.380 at 4 pF, standalone reset-state deck at ss_cold). A
+wider reset T-gate shortens R_sw: 8/16 um gave 0.314, 20/40 um 0.258, and
+20/40 um is used. Of the 0.258, 0.099 is the PSP model's induced gate noise
+on MN1 and MP1, flat on Q from 30 MHz to 300 MHz, far past their f_T of
+about 1 MHz. The NQS variant (rfmode=1) gives the same rise on a probe of MN1
+alone. It is still counted, and printed beside the frozen term.
+
+**Buffer on the bus, 0.22 at ss_cold.** A standalone probe of the S/H and
+buffer puts it in equal parts on the nulling resistor, the input pair, the
+mirror, and the output pair M6/M7, which is about 2.5 kT on the 5 pF bus
+whatever C_c is. Attempts (standalone probe, ss_cold):
+1. C_c 9 pF: 0.144, margin 82°, but the slew fell to 11 to 12 V/us and the
+   settling to 141 ns. Needs a class-AB input stage inside the slot's power.
+2. Nulling resistor halved (rppd 4/7 um) with C_c 3 pF: 0.153, margin 51°.
+3. Mirror 40/2 um: 0.171 and 65.5°, but the follower's offset rose to 6 to
+   8 mV, since the mirror left M6's current density.
+4. C_c 5 pF, kept: 0.161, margin 85 to 94°, settling 83 ns (ss_cold) and
+   85 ns (ss, 85 °C).
+
+**Column switch and pixel select switch.** A standalone front-end probe at
+ff_hot (1.000 V across a 27.3 kΩ bolometer) gave the column switch 0.0025
+at 100/0.45 um, 0.006 at 60 um, 0.012 at 40 um and 0.057 at 20 um; 60 um is
+used. The array's pixel select switch, 2/0.4 um in the first fixture, gave
+29.9 there, nearly all flicker, which falls about as W^-3 at a fixed current:
+0.33 at 10 um, 0.051 at 20 um, 0.032 at 24 um. The fixture now holds
+24/0.4 um, the size the datasheet requires of the array.
+
+**Settle bench fell back to a transient operating point.** The follower
+check's first op after the falling step failed gmin and source stepping at
+ss_cold. Fix: nodesets on both buffers and the enable shifters, and the
+follower's operating points run before the transients. Every op of the
+bench now converges by gmin stepping at ss, tt and ff, at -20 and 85 °C.
+
+**A row's code depends on the row before it.** At ff_hot the +10 % pixel's
+code, searched alone after blanking, left -1.4 mV there but +90.8 mV when it
+followed the -10 % pixel, and the -10 % pixel's code left -148 mV after the
++10 % pixel. At the same code the offset plate sat 9 to 16 mV apart before
+row_en rose (0.6636 V after blanking, 0.6542 V after the other pixel's row),
+and the bias plate, whose code had not changed, 2 mV apart. Fix: codes are
+settled in each order at each place. Each pair is run, and each row's code
+moves by the steps that its pixel's search slope gives while a step beats
+the residual (at most two moves); the last run of the pair is the judged
+one. At ff_hot the +10 % pixel after the -10 % pixel moved 5 codes, to 6.4 mV.
+The plate's shift does not move with the solver's tolerance: the same pair
+at ff_hot with reltol 1e-5 puts the offset plate 9.3 mV and the bias plate
+1.9 mV apart, as with 1e-4, so it reads as the gate charge of MN1 and MP1 at
+a state left by the row before, not as round-off. The residual itself moved
+by 7 mV between the two tolerances (82.3 against 89.8 mV) at ff_hot.
+
+## Whole channel with its sequencer, and power
+
+**Whole channel too slow with the sequencer as transistors (S1).** Fix: the
+channel's sequencer instance takes one of two views by include:
+build/sequencer/sequencer.spice (the kit's cells as transistors) or
+build/sequencer/sequencer_cosim.spice, written by flow/cosim_view.py: the
+gate-level netlist compiled by iverilog inside flow/sequencer_cosim.v, run
+by d_cosim between adc bridges with one threshold (vddd/2) and dac bridges
+with 0.15 ns edges, then 1.7 kΩ (a _1 cell's drive from its Liberty
+transition) into each level shifter, and the cells' input-pin capacitance on
+each input. Delay from the clock edge to a strobe at its level shifter's
+input: about 0.5 ns.
+
+**Co-simulated channel: operating point failed.** d_cosim's outputs are 0
+until Icarus first runs, which is after the operating point, so that point
+saw rst, smp and dac_rst low: top plates and hold node floating, gmin and
+source stepping failed twice, and ngspice fell back to a transient operating
+point (about 100 s of the run). Fix: the wrapper sends those three inverted
+and an inverting bridge restores them, so the operating point is the
+sequencer's reset state; gmin stepping converges.
+
+**Co-simulated channel: 25-minute time-out at tt.** 850 time points per µs
+against 150 for the analog part with bench strobes. The clock's 172 fF of
+cell pins on the bench's 100 Ω is a 17 ps time constant, which held ngspice
+to picosecond steps after each clock edge (50 points a cycle in the
+sequencer alone, 27 without that capacitor; a smooth clock without
+breakpoints changed little). Fix: the view leaves out the clock pins'
+capacitance (the other inputs keep theirs); with the operating-point fix, 2
+µs of the channel went from 193 s to 33 s.
+
+**Search run stopped at the row's end.** Without the 10 fF shunts of the
+transistor-level logic, search run 8 at tt (offset code 8009) stopped at
+11.2 µs with "timestep too small, trouble with node vcm", where all code bits
+and strobes switch at the row's end, after its measures. Fix: a search run
+ends 50 ns after its last measured instant (the bias search's runs end at
+mid-row, half as long). The co-simulated channel and its searches run
+without the shunts; the transistor view keeps them in both.
+
+**Transistor-level sequencer for the logic's power (S6).** The deck of the
+sequencer alone (blanking and one pixel row, 20.35 µs, 5 fF per output, 10
+fF on every node) stopped at 4 µs at a clock edge with its own `.options
+reltol=1e-3`. Attempts at tt:
+1. Without that line (the header's gear, reltol 1e-4): no stop, but not
+   done after 29 CPU-minutes; the run was capped at 30 minutes.
+2. `method=trap` (reltol 1e-4): 6 µs without a stop, 8378 points in 1888 s
+   (1400 points a µs, 0.22 s each): the row would take about 107 CPU-minutes.
+3. `method=trap reltol=1e-3`: stopped at 16.05 µs, "timestep too small,
+   trouble with node smp", after about 40 CPU-minutes.
+
+Trap at reltol 1e-4 passes the 4 µs clock edge, but the sequencer alone at transistor
+level takes an hour or more for its row, outside CI's time, so power_off and
+power_on stay open. The power bench prints the analog supplies from the
+whole channel with the sequencer co-simulated, 0.243 mW with the buffer off
+and 2.076 mW in the read slot (tt, schematic, 2026-12-20), and OpenSTA's
+report_power of the netlist with the co-simulated run's activity (typical
+Liberty, 5 fF per output), 0.038 mW, as logic_sta_estimate_mw; that
+estimate is not a transient. With LETHE_SEQUENCER=transistor (make
+channel-transistor) the bench adds the sequencer alone at transistor level
+(method=trap) and prints off_mw and on_mw.
+
+**Whole channel with the sequencer as transistors (make channel-transistor).**
+Its judged deck alone (tt, the codes above, gear, 10 fF shunts), set to end at
+5 µs: not done after 20 minutes (more than 15 CPU-minutes), no stop printed.
+At 2 CPU-minutes per simulated µs (first cut) its 31 µs need an hour or more.
+
+Function with the sequencer co-simulated (schematic, 2026-12-20): gain ratio
+0.921 (tt), 0.863 (ss_cold), 1.043 (ff_hot). The bench took 14, 26 and 19
+minutes on a machine loaded with other runs; the code searches take 10 to 13
+runs, and the 31 µs run 6 to 10 minutes.
+
+**Trim bench over its CPU target.** At tt the bench takes 20 CPU-minutes (22
+ngspice runs: 3 bias runs, 8 single-row search runs, 8 pair runs, 3 leakage
+operating points) against a target of 12. A run of the analog channel costs
+about 9 ms a Newton iteration, nearly all of it the PSP evaluations of about
+600 transistors, and a row needs about 1700 time points. Tried: the sparse
+and KLU solvers (92 against 105 s for one search run, the same time points);
+reltol 1e-3 for the searches, which cut a run by 40 % but moved a residual
+near zero by 5 to 14 mV, so only the bias search keeps it; the early-step
+residual and first codes from a line through the tt and ff_hot codes, which
+took the -10 % pixel's search from 5 to 3 runs at tt and from 11 to 7 at
+ff_hot. Still open.
+
+Trim with these fixes (schematic, 2026-12-20, cells as in the working tree
+after 06:10 UTC): worst judged residual 2.15 mV at tt, 8.35 mV at ff_hot and
+0.40 mV at ss_cold against 50 mV; drift 0.0012 mV/K at tt and 0.024 mV/K at
+ff_hot; device leakage at the codes -0.25 fA (bias plate) and -0.19 fA
+(offset plate) at tt, -3.3 fA and -1.9 fA at ff_hot. The drift stays three
+orders under the 25 mV/K that would call for MP1's well on its own tap, so no
+well-bias attempt was made.
+
+**Where the noise row stands.** With the accounting above, the 20/40 um
+reset T-gate, the 60 um column switch and C_c = 5 pF, noise.ratio is 0.807
+at ss_cold (missed), 0.570 at tt (noise bench, 2026-12-20) and 0.646 at
+ff_hot (the same deck run by hand at ff_hot, before the C_int servo became
+the inductor). At ss_cold the shares are: frozen at reset 0.258, buffer
+0.188, MN1 degenerated 0.107, OTA sample 0.039, MP1 0.025, MN1 above its
+corner 0.019, S/H kT/C 0.011, the rest under 0.005. The levers left are a
+clamp at the S/H input that samples int just after rst opens (it needs its
+own strobe from the sequencer) and a class-AB input stage that lets C_c
+grow to 9 to 12 pF inside the slot's power.
