@@ -55,23 +55,25 @@ CROSSINGS := ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,sf,fs,ss_cold_bcs,ff_hot_wcs
 SHIFTER_CROSSINGS := $(CROSSINGS),shift_1v08_3v6,shift_1v32_3v0
 # the noise bench takes 15 to 25 minutes a corner
 NOISE_CROSSINGS ?= $(CROSSINGS)
+# ngspice runs at once in the records below, one core each
+RECORD_JOBS ?= 2
 CELL_STATE = cells of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells || echo ', with uncommitted changes')
 
 .PHONY: trim-mc crossed
 
 trim-mc: deps
 	mkdir -p build/records
-	-set -o pipefail; signoff sim corners/trim_mc.toml trim --corner tt --samples 5 -j 2 --out build/records/trim_mc \
+	-set -o pipefail; signoff sim corners/trim_mc.toml trim --corner tt --samples 5 -j $(RECORD_JOBS) --out build/records/trim_mc \
 		| tee build/records/trim_mc.log
 
 # a missed row still leaves its figures in the log, so the doc is written either way
 crossed: deps
 	mkdir -p build/records
-	-set -o pipefail; signoff sim corners/crossed.toml shifter --corner $(SHIFTER_CROSSINGS) -j 2 \
+	-set -o pipefail; signoff sim corners/crossed.toml shifter --corner $(SHIFTER_CROSSINGS) -j $(RECORD_JOBS) \
 		--out build/records/crossed_shifter | tee build/records/crossed_shifter.log
-	-set -o pipefail; signoff sim corners/crossed.toml stability settle dac linearity --corner $(CROSSINGS) -j 2 \
+	-set -o pipefail; signoff sim corners/crossed.toml stability settle dac linearity --corner $(CROSSINGS) -j $(RECORD_JOBS) \
 		--out build/records/crossed_blocks | tee build/records/crossed_blocks.log
-	-set -o pipefail; signoff sim corners/crossed.toml noise --corner $(NOISE_CROSSINGS) -j 2 \
+	-set -o pipefail; signoff sim corners/crossed.toml noise --corner $(NOISE_CROSSINGS) -j $(RECORD_JOBS) \
 		--out build/records/crossed_noise | tee build/records/crossed_noise.log
 	$(PYTHON) flow/crossed_doc.py corners/crossed.limits.toml "make crossed NOISE_CROSSINGS=$(NOISE_CROSSINGS)" \
 		"$$(date -u +%F)" "$(CELL_STATE)" build/records/crossed_*.log > build/records/crossed_corners.md
