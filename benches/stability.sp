@@ -73,7 +73,9 @@ alter vgn dc = $vg1
 op
 let probe = i(lfb)
 set i1 = "$&probe"
-repeat 3
+set n = 0
+let go = abs($i1) gt 1e-10
+while $&go
   let next = ($vg1) - ($i1)*(($vg1) - ($vg0))/(($i1) - ($i0))
   set vg0 = "$vg1"
   set i0 = "$i1"
@@ -82,12 +84,24 @@ repeat 3
   op
   let probe = i(lfb)
   set i1 = "$&probe"
+  let m = $n + 1
+  set n = "$&m"
+  let go = abs($i1) gt 1e-10 and abs($i1 - $i0) gt 1e-15 and $n lt 8
 end
 let imbalance_na = 1e9*i(lfb)
 let mn1_gate_v = $vg1
 let hold_v = v(xsh.hold)
 let int_v = v(int)
 print imbalance_na mn1_gate_v hold_v int_v
+
+* op check: a railed OTA would give the margins of another loop
+let off_int = abs(v(int) - v(vcm))
+let off_hold = abs(v(xsh.hold) - v(vcm))
+let bad = off_int gt 0.05 or off_hold gt 0.05 or abs(imbalance_na) gt 10
+if $&bad
+  echo Error: the operating point is not the working loop's (int, hold or imbalance off)
+  quit
+end
 
 * each state: series voltage then shunt current injected at the cut;
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(return)/v(forward), Ti = i(return)/i(forward)

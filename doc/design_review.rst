@@ -55,7 +55,7 @@ First round
      - blocks trim, function
      - Code 0 forced on both arrays for all of dac_rst, released one cycle
        before any row code, one blanking row after rst_n.
-     - ``sequencer`` bench (transistor level); ``channel`` bench runs blanking
+     - ``sequencer`` bench (gate level, co-simulated); ``channel`` bench runs blanking
        then two rows with two codes
    * - R6
      - At DC the bolometer's electro-thermal loop gain is 7 at 25 °C, so
@@ -146,7 +146,7 @@ During the first cut
      - Both are inputs sampled on the rising clock edge; lsync starts a row
        at cycle 0 when the sequencer is idle or in cycle 99, fsync with it
        makes that row a blanking row; codes are latched on that edge.
-     - ``sequencer`` bench at transistor level; the self-checking logic bench
+     - ``sequencer`` bench (gate level, co-simulated); the self-checking logic bench
        is not built yet (listed in ``signoff/pending``)
    * - C5
      - The read slot was fixed at cycles 95 to 97, so two channels on one bus
@@ -156,3 +156,109 @@ During the first cut
        next; slots 81 to 94 fall back to 95.
      - ``sequencer`` bench; two channels in different slots are for the
        logic bench, not built yet (listed in ``signoff/pending``)
+
+Second round
+------------
+
+Held on the revised plan with the first cut's schematic figures in hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the sequencer as the kit's cells at transistor level the whole
+       channel runs at about 2 CPU-minutes per simulated µs and stops at
+       clock edges; blanking and two rows (31 µs) take about an hour.
+     - blocks function, power, CI time
+     - The sequencer's gate-level netlist runs in Icarus by d_cosim, between
+       single-threshold adc bridges and dac bridges with 0.15 ns edges and
+       1.7 kΩ into each level shifter; the transistor view stays a make
+       target (``make channel-transistor``).
+     - ``channel`` bench, ``gain_ratio`` at tt, ss_cold and ff_hot
+   * - S2
+     - The switch that joins the column to det sat in the bench fixture and
+       its noise was not counted; at 2/0.4 µm its flicker is over one
+       Johnson power.
+     - blocks noise
+     - The column switch is in ``cg_input`` (60/0.45 µm hv PMOS, share 0.006
+       at ff_hot); the pixel select switch stays the array's, printed apart
+       at the 24/0.4 µm the array needs (0.034 at ff_hot).
+     - ``noise`` bench, ``share_column_switch`` and
+       ``share_pixel_switch_not_counted``
+   * - S3
+     - Fixed charges (frozen at reset, the buffer on the bus, kT/C, MN1 above
+       its source corner) grow about 4.7 times in share from 25 °C to
+       −20 °C; ratio 1.131 at ss_cold.
+     - blocks noise
+     - Budget by source at −20 °C; reset T-gate 20/40 µm, C_c 5 pF.
+       The row is still missed at ss_cold (0.807); attempts are in the
+       design notes and the row is in ``signoff/pending``.
+     - ``noise`` bench, every share at every corner
+   * - S4
+     - The OTA's sample was taken on a follower (0.43 at ss_cold against
+       about 0.06 on the real loop), and the reset instant was counted twice.
+     - blocks noise (figure off)
+     - The OTA's sample and the front end's window both from the closed
+       integrator with smp closed; the reset instant is one charge,
+       (C_int + C_sum)·v(sum) − C_int·v(int), flicker left to the window.
+     - ``noise`` bench; known-answer tests of the accounting in
+       ``tests/test_noise_post.py``
+   * - S5
+     - A code searched after the top-plate reset and judged a frame later
+       drifted by the plates' leakage (1889 mV at ff_hot).
+     - blocks trim
+     - Codes searched and judged at the row's place in the frame (first and
+       last row, both orders), leakage from the devices on each plate at the
+       row's code. The 4 to 19 pA read before were round-off of the pinning
+       source; the devices carry 0.2 to 3 fA.
+     - ``trim`` bench, ``residual_mv`` and ``drift_mv_per_k``
+   * - S6
+     - The logic's share of power was never simulated.
+     - blocks power
+     - Analog supplies from the co-simulated whole channel; the logic from
+       a transient of the sequencer alone at transistor level, which passes
+       the clock edge with the trapezoidal method but needs about 107
+       CPU-minutes; OpenSTA's report_power with the run's activity is
+       printed beside it as an estimate. Both power rows stay in
+       ``signoff/pending``.
+     - ``power`` bench, ``analog_off_mw``, ``analog_on_mw``,
+       ``logic_sta_estimate_mw``
+   * - S7
+     - One drawn leaf would hide the benches' cut points (current sense,
+       OTA input probe, loop break at fb).
+     - blocks extracted noise and the core's stability row
+     - Two leaves, front end and integrator with fb on its own pin, joined
+       in an undrawn parent.
+     - not built yet: the core's layout is listed in ``signoff/pending``
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the specification's ranges allow (``make crossed``, corners in
+``corners/crossed.limits.toml``); the figures are in
+``doc/crossed_corners.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Crossing
+     - Finding
+     - Covered by
+   * - sf, 25 °C
+     - The stability bench's operating point rails int (3.30 V) because its
+       gate voltages are fixed, so its margins there are not the working
+       loop's.
+     - listed in ``signoff/pending`` (``crossed_stability_sf``)
+   * - ss, 85 °C, 3.0 V
+     - Slowest settling of all crossings, 85 ns against 100 ns; the OTA's
+       gain falls to 71 dB, linearity still 0.0015 %.
+     - ``settle`` and ``linearity`` benches at that crossing
+

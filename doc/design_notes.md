@@ -161,7 +161,9 @@ and more of the detector current, and the judged residuals come to 113, 96
 and 1889 mV at tt, ss_cold and ff_hot against 50 mV. Not fixed yet; the
 candidates are a larger bias top plate, a lower gate-to-well voltage on MP1
 (a separate well bias), or a code search made at the row's place in the
-frame, since a fixed droop at a fixed row is a trimmable offset.
+frame, since a fixed droop at a fixed row is a trimmable offset. Later found wrong: those currents were round-off in the pinning
+source, not gate current (see "The top-plate leakage was round-off, not gate
+current" below).
 
 **Whole-channel run too slow for CI.** With the sequencer as transistors the
 channel runs at about 2 CPU-minutes per simulated microsecond (about 1000
