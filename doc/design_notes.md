@@ -307,6 +307,36 @@ at ff_hot with reltol 1e-5 puts the offset plate 9.3 mV and the bias plate
 a state left by the row before, not as round-off. The residual itself moved
 by 7 mV between the two tolerances (82.3 against 89.8 mV) at ff_hot.
 
+**Buffer on the bus, 0.188 at ss_cold in the channel.** The standalone probe
+(S/H on C_sh, buffer into 5 pF, .noise 1 Hz to 1 GHz, ss_cold) read 76 uV on
+the bus, flat at 5 to 6 nV/rtHz from 1 MHz up to 100 MHz, though the loop's
+unity gain was 36 MHz. Cause: the 7 um rppd nulling resistor put a
+left-half-plane zero near 40 MHz, under the second pole, so the loop gain stayed
+near 1 up to the second pole and the closed loop passed the noise of every
+device to 150 MHz; the resistor itself gave 34 uV. Halving it alone gave 67 uV.
+Fix, in miller_buf:
+- C_c 12.8 pF with a 2 um rppd nulling resistor (about 1/gm of the output
+  stage). 1 um leaves 0.9 dB of peaking in the closed loop; without one, 8 dB.
+- Current moved from the output stage to the tail: tail 270 uA (108x), pair
+  200/0.5 um, output 150 uA (60x) quiescent, XM6 300/0.5 um. The slew stays at
+  16 to 18 V/us at ss on the larger C_c.
+- The sink's gate is AC-coupled to the Miller node (1.9 pF, 0.76 of the swing
+  above about 0.5 MHz) and biased from vbn over 330 kohm of rhigh, so the sink
+  pulls the bus down with more than its quiescent current and adds its gm to
+  XM6's. No bias loop, so no start-up state.
+In the probe 47 uV, of which the nulling resistor 24, XM7 20, XM6 19 (the
+output side, about 2 kT on the 5 pF bus whatever its gm or C_c), each input
+device 16 and each mirror device 11. In the channel: buffer 0.071 at ss_cold
+(ratio 0.807 to 0.731), 0.015 at tt (ratio 0.570 to 0.546), 0.004 at ff_hot
+(ratio 0.646 to 0.643). Settling 86 ns at ss (85 before), 58 at tt, 39 at ff;
+buffer margin 70, 69 and 65° (94, 91 and 85° before), integrator margin
+unchanged; parked current unchanged, on current about 10 uA more at tt (power
+bench: analog part 0.242 mW off, 1.94 mW on); follower offset 1.1 to 2.6 mV,
+since XM6 runs at half the mirror's current density. XM6 at 240 um cut the
+offset to 0.7 to 1.5 mV but stretched the settling at ss, 85 °C, to 96 ns. A
+share of 0.05 would need about 39 uV in the probe; the output side alone gives
+36.
+
 ## Whole channel with its sequencer, and power
 
 **Whole channel too slow with the sequencer as transistors (S1).** Fix: the
