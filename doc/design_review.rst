@@ -196,9 +196,10 @@ Held on the revised plan with the first cut's schematic figures in hand.
        its source corner) grow about 4.7 times in share from 25 °C to
        −20 °C; ratio 1.131 at ss_cold.
      - blocks noise
-     - Budget by source at −20 °C; reset T-gate 20/40 µm, C_c 5 pF.
-       The row is still missed at ss_cold (0.807); attempts are in the
-       design notes and the row is in ``signoff/pending``.
+     - Budget by source at −20 °C; reset T-gate 20/40 µm; bus buffer with
+       12.8 pF of compensation, a nulling resistor near 1/gm of its output
+       stage and an AC-coupled class-AB sink (buffer share 0.188 to 0.071
+       at ss_cold).
      - ``noise`` bench, every share at every corner
    * - S4
      - The OTA's sample was taken on a follower (0.43 at ss_cold against
@@ -253,10 +254,12 @@ the specification's ranges allow (``make crossed``, corners in
      - Finding
      - Covered by
    * - sf, 25 °C
-     - The stability bench's operating point rails int (3.30 V) because its
-       gate voltages are fixed, so its margins there are not the working
-       loop's.
-     - listed in ``signoff/pending`` (``crossed_stability_sf``)
+     - The stability bench's search of MN1's gate stopped after three steps
+       on a second operating point with int at 3.30 V, so its margins there
+       were not the working loop's.
+     - The search runs to 0.1 nA and the bench fails unless int and the
+       hold node sit within 50 mV of VCM; ``stability`` bench at every
+       corner
    * - ss, 85 °C, 3.0 V
      - Slowest settling of all crossings, 85 ns against 100 ns; the OTA's
        gain falls to 71 dB, linearity still 0.0015 %.

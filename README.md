@@ -32,47 +32,66 @@ the column line to the detector input during the row.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from
-`signoff run signoff/channel.toml` on a clean clone, 2026-12-19, at the
-corners of `signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V
-−20 °C, ff_hot 3.6 V 85 °C). "Worst" is the worst corner; mismatch rows are
-the worst of 20 fixed-seed samples at tt. Rows not met are in
-`signoff/pending` with their reasons.
+`bash .ci/run` on a clean clone on 2026-12-20 (`signoff run
+signoff/channel.toml`, SIGNOFF OPEN), at the corners of
+`signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V −20 °C, ff_hot
+3.6 V 85 °C). "Worst" is the worst corner; mismatch rows are the worst of 20
+fixed-seed samples at tt. Rows not met are in `signoff/pending` with their
+reasons.
 
-| row | figure | limit | worst | at | status |
+| row | figure | limit | worst | per corner (tt, ss_cold, ff_hot) | status |
 |---|---|---|---|---|---|
-| function_tt | channel.gain_ratio | 0.8 to 1.2 | none | tt | open: the whole-channel run is stopped for CI time |
-| function | channel.gain_ratio | 0.8 to 1.2 | none | all | open, as above |
-| noise | noise.ratio | ≤ 0.75 | 1.131 | ss_cold | open (0.730 tt, 0.693 ff_hot) |
-| noise_stretch | noise.ratio | ≤ 0.6 | 1.131 | ss_cold | stretch, not met |
-| trim | trim.residual_mv | ≤ 50 mV | 1889 mV | ff_hot | open (113 tt, 96 ss_cold) |
-| dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 1.000 | all | met |
-| dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9998 | ff_hot | met |
-| dac_offset_msb_monotonic | dac.offset_msb_min_step | > 0 | 1.000 | all | met |
-| dac_offset_lsb_monotonic | dac.offset_lsb_min_step | > 0 | 0.9999 | ff_hot | met |
-| dac_bias_overlap | dac.bias_overlap | ≤ 0.9 | 0.784 | ss_cold | met |
-| dac_offset_overlap | dac.offset_overlap | ≤ 0.9 | 0.788 | ss_cold | met |
-| dac_bias_msb_monotonic_mc | dac.bias_msb_min_step | > 0 | 0.964 | tt, 20 samples | met |
-| dac_bias_lsb_monotonic_mc | dac.bias_lsb_min_step | > 0 | 0.929 | tt, 20 samples | met |
-| dac_offset_msb_monotonic_mc | dac.offset_msb_min_step | > 0 | 0.968 | tt, 20 samples | met |
-| dac_offset_lsb_monotonic_mc | dac.offset_lsb_min_step | > 0 | 0.985 | tt, 20 samples | met |
-| dac_bias_overlap_mc | dac.bias_overlap | ≤ 0.9 | 0.817 | tt, 20 samples | met |
-| dac_offset_overlap_mc | dac.offset_overlap | ≤ 0.9 | 0.814 | tt, 20 samples | met |
-| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0017 % | ss_cold | met |
-| settle | settle.t_settle_ns | ≤ 100 ns | 55.4 ns | ss_cold, 85 °C | met |
-| power_off | power.off_mw | ≤ 0.4 mW | none | tt | open: the sequencer's own run stops at a clock edge; the analog part alone draws 0.248 mW |
-| power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; the analog part alone draws 2.25 mW in the slot |
-| stability_integrator | stability.int_pm_deg | ≥ 60° | 70.8° | ff_hot | met |
-| stability_buffer | stability.buf_pm_deg | ≥ 60° | 62.6° | ff_hot | met |
+| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.916 | tt 0.916 | met |
+| function | channel.gain_ratio | 0.8 to 1.2 | 0.844 (ss_cold) | 0.916, 0.844, 1.031 | met |
+| noise | noise.ratio | ≤ 0.75 | 0.731 (ss_cold) | 0.546, 0.731, 0.643 | met |
+| noise_stretch | noise.ratio | ≤ 0.6 | 0.731 (ss_cold) | as above | stretch, missed at ss_cold and ff_hot |
+| trim | trim.residual_mv | ≤ 50 mV | 8.78 mV (ff_hot) | 2.15, 0.40, 8.78 | met |
+| dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 0.99999 (ff_hot) | | met |
+| dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9998 (ff_hot) | | met |
+| dac_offset_msb_monotonic | dac.offset_msb_min_step | > 0 | 1.000 (ff_hot) | | met |
+| dac_offset_lsb_monotonic | dac.offset_lsb_min_step | > 0 | 0.9999 (ff_hot) | | met |
+| dac_bias_overlap | dac.bias_overlap | ≤ 0.9 | 0.784 (ss_cold) | | met |
+| dac_offset_overlap | dac.offset_overlap | ≤ 0.9 | 0.788 (ss_cold) | | met |
+| dac_bias_msb_monotonic_mc | dac.bias_msb_min_step | > 0 | 0.943 | 20 samples at tt | met |
+| dac_bias_lsb_monotonic_mc | dac.bias_lsb_min_step | > 0 | 0.961 | 20 samples at tt | met |
+| dac_offset_msb_monotonic_mc | dac.offset_msb_min_step | > 0 | 0.970 | 20 samples at tt | met |
+| dac_offset_lsb_monotonic_mc | dac.offset_lsb_min_step | > 0 | 0.980 | 20 samples at tt | met |
+| dac_bias_overlap_mc | dac.bias_overlap | ≤ 0.9 | 0.812 | 20 samples at tt | met |
+| dac_offset_overlap_mc | dac.offset_overlap | ≤ 0.9 | 0.814 | 20 samples at tt | met |
+| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0017 % (ss_cold) | 0.0010, 0.0017, 0.0010 | met |
+| settle | settle.t_settle_ns | ≤ 100 ns | 85.9 ns (ss_cold, 85 °C) | 6 runs, 37.3 to 85.9 | met |
+| power_off | power.off_mw | ≤ 0.4 mW | none | tt | open: no transient of the logic; analog part 0.242 mW plus OpenSTA's estimate of the logic 0.038 mW |
+| power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; analog part 1.942 mW in the read slot plus 0.038 mW |
+| stability_integrator | stability.int_pm_deg | ≥ 60° | 71.0° (ff_hot) | 71.6, 72.6, 71.0 | met |
+| stability_buffer | stability.buf_pm_deg | ≥ 60° | 65.1° (ff_hot) | 68.7, 69.8, 65.1 | met |
 | model_agreement | model.agree_pct | ≤ 5 % | none | | open: no model yet |
 | nedt | model.nedt_mk | ≤ 72 mK | none | | stretch, no model yet |
 | logic_bench, logic_bench_checks, logic_reset | logic.* | | none | | open: no logic bench yet |
 | flow_* | flow.* | | none | | open: no flow script yet |
 
-The noise ratio at tt splits into shares of the Johnson power (0.83 fC) as
-follows: MN1 thermal 0.234, MN1 flicker 0.014, MP1 0.066, OTA 0.097, frozen
-at the reset 0.049, kT/C 0.014, buffer in its slot 0.049, references 0.008.
-The offset DAC's top-plate kT/C, one draw a frame and not counted by the
-row, is 1.6 fC at tt.
+The noise ratio splits into shares of the Johnson power (0.38 fC at −20 °C,
+0.83 fC at 25 °C, 1.73 fC at 85 °C) as follows, from the same run:
+
+| share | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| MN1 degenerated | 0.153 | 0.107 | 0.251 |
+| MN1 above its source corner | 0.008 | 0.019 | 0.002 |
+| MN1 flicker | 0.014 | 0.003 | 0.051 |
+| MP1 | 0.033 | 0.025 | 0.069 |
+| column switch | 0.0015 | 0.0005 | 0.0052 |
+| references | 0.003 | 0.001 | 0.010 |
+| OTA at the sample (white, flicker) | 0.010 | 0.040 | 0.004 |
+| frozen at the reset | 0.058 | 0.258 | 0.017 |
+| kT/C of the sample | 0.002 | 0.011 | 0.001 |
+| buffer on the bus | 0.015 | 0.071 | 0.004 |
+| total (ratio²) | 0.299 | 0.535 | 0.413 |
+| pixel select switch, 24/0.4 um, not counted | 0.004 | 0.001 | 0.026 |
+
+Of the frozen share at ss_cold, 0.099 is the PSP model's induced gate noise
+of MN1 and MP1, far above their f_T; it is counted. The trim bench prints a
+drift of 0.08 mV/K at ff_hot (0.011 at tt): at the plate leakage that the
+kit's models give (0.2 to 3 fA), a calibration keeps the trim row through
+any substrate drift that the temperature range allows.
 
 ## Design notes in brief
 
@@ -84,7 +103,12 @@ Charges that do not scale with the detector current (the noise frozen on the
 summing node when rst opens, the buffer's noise on the bus, kT/C) keep the
 same size while the Johnson charge falls from 0.83 fC at 25 °C to 0.38 fC at
 −20 °C, so ss_cold is the binding corner. The noise bench prints every share
-in units of the Johnson power, at every corner.
+in units of the Johnson power, at every corner. Two changes closed it there:
+a wide reset T-gate (20/40 um), so that the summing node forgets the front
+end's fast noise before rst opens, and a bus buffer whose output noise is
+held to its own bandwidth (12.8 pF of compensation, a nulling resistor near
+1/gm of the output stage, and a class-AB sink whose gate is AC-coupled to
+the Miller node, so the slew needs no more quiescent current).
 
 The pixel select switch belongs to the array, not to the channel. The noise
 bench puts a 24/0.4 um hv PMOS there and prints its share apart
@@ -128,9 +152,16 @@ On a fresh machine two commands do all the set-up:
 | `make test` | the same installs and build, then the unit tests, `signoff run signoff/channel.toml` whole, and the open items |
 
 `.ci/run` runs `make test` after installing whatever a machine lacks. On
-8 cores it took 42 minutes on a clean clone (2026-12-19, with the
-whole-channel bench stopped at 40 minutes); it now stops that bench at 25
-minutes.
+8 cores it took 43 minutes (2598 s) on a clean clone on 2026-12-20, while two
+noise runs of the crossed corners and the trim record ran beside it; the
+longest benches are trim (24 to 29 ngspice runs a corner), noise (about 20
+operating points and four noise sweeps a corner) and the whole channel.
+
+Records too long for CI are make targets: `make crossed` (each block's
+shortest bench at the crossed corners, written to doc/crossed_corners.md),
+`make trim-mc` (the trim bench under five mismatch samples,
+doc/trim_mismatch.md) and `make channel-transistor` (the whole channel with
+the sequencer as the kit's cells at transistor level).
 
 ## Layout of the repository
 

@@ -337,6 +337,14 @@ offset to 0.7 to 1.5 mV but stretched the settling at ss, 85 °C, to 96 ns. A
 share of 0.05 would need about 39 uV in the probe; the output side alone gives
 36.
 
+**Stability bench on a second operating point.** At the sf crossing the
+bench printed margins of 84 and 91 deg with int at 3.30 V and the hold node
+at 0.22 V: its secant search of MN1's gate stopped after three steps at a
+point where the railed OTA carried no current through the DC path across
+C_int. Fix: the search runs until the imbalance is under 0.1 nA (eight steps
+at most), and the bench fails unless int and the hold node sit within 50 mV
+of VCM and the imbalance is under 10 nA.
+
 ## Whole channel with its sequencer, and power
 
 **Whole channel too slow with the sequencer as transistors (S1).** Fix: the

@@ -24,10 +24,21 @@ any code from either end of the range).
 
 | date | command | samples run | worst residual (mV) | smallest margin (codes) |
 |---|---|---|---|---|
-| 2026-12-20 | not run | 0 of 5 | no figure | no figure |
+| 2026-12-20 | `make trim-mc RECORD_JOBS=3` | 5 of 5 | 2.201 (sample 1) | 4572 (sample 4) |
 
-Not run yet. The trim bench took 20 CPU-minutes at tt without mismatch
-(2026-12-20, 22 ngspice runs), so the five samples need about 100
-CPU-minutes, which did not fit beside the three sign-off corners in that
-session. Without mismatch at tt the worst residual is 2.15 mV and the codes
-sit 4602 steps from the nearer end of the range.
+Schematic netlists of commit ffe7292 (the bus buffer before its 12.8 pF
+compensation, which the trim bench's integrator and S/H do not reach
+through any node it measures). Every sample met the specification's 50 mV.
+
+| sample | residual_mv | offset_margin_codes | drift_mv_per_k |
+|---|---|---|---|
+| 1 | 2.201 | 4614 | 0.0002 |
+| 2 | 0.948 | 4592 | 0.0004 |
+| 3 | 2.056 | 4582 | 0.0016 |
+| 4 | 2.073 | 4572 | 0.0016 |
+| 5 | 1.835 | 4582 | 0.0014 |
+
+Across the samples the bias code moved by 25 codes (5451 to 5476) and the
+−10 % pixel's first offset code by 48 (8207 to 8255), so the mismatch of
+MN1, MP1, the OTA and the DAC units uses about 0.4 % of the offset DAC's
+range; the codes stay more than 4500 steps from either end.
