@@ -264,4 +264,14 @@ the specification's ranges allow (``make crossed``, corners in
      - Slowest settling of all crossings, 85 ns against 100 ns; the OTA's
        gain falls to 71 dB, linearity still 0.0015 %.
      - ``settle`` and ``linearity`` benches at that crossing
-
+   * - ff, 85 °C, 3.0 V
+     - The bus buffer's phase margin is 59.3°, under the 60° of
+       stability_buffer (65.1° at ff_hot).
+     - not mended yet; listed in ``signoff/pending``
+       (``crossed_buffer_ff_hot_3v0``)
+   * - ss and ff, −20 °C
+     - Noise, the binding figure, at the cold crossings: 0.718 (ss, bcs
+       passives) and 0.703 (ff, 3.6 V), under 0.75; the five warmer
+       crossings were not run.
+     - ``noise`` bench at those crossings; the rest listed in
+       ``signoff/pending`` (``crossed_noise``)

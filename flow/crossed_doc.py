@@ -4,7 +4,7 @@ import re
 import sys
 import tomllib
 
-FIGURE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)\s*$")
+FIGURE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)(?: and \d+ more)?\s*$")
 # figures worth a column; the rest stay in the logs
 SHOWN = {
     "shifter": ["shifter_delay_ns", "shifter_edge_ns", "shifter_static_na", "ibo_ua", "ibb_ua"],
@@ -99,7 +99,8 @@ def main(limits_path, logs, command, date, state):
     for corner in limits["corner"]:
         doc.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['params']['vddd']} | "
                    f"{corner['temp']} | {corner.get('res', 'typ')} |")
-    doc += ["", f"Run on {date} with `{command}`, schematic netlists, {state}.", "", "## Figures", ""]
+    doc += ["", f"Run on {date} with `{command}`, schematic netlists, {state}. This page is written by",
+            "flow/crossed_doc.py from the logs of that run.", "", "## Figures", ""]
     doc += table(found, limits)
     missed = misses(found, limits)
     doc += ["## Rows missed", ""]

@@ -23,6 +23,12 @@ def test_figures_read_from_sim_lines():
                                    "b": {"int_pm_deg": (58.25, 58.25)}}}
 
 
+def test_a_cut_line_keeps_its_figures():
+    found = crossed_doc.figures(["noise a: op_vbolo=1, ratio=0.71826, share_mp1=0.027 and 10 more"])
+    assert found == {"noise": {"a": {"op_vbolo": (1.0, 1.0), "ratio": (0.71826, 0.71826),
+                                     "share_mp1": (0.027, 0.027)}}}
+
+
 def test_a_range_is_judged_by_its_worse_end():
     found = crossed_doc.figures(["stability a: int_pm_deg=61..59.5", "stability b: int_pm_deg=62..64",
                                  "linearity b: max_dev_pct=0.05..0.12"])

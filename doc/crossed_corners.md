@@ -18,7 +18,8 @@ their own, the logic supply at one end against the analog supply at the other.
 | shift_1v08_3v6 | ss | 3.6 | 1.08 | -20 | wcs |
 | shift_1v32_3v0 | ff | 3.0 | 1.32 | 85 | bcs |
 
-Run on 2026-12-20 with `signoff sim corners/crossed.toml BENCH --corner CROSSINGS -j 1, for shifter (05:31 UTC), dac (05:36) and stability, settle and linearity together (07:15); noise not run`, schematic netlists, cells of commit d3ee585 with uncommitted changes to cg_input, integrator and miller_buf (last edited 06:10 UTC; the shifter and dac runs predate the integrator and buffer edits, which touch neither block).
+Run on 2026-12-20 with `make crossed RECORD_JOBS=2 NOISE_CROSSINGS=ss_cold_bcs,ff_cold_3v6 (the shifter from the same target on commit a8f4500)`, schematic netlists, cells of commit 8093c5f. This page is written by
+flow/crossed_doc.py from the logs of that run.
 
 ## Figures
 
@@ -40,25 +41,25 @@ Run on 2026-12-20 with `signoff sim corners/crossed.toml BENCH --corner CROSSING
 
 | crossing | int_pm_deg | buf_pm_deg |
 |---|---|---|
-| ss_hot_3v0 | 75.15 | 90.28 |
-| ff_cold_3v6 | 68.11 | 78.12 |
-| ff_hot_3v0 | 72.73 | 83 |
-| sf | 84.09 | 91.05 |
-| fs | 71.51 | 90.1 |
-| ss_cold_bcs | 71.31 | 83.8 |
-| ff_hot_wcs | 72.5 | 93.66 |
+| ss_hot_3v0 | 75.15 | 63.58 |
+| ff_cold_3v6 | 68.11 | 73.18 |
+| ff_hot_3v0 | 72.73 | 59.28 |
+| sf | 71.64 | 68.42 |
+| fs | 71.51 | 68.98 |
+| ss_cold_bcs | 71.31 | 62.18 |
+| ff_hot_wcs | 72.5 | 73.44 |
 
 ### settle
 
 | crossing | t_settle_ns |
 |---|---|
-| ss_hot_3v0 | 85.24 |
-| ff_cold_3v6 | 43.99 |
-| ff_hot_3v0 | 50.01 |
-| sf | 62.04 |
-| fs | 59.65 |
-| ss_cold_bcs | 55.32 |
-| ff_hot_wcs | 68.01 |
+| ss_hot_3v0 | 85.89 |
+| ff_cold_3v6 | 37.28 |
+| ff_hot_3v0 | 58.77 |
+| sf | 54.57 |
+| fs | 50.97 |
+| ss_cold_bcs | 60.39 |
+| ff_hot_wcs | 56.02 |
 
 ### dac
 
@@ -77,35 +78,27 @@ Run on 2026-12-20 with `signoff sim corners/crossed.toml BENCH --corner CROSSING
 | crossing | max_dev_pct |
 |---|---|
 | ss_hot_3v0 | 0.001506 |
-| ff_cold_3v6 | 0.0008251 |
+| ff_cold_3v6 | 0.0008249 |
 | ff_hot_3v0 | 0.001889 |
 | sf | 0.001161 |
-| fs | 0.001022 |
+| fs | 0.001019 |
 | ss_cold_bcs | 0.0008567 |
 | ff_hot_wcs | 0.001533 |
 
+### noise
+
+| crossing | ratio |
+|---|---|
+| ff_cold_3v6 | 0.7033 |
+| ss_cold_bcs | 0.7183 |
+
 ## Rows missed
 
-None of the rows run was missed.
-
-Not run: noise.
-
-## Observations
-
-Every block that was run works at every crossing and meets its rows. The
-slowest settling is at ss_hot_3v0 (85.2 ns against 100 ns), the slow buffer
-at the low supply and hot, which no sign-off corner combines. The OTA's DC
-gain in the stability bench falls to 70.7 dB at ss_hot_3v0 and 72.1 dB at
-ff_hot_3v0 (84 to 95 dB elsewhere), under the plan's 80 dB, while the
-linearity row still holds with a deviation of 0.0019 % at most.
-
-At sf the stability bench's operating point has int at 3.30 V and the hold
-node at 0.22 V (1.5 to 1.8 V at every other crossing), so the margins it
-prints there (84.1° and 91.1°) describe a loop with its OTA at a rail, not
-the working integrator. The bench prints its operating point but does not
-check it. That crossing's stability is therefore not shown yet.
-
-The noise bench was not run at the crossings: it takes 15 to 25 minutes a
-corner, and the time went to the trim bench at the sign-off corners. The
-`make crossed` target runs it at every crossing (NOISE_CROSSINGS narrows the
-list).
+| row | crossing | figure | limit |
+|---|---|---|---|
+| noise | ss_hot_3v0 | no figure (not run, or the run failed) | max 0.75 |
+| noise | ff_hot_3v0 | no figure (not run, or the run failed) | max 0.75 |
+| noise | sf | no figure (not run, or the run failed) | max 0.75 |
+| noise | fs | no figure (not run, or the run failed) | max 0.75 |
+| noise | ff_hot_wcs | no figure (not run, or the run failed) | max 0.75 |
+| stability_buffer | ff_hot_3v0 | 59.28 | min 60 |
