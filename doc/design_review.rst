@@ -186,9 +186,9 @@ Held on the revised plan with the first cut's schematic figures in hand.
        its noise was not counted; at 2/0.4 µm its flicker is over one
        Johnson power.
      - blocks noise
-     - The column switch is in ``cg_input`` (60/0.45 µm hv PMOS, share 0.006
+     - The column switch is in ``cg_input`` (60/0.45 µm hv PMOS, share 0.0052
        at ff_hot); the pixel select switch stays the array's, printed apart
-       at the 24/0.4 µm the array needs (0.034 at ff_hot).
+       at the 24/0.4 µm the array needs (0.026 at ff_hot).
      - ``noise`` bench, ``share_column_switch`` and
        ``share_pixel_switch_not_counted``
    * - S3

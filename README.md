@@ -32,7 +32,7 @@ the column line to the detector input during the row.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone on 2026-12-20 (`signoff run
+`bash .ci/run` on a clean clone of commit 8093c5f on 2026-12-20 (`signoff run
 signoff/channel.toml`, SIGNOFF OPEN), at the corners of
 `signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V −20 °C, ff_hot
 3.6 V 85 °C). "Worst" is the worst corner; mismatch rows are the worst of 20
@@ -112,17 +112,18 @@ the Miller node, so the slew needs no more quiescent current).
 
 The pixel select switch belongs to the array, not to the channel. The noise
 bench puts a 24/0.4 um hv PMOS there and prints its share apart
-(`share_pixel_switch_not_counted`, 0.034 at ff_hot, where its flicker is
-largest); an array must use a switch at least that large, since the flicker
-share grows about as W⁻³ (2/0.4 um gave 29.9). The channel's own column
-switch is counted in the ratio (`share_column_switch`, 0.006 at ff_hot).
+(`share_pixel_switch_not_counted`, 0.026 at ff_hot in the clean-clone run,
+where its flicker is largest); an array must use a switch at least that large, since the flicker
+share grows about as W⁻³ (2/0.4 um gave 29.9 in a standalone schematic
+probe of the front end at ff_hot, 2026-12-20). The channel's own column
+switch is counted in the ratio (`share_column_switch`, 0.0052 at ff_hot).
 
 The trim bench searches and judges each pixel's offset code at its place in
 the frame: the first row after blanking and the last row before the next
 one, a whole 16.7 ms of droop later, in both orders of a −10 % and a +10 %
 pixel. The droop is the current of the devices on each top plate (the reset
 switch's drain, MP1's or MN1's gate) in an operating point at the row's
-code: 0.2 fA at tt to 3 fA at ff_hot, microvolts over a frame. The bench
+code: 0.2 fA at tt to 3 fA at ff_hot (trim bench, schematic, 2026-12-20), microvolts over a frame. The bench
 also prints the residual's drift per kelvin of substrate temperature between
 calibration and use (`drift_mv_per_k`).
 

@@ -445,3 +445,34 @@ corner 0.019, S/H kT/C 0.011, the rest under 0.005. The levers left are a
 clamp at the S/H input that samples int just after rst opens (it needs its
 own strobe from the sequencer) and a class-AB input stage that lets C_c
 grow to 9 to 12 pF inside the slot's power.
+
+## Sign-off time and records
+
+**CI over its 30 minutes.** A clean-clone `.ci/run` took 43 minutes on 8
+cores (2026-12-20, with other records running beside it). Cause: the trim
+bench (24 to 29 ngspice runs a corner, each about 9 ms a Newton iteration on
+about 600 PSP transistors), the noise bench (about 20 operating points and
+four noise sweeps a corner) and the whole channel (6 or 7 search runs and a
+31 us run) each take 15 to 30 minutes a corner. Done so far: the DAC range
+moved to its own deck (dac_range), the code sweeps run at reltol 1e-3 (the
+steps read the same to seven digits, 177 to 127 s a run at tt), the trim
+bench runs its two orders at once, and the channel's offset search starts
+from a line through the corner codes (6 or 7 runs instead of 10 to 13).
+Still over the target.
+
+**Crossed-corner page lost the noise figures.** signoff sim cuts a long
+line of figures with "and N more", and flow/crossed_doc.py read only whole
+lines, so the noise crossings showed as not run. Fix: the cut suffix is
+accepted, with a test.
+
+**Bus buffer margin at ff, 85 C, 3.0 V.** The new buffer (12.8 pF, 2/2 um
+nulling resistor, class-AB sink) gives 59.3 deg there against 60 (65.1 at
+ff_hot). Not mended: its compensation also sets the noise at ss_cold (0.731
+against 0.75) and the settling at ss, 85 C (85.9 ns), so a change needs the
+whole sign-off again. Listed in signoff/pending.
+
+**Sequencer bench's edge checks not shown to fail.** benches/sequencer.sp
+now runs the co-simulated view and prints seq_errors = 0 over 64 edges, but
+no run with a deliberately wrong edge has shown that its checks catch one.
+It has no row; the logic bench that the specification asks for is not built.
+
