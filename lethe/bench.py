@@ -56,12 +56,15 @@ COLUMN = [
 
 
 def pixel_lines(name, select, r25, dt, t0):
-    """One pixel: its bolometer from vdda through a current sense, and its row select (active low, 1 kohm)."""
+    """One pixel: its bolometer from vdda through a current sense, and its row select (active low, 1 kohm).
+
+    The select switch is the size the datasheet requires of the array, 24/0.4 um hv PMOS
+    (the noise bench prints its share apart: 0.026 at ff_hot)."""
     return [f"Vsel{name} sels{name} 0 pwl({select})",
             f"Rsel{name} sels{name} selb{name} 1k",
             f"Vs{name} vdda top{name} 0",
             f"XB{name} top{name} p{name} bolometer r25={r25:.6g} dt={dt:.6g} t0={t0:.6g}",
-            f"XR{name} column selb{name} p{name} vdda sg13_hv_pmos w=2u l=0.4u"]
+            f"XR{name} column selb{name} p{name} vdda sg13_hv_pmos w=24u l=0.4u ng=2"]
 
 
 def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
