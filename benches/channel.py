@@ -84,7 +84,7 @@ def channel_deck(header, netlist, bias, offset, celsius, rows=2, view="cosim", s
              *(sequencer or sequencer_lines(view)),
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vcmx vcmx 0 {vdd/2}", "Rcm vcmx vcm 1k",
              f"Xdut vdda vddd 0 clk rst_n fsync lsync {slot} {codes} vcm column det bus row_en row_enb channel",
-             "Cbus bus 0 5p", *bench.COLUMN,
+             "Cbus bus 0 5p", *bench.COLUMN, *bench.start_lines("xdut.xcore"),
              "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100"]
     lines += logic_source("rst_n", [(0.32e-6, 1)])
     lines += logic_source("fsync", [(FIRST_EDGE - 50e-9, 1), (FIRST_EDGE + 50e-9, 0)])

@@ -137,8 +137,10 @@ Coffset top_offset 0 {chold_offset}
 .control
 save top_bias top_offset
 
-* MSB sweep, then the LSB arrays to full scale on the same held plates
-tran 20n 67u
+* MSB sweep, then the LSB arrays to full scale on the same held plates. Steps of up to 100 ns
+* between the code edges, where the plates sit settled: the default limit of 20 ns took a third
+* more time points for the same figures
+tran 20n 67u 0 100n
 rusage time tranpoints
 
 linearize top_bias top_offset
@@ -165,7 +167,7 @@ alterparam sweep = 1
 alterparam chold_bias = 10p
 alterparam chold_offset = 20p
 reset
-tran 20n 65.5u
+tran 20n 65.5u 0 100n
 linearize top_bias top_offset
 let vb = vector(128)
 let vo = vector(128)

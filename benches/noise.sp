@@ -195,8 +195,11 @@ Rtemp tb 0 1meg noisy=0
 * parked buffer's sources; 4kT/1e12 is far below any source counted here
 .options rshunt=1e12
 
-* start of the operating point: without it every op takes dynamic gmin stepping, about a minute.
-* The shifters of rst, smp and en change state during the run and are left out
+* start of the operating point, with up to 400 direct Newton steps before gmin stepping. Without
+* it every op takes dynamic gmin stepping, about a minute; with the shifters' outputs and inner
+* nodes left out, or 100 steps, it still did at ss_cold and ff_hot (noise bench, 2026-12-20). The
+* shifters of rst, smp and en change state during the run and are left out
+.options itl1=400
 .nodeset v(ibof)={vdd-0.93} v(iboc)={vdd-0.93} v(iboi)={vdd-0.93} v(ibbi)={vdd-0.75}
 + v(xotaf.tail)={vdd/2+0.65} v(xotaf.x1)={vdd-0.43} v(xotaf.x2)={vdd-0.43} v(xotaf.pb)={vdd-1.22} v(xotaf.pc)={vdd-1.45}
 + v(xotaf.fold1)=0.49 v(xotaf.fold2)=0.49 v(xotaf.nb)=0.49 v(xotaf.vbn)=1.0 v(xotaf.vcn)=1.29
@@ -209,26 +212,66 @@ Rtemp tb 0 1meg noisy=0
 + v(sumi)={vdd/2} v(inti)={vdd/2} v(xinti.xloop.load)={vdd/2} v(xshi.hold)={vdd/2} v(busi)={vdd/2}
 + v(xshi.xbuf.d1)={vdd-0.76} v(xshi.xbuf.n1)={vdd-0.76} v(xshi.xbuf.d6)={vdd/2} v(xshi.xbuf.d7)={vdd/2}
 + v(xshi.xbuf.tail)={vdd/2-0.85} v(xshi.xbuf.tn)={vdd/2-0.85} v(xshi.xbuf.vbn)=0.78
-+ v(xlsf0.x)={vdd} v(xlsf0.y)=0 v(xlsf1.x)={vdd} v(xlsf1.y)=0 v(xlsf2.x)={vdd} v(xlsf2.y)=0
-+ v(xlsf3.x)={vdd} v(xlsf3.y)=0 v(xlsf4.x)={vdd} v(xlsf4.y)=0 v(xlsf5.x)={vdd} v(xlsf5.y)=0
-+ v(xlsf6.x)=0 v(xlsf6.y)={vdd} v(xlsf7.x)={vdd} v(xlsf7.y)=0 v(xlsf8.x)={vdd} v(xlsf8.y)=0
-+ v(xlsf9.x)={vdd} v(xlsf9.y)=0 v(xlsf10.x)={vdd} v(xlsf10.y)=0 v(xlsf11.x)={vdd} v(xlsf11.y)=0
-+ v(xlsf12.x)={vdd} v(xlsf12.y)=0 v(xlsf13.x)=0 v(xlsf13.y)={vdd} v(xlsf14.x)={vdd} v(xlsf14.y)=0
-+ v(xlsf15.x)={vdd} v(xlsf15.y)=0 v(xlsf16.x)={vdd} v(xlsf16.y)=0 v(xlsf17.x)={vdd} v(xlsf17.y)=0
-+ v(xlsf18.x)={vdd} v(xlsf18.y)=0 v(xlsf19.x)={vdd} v(xlsf19.y)=0 v(xlsf20.x)=0 v(xlsf20.y)={vdd}
-+ v(xlsf21.x)={vdd} v(xlsf21.y)=0 v(xlsf22.x)={vdd} v(xlsf22.y)=0 v(xlsf23.x)={vdd} v(xlsf23.y)=0
-+ v(xlsf24.x)={vdd} v(xlsf24.y)=0 v(xlsf25.x)={vdd} v(xlsf25.y)=0 v(xlsf26.x)={vdd} v(xlsf26.y)=0
-+ v(xlsf27.x)=0 v(xlsf27.y)={vdd} v(xldf.x)={vdd} v(xldf.y)=0 v(xlrf.x)=0 v(xlrf.y)={vdd}
-+ v(xlsi0.x)={vdd} v(xlsi0.y)=0 v(xlsi1.x)={vdd} v(xlsi1.y)=0 v(xlsi2.x)={vdd} v(xlsi2.y)=0
-+ v(xlsi3.x)={vdd} v(xlsi3.y)=0 v(xlsi4.x)={vdd} v(xlsi4.y)=0 v(xlsi5.x)={vdd} v(xlsi5.y)=0
-+ v(xlsi6.x)=0 v(xlsi6.y)={vdd} v(xlsi7.x)={vdd} v(xlsi7.y)=0 v(xlsi8.x)={vdd} v(xlsi8.y)=0
-+ v(xlsi9.x)={vdd} v(xlsi9.y)=0 v(xlsi10.x)={vdd} v(xlsi10.y)=0 v(xlsi11.x)={vdd} v(xlsi11.y)=0
-+ v(xlsi12.x)={vdd} v(xlsi12.y)=0 v(xlsi13.x)=0 v(xlsi13.y)={vdd} v(xlsi14.x)={vdd} v(xlsi14.y)=0
-+ v(xlsi15.x)={vdd} v(xlsi15.y)=0 v(xlsi16.x)={vdd} v(xlsi16.y)=0 v(xlsi17.x)={vdd} v(xlsi17.y)=0
-+ v(xlsi18.x)={vdd} v(xlsi18.y)=0 v(xlsi19.x)={vdd} v(xlsi19.y)=0 v(xlsi20.x)=0 v(xlsi20.y)={vdd}
-+ v(xlsi21.x)={vdd} v(xlsi21.y)=0 v(xlsi22.x)={vdd} v(xlsi22.y)=0 v(xlsi23.x)={vdd} v(xlsi23.y)=0
-+ v(xlsi24.x)={vdd} v(xlsi24.y)=0 v(xlsi25.x)={vdd} v(xlsi25.y)=0 v(xlsi26.x)={vdd} v(xlsi26.y)=0
-+ v(xlsi27.x)=0 v(xlsi27.y)={vdd} v(xldi.x)={vdd} v(xldi.y)=0 v(xlri.x)=0 v(xlri.y)={vdd}
++ v(xlsf0.inb)={vddd} v(xlsf0.x)={vdd} v(xlsf0.y)=0 v(xlsf0.yb)={vdd} v(xlsf0.xb)=0 v(kf0)=0 v(kbf0)={vdd}
++ v(xlsf1.inb)={vddd} v(xlsf1.x)={vdd} v(xlsf1.y)=0 v(xlsf1.yb)={vdd} v(xlsf1.xb)=0 v(kf1)=0 v(kbf1)={vdd}
++ v(xlsf2.inb)={vddd} v(xlsf2.x)={vdd} v(xlsf2.y)=0 v(xlsf2.yb)={vdd} v(xlsf2.xb)=0 v(kf2)=0 v(kbf2)={vdd}
++ v(xlsf3.inb)={vddd} v(xlsf3.x)={vdd} v(xlsf3.y)=0 v(xlsf3.yb)={vdd} v(xlsf3.xb)=0 v(kf3)=0 v(kbf3)={vdd}
++ v(xlsf4.inb)={vddd} v(xlsf4.x)={vdd} v(xlsf4.y)=0 v(xlsf4.yb)={vdd} v(xlsf4.xb)=0 v(kf4)=0 v(kbf4)={vdd}
++ v(xlsf5.inb)={vddd} v(xlsf5.x)={vdd} v(xlsf5.y)=0 v(xlsf5.yb)={vdd} v(xlsf5.xb)=0 v(kf5)=0 v(kbf5)={vdd}
++ v(xlsf6.inb)=0 v(xlsf6.x)=0 v(xlsf6.y)={vdd} v(xlsf6.yb)=0 v(xlsf6.xb)={vdd} v(kf6)={vdd} v(kbf6)=0
++ v(xlsf7.inb)={vddd} v(xlsf7.x)={vdd} v(xlsf7.y)=0 v(xlsf7.yb)={vdd} v(xlsf7.xb)=0 v(kf7)=0 v(kbf7)={vdd}
++ v(xlsf8.inb)={vddd} v(xlsf8.x)={vdd} v(xlsf8.y)=0 v(xlsf8.yb)={vdd} v(xlsf8.xb)=0 v(kf8)=0 v(kbf8)={vdd}
++ v(xlsf9.inb)={vddd} v(xlsf9.x)={vdd} v(xlsf9.y)=0 v(xlsf9.yb)={vdd} v(xlsf9.xb)=0 v(kf9)=0 v(kbf9)={vdd}
++ v(xlsf10.inb)={vddd} v(xlsf10.x)={vdd} v(xlsf10.y)=0 v(xlsf10.yb)={vdd} v(xlsf10.xb)=0 v(kf10)=0 v(kbf10)={vdd}
++ v(xlsf11.inb)={vddd} v(xlsf11.x)={vdd} v(xlsf11.y)=0 v(xlsf11.yb)={vdd} v(xlsf11.xb)=0 v(kf11)=0 v(kbf11)={vdd}
++ v(xlsf12.inb)={vddd} v(xlsf12.x)={vdd} v(xlsf12.y)=0 v(xlsf12.yb)={vdd} v(xlsf12.xb)=0 v(kf12)=0 v(kbf12)={vdd}
++ v(xlsf13.inb)=0 v(xlsf13.x)=0 v(xlsf13.y)={vdd} v(xlsf13.yb)=0 v(xlsf13.xb)={vdd} v(kf13)={vdd} v(kbf13)=0
++ v(xlsf14.inb)={vddd} v(xlsf14.x)={vdd} v(xlsf14.y)=0 v(xlsf14.yb)={vdd} v(xlsf14.xb)=0 v(kf14)=0 v(kbf14)={vdd}
++ v(xlsf15.inb)={vddd} v(xlsf15.x)={vdd} v(xlsf15.y)=0 v(xlsf15.yb)={vdd} v(xlsf15.xb)=0 v(kf15)=0 v(kbf15)={vdd}
++ v(xlsf16.inb)={vddd} v(xlsf16.x)={vdd} v(xlsf16.y)=0 v(xlsf16.yb)={vdd} v(xlsf16.xb)=0 v(kf16)=0 v(kbf16)={vdd}
++ v(xlsf17.inb)={vddd} v(xlsf17.x)={vdd} v(xlsf17.y)=0 v(xlsf17.yb)={vdd} v(xlsf17.xb)=0 v(kf17)=0 v(kbf17)={vdd}
++ v(xlsf18.inb)={vddd} v(xlsf18.x)={vdd} v(xlsf18.y)=0 v(xlsf18.yb)={vdd} v(xlsf18.xb)=0 v(kf18)=0 v(kbf18)={vdd}
++ v(xlsf19.inb)={vddd} v(xlsf19.x)={vdd} v(xlsf19.y)=0 v(xlsf19.yb)={vdd} v(xlsf19.xb)=0 v(kf19)=0 v(kbf19)={vdd}
++ v(xlsf20.inb)=0 v(xlsf20.x)=0 v(xlsf20.y)={vdd} v(xlsf20.yb)=0 v(xlsf20.xb)={vdd} v(kf20)={vdd} v(kbf20)=0
++ v(xlsf21.inb)={vddd} v(xlsf21.x)={vdd} v(xlsf21.y)=0 v(xlsf21.yb)={vdd} v(xlsf21.xb)=0 v(kf21)=0 v(kbf21)={vdd}
++ v(xlsf22.inb)={vddd} v(xlsf22.x)={vdd} v(xlsf22.y)=0 v(xlsf22.yb)={vdd} v(xlsf22.xb)=0 v(kf22)=0 v(kbf22)={vdd}
++ v(xlsf23.inb)={vddd} v(xlsf23.x)={vdd} v(xlsf23.y)=0 v(xlsf23.yb)={vdd} v(xlsf23.xb)=0 v(kf23)=0 v(kbf23)={vdd}
++ v(xlsf24.inb)={vddd} v(xlsf24.x)={vdd} v(xlsf24.y)=0 v(xlsf24.yb)={vdd} v(xlsf24.xb)=0 v(kf24)=0 v(kbf24)={vdd}
++ v(xlsf25.inb)={vddd} v(xlsf25.x)={vdd} v(xlsf25.y)=0 v(xlsf25.yb)={vdd} v(xlsf25.xb)=0 v(kf25)=0 v(kbf25)={vdd}
++ v(xlsf26.inb)={vddd} v(xlsf26.x)={vdd} v(xlsf26.y)=0 v(xlsf26.yb)={vdd} v(xlsf26.xb)=0 v(kf26)=0 v(kbf26)={vdd}
++ v(xlsf27.inb)=0 v(xlsf27.x)=0 v(xlsf27.y)={vdd} v(xlsf27.yb)=0 v(xlsf27.xb)={vdd} v(kf27)={vdd} v(kbf27)=0
++ v(xldf.inb)={vddd} v(xldf.x)={vdd} v(xldf.y)=0 v(xldf.yb)={vdd} v(xldf.xb)=0 v(drstf)=0 v(drstbf)={vdd}
++ v(xlrf.inb)=0 v(xlrf.x)=0 v(xlrf.y)={vdd} v(xlrf.yb)=0 v(xlrf.xb)={vdd} v(rowf)={vdd} v(rowbf)=0
++ v(xlsi0.inb)={vddd} v(xlsi0.x)={vdd} v(xlsi0.y)=0 v(xlsi0.yb)={vdd} v(xlsi0.xb)=0 v(ki0)=0 v(kbi0)={vdd}
++ v(xlsi1.inb)={vddd} v(xlsi1.x)={vdd} v(xlsi1.y)=0 v(xlsi1.yb)={vdd} v(xlsi1.xb)=0 v(ki1)=0 v(kbi1)={vdd}
++ v(xlsi2.inb)={vddd} v(xlsi2.x)={vdd} v(xlsi2.y)=0 v(xlsi2.yb)={vdd} v(xlsi2.xb)=0 v(ki2)=0 v(kbi2)={vdd}
++ v(xlsi3.inb)={vddd} v(xlsi3.x)={vdd} v(xlsi3.y)=0 v(xlsi3.yb)={vdd} v(xlsi3.xb)=0 v(ki3)=0 v(kbi3)={vdd}
++ v(xlsi4.inb)={vddd} v(xlsi4.x)={vdd} v(xlsi4.y)=0 v(xlsi4.yb)={vdd} v(xlsi4.xb)=0 v(ki4)=0 v(kbi4)={vdd}
++ v(xlsi5.inb)={vddd} v(xlsi5.x)={vdd} v(xlsi5.y)=0 v(xlsi5.yb)={vdd} v(xlsi5.xb)=0 v(ki5)=0 v(kbi5)={vdd}
++ v(xlsi6.inb)=0 v(xlsi6.x)=0 v(xlsi6.y)={vdd} v(xlsi6.yb)=0 v(xlsi6.xb)={vdd} v(ki6)={vdd} v(kbi6)=0
++ v(xlsi7.inb)={vddd} v(xlsi7.x)={vdd} v(xlsi7.y)=0 v(xlsi7.yb)={vdd} v(xlsi7.xb)=0 v(ki7)=0 v(kbi7)={vdd}
++ v(xlsi8.inb)={vddd} v(xlsi8.x)={vdd} v(xlsi8.y)=0 v(xlsi8.yb)={vdd} v(xlsi8.xb)=0 v(ki8)=0 v(kbi8)={vdd}
++ v(xlsi9.inb)={vddd} v(xlsi9.x)={vdd} v(xlsi9.y)=0 v(xlsi9.yb)={vdd} v(xlsi9.xb)=0 v(ki9)=0 v(kbi9)={vdd}
++ v(xlsi10.inb)={vddd} v(xlsi10.x)={vdd} v(xlsi10.y)=0 v(xlsi10.yb)={vdd} v(xlsi10.xb)=0 v(ki10)=0 v(kbi10)={vdd}
++ v(xlsi11.inb)={vddd} v(xlsi11.x)={vdd} v(xlsi11.y)=0 v(xlsi11.yb)={vdd} v(xlsi11.xb)=0 v(ki11)=0 v(kbi11)={vdd}
++ v(xlsi12.inb)={vddd} v(xlsi12.x)={vdd} v(xlsi12.y)=0 v(xlsi12.yb)={vdd} v(xlsi12.xb)=0 v(ki12)=0 v(kbi12)={vdd}
++ v(xlsi13.inb)=0 v(xlsi13.x)=0 v(xlsi13.y)={vdd} v(xlsi13.yb)=0 v(xlsi13.xb)={vdd} v(ki13)={vdd} v(kbi13)=0
++ v(xlsi14.inb)={vddd} v(xlsi14.x)={vdd} v(xlsi14.y)=0 v(xlsi14.yb)={vdd} v(xlsi14.xb)=0 v(ki14)=0 v(kbi14)={vdd}
++ v(xlsi15.inb)={vddd} v(xlsi15.x)={vdd} v(xlsi15.y)=0 v(xlsi15.yb)={vdd} v(xlsi15.xb)=0 v(ki15)=0 v(kbi15)={vdd}
++ v(xlsi16.inb)={vddd} v(xlsi16.x)={vdd} v(xlsi16.y)=0 v(xlsi16.yb)={vdd} v(xlsi16.xb)=0 v(ki16)=0 v(kbi16)={vdd}
++ v(xlsi17.inb)={vddd} v(xlsi17.x)={vdd} v(xlsi17.y)=0 v(xlsi17.yb)={vdd} v(xlsi17.xb)=0 v(ki17)=0 v(kbi17)={vdd}
++ v(xlsi18.inb)={vddd} v(xlsi18.x)={vdd} v(xlsi18.y)=0 v(xlsi18.yb)={vdd} v(xlsi18.xb)=0 v(ki18)=0 v(kbi18)={vdd}
++ v(xlsi19.inb)={vddd} v(xlsi19.x)={vdd} v(xlsi19.y)=0 v(xlsi19.yb)={vdd} v(xlsi19.xb)=0 v(ki19)=0 v(kbi19)={vdd}
++ v(xlsi20.inb)=0 v(xlsi20.x)=0 v(xlsi20.y)={vdd} v(xlsi20.yb)=0 v(xlsi20.xb)={vdd} v(ki20)={vdd} v(kbi20)=0
++ v(xlsi21.inb)={vddd} v(xlsi21.x)={vdd} v(xlsi21.y)=0 v(xlsi21.yb)={vdd} v(xlsi21.xb)=0 v(ki21)=0 v(kbi21)={vdd}
++ v(xlsi22.inb)={vddd} v(xlsi22.x)={vdd} v(xlsi22.y)=0 v(xlsi22.yb)={vdd} v(xlsi22.xb)=0 v(ki22)=0 v(kbi22)={vdd}
++ v(xlsi23.inb)={vddd} v(xlsi23.x)={vdd} v(xlsi23.y)=0 v(xlsi23.yb)={vdd} v(xlsi23.xb)=0 v(ki23)=0 v(kbi23)={vdd}
++ v(xlsi24.inb)={vddd} v(xlsi24.x)={vdd} v(xlsi24.y)=0 v(xlsi24.yb)={vdd} v(xlsi24.xb)=0 v(ki24)=0 v(kbi24)={vdd}
++ v(xlsi25.inb)={vddd} v(xlsi25.x)={vdd} v(xlsi25.y)=0 v(xlsi25.yb)={vdd} v(xlsi25.xb)=0 v(ki25)=0 v(kbi25)={vdd}
++ v(xlsi26.inb)={vddd} v(xlsi26.x)={vdd} v(xlsi26.y)=0 v(xlsi26.yb)={vdd} v(xlsi26.xb)=0 v(ki26)=0 v(kbi26)={vdd}
++ v(xlsi27.inb)=0 v(xlsi27.x)=0 v(xlsi27.y)={vdd} v(xlsi27.yb)=0 v(xlsi27.xb)={vdd} v(ki27)={vdd} v(kbi27)=0
++ v(xldi.inb)={vddd} v(xldi.x)={vdd} v(xldi.y)=0 v(xldi.yb)={vdd} v(xldi.xb)=0 v(drsti)=0 v(drstbi)={vdd}
++ v(xlri.inb)=0 v(xlri.x)=0 v(xlri.y)={vdd} v(xlri.yb)=0 v(xlri.xb)={vdd} v(rowi)={vdd} v(rowbi)=0
 
 .csparam gate_p_guess = {0.89 + (vdd - 3.0) * 1.19}
 .control

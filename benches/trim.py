@@ -172,19 +172,24 @@ def main():
     print(f"bias_code = {bias}")
     print(f"bias_vbolo_error_mv = {bias_miss * 1e3:.4g}")
 
-    # first row after blanking: each pixel searched alone, right after the top-plate reset
-    # first codes on a line through the -10 % pixel's codes found at tt and ff_hot (8225, 3250);
-    # they only shorten the search
-    guess = min(max(round(8225 - 83 * (celsius - 25)), 0), trim.LAST - 200)
-    first, slopes, previous, start = {}, {}, None, (guess, guess + 200)
-    for label, scale in SCALES.items():
-        if previous:
-            start = bench.offset_guess(previous[1], celsius, NOMINAL * previous[0], NOMINAL * scale)
-        value, miss, trials = search(label, start)
-        previous, first[label], slopes[label] = (scale, trials), value, trim.slope(trials)
-        print(f"offset_code_first_{label} = {value}")
-        print(f"search_residual_first_{label}_mv = {miss * 1e3:.4g}")
-        print(f"search_runs_first_{label} = {len(trials)}")
+    # first row after blanking: each pixel searched alone, right after the top-plate reset, the two
+    # at once on their own ngspice. First codes of the -10 % pixel on a parabola through the codes
+    # found at ss_cold, tt and ff_hot (11461, 8276, 3326 at -20, 25 and 85 C), the +10 % pixel's
+    # 1860 codes below it (1823 to 1922 there; trim bench, 2026-12-20); they only shorten the search
+    guess = round(10101 - 70.22 * celsius - 0.1116 * celsius ** 2)
+    starts = {"m10": guess, "p10": guess - 1860}
+    starts = {label: min(max(code, 0), trim.LAST - 60) for label, code in starts.items()}
+
+    def searched(label):
+        return search(label, (starts[label], starts[label] + 60))
+
+    first, slopes = {}, {}
+    with ThreadPoolExecutor(max_workers=len(SCALES)) as pool:
+        for label, (value, miss, trials) in zip(SCALES, pool.map(searched, SCALES)):
+            first[label], slopes[label] = value, trim.slope(trials)
+            print(f"offset_code_first_{label} = {value}")
+            print(f"search_residual_first_{label}_mv = {miss * 1e3:.4g}")
+            print(f"search_runs_first_{label} = {len(trials)}")
 
     def settle(order, start, place, leaks=None):
         """Codes for a pair at its place: the pair is run, and each row's code moves by the steps that

@@ -103,6 +103,57 @@ def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
 # capacitor), which the search absorbs.
 LOGIC_OPTIONS = (".options cshunt=1e-14 rshunt=1e12",)
 
+# channel_core's level shifters by input pin: (instance, true output, complement output)
+SHIFTERS = {**{f"c{bit}": (f"xlc{bit}", f"k{bit}", f"kb{bit}") for bit in range(28)},
+            "dac_rst_l": ("xldac_rst", "drst", "drstb"), "row_en_l": ("xlrow_en", "row_en", "row_enb"),
+            "rst_l": ("xlrst", "irst", "irstb"), "smp_l": ("xlsmp", "smp", "smpb"), "buf_en_l": ("xlbuf_en", "en", "enb")}
+# inputs high in the sequencer's reset state, where every run starts: codes 0, rst, smp and dac_rst high
+RESET_HIGH = ("dac_rst_l", "rst_l", "smp_l")
+
+
+def shifter_nodeset(core, high=RESET_HIGH, outer=("row_en", "row_enb")):
+    """A .nodeset that starts channel_core's level shifters (instance path core) in the state of their
+    inputs (start_lines). outer: core ports that reach the deck under their own name."""
+    def net(name):
+        return name if name in outer else f"{core}.{name}"
+    terms = []
+    for pin, (instance, out, outb) in SHIFTERS.items():
+        up = pin in high
+        inner = f"{core}.{instance}"
+        levels = {f"{inner}.inb": not up, f"{inner}.x": not up, f"{inner}.y": up, f"{inner}.yb": not up,
+                  f"{inner}.xb": up, net(out): up, net(outb): not up}
+        terms += [f"v({node})={'{vddd}' if node.endswith('.inb') and level else '{vdd}' if level else '0'}"
+                  for node, level in levels.items()]
+    return [".nodeset " + " ".join(terms[:7])] + [f"+ {' '.join(terms[at:at + 7])}" for at in range(7, len(terms), 7)]
+
+
+def analog_nodeset(core):
+    """A .nodeset of channel_core's analog nodes in the reset state (rst and smp closed, row_en and
+    buf_en low, top plates at their taps), from operating points at ss_cold, tt and ff_hot (trim
+    bench, 2026-12-20) written against vdd (start_lines)."""
+    ota, buf = f"{core}.xint.xloop.xota", f"{core}.xsh.xbuf"
+    levels = {f"{core}.sum": "{vdd/2}", f"{core}.int": "{vdd/2}", f"{core}.xint.xloop.load": "{vdd/2}",
+              f"{core}.xsh.hold": "{vdd/2}", f"{core}.ibo": "{vdd-0.9}", f"{core}.ibb": "{vdd-0.7}",
+              f"{core}.xbias.so": "{vdd/2-0.87}", f"{core}.xbias.sb": "{vdd/2-0.87}",
+              f"{ota}.tail": "{vdd/2+0.6}", f"{ota}.x1": "{vdd-0.36}", f"{ota}.x2": "{vdd-0.36}",
+              f"{ota}.pb": "{vdd-1.18}", f"{ota}.pc": "{vdd-1.37}", f"{ota}.fold1": "0.51", f"{ota}.fold2": "0.51",
+              f"{ota}.nb": "0.51", f"{ota}.vbn": "1.0", f"{ota}.vcn": "1.29",
+              # the buffer parked: its tail switch open, its output stages off
+              f"{buf}.d1": "{vdd-0.07}", f"{buf}.n1": "{vdd-0.7}", f"{buf}.d6": "{vdd}", f"{buf}.d7": "0",
+              f"{buf}.tail": "{vdd/2-0.3}", f"{buf}.tn": "0", f"{buf}.vbn": "0.75", f"{buf}.g7": "0.75", f"{buf}.cc": "{vdd/2}",
+              f"{core}.xfe.xload.drain": "0", f"{core}.xfe.xload.source": "0"}
+    terms = [f"v({node})={level}" for node, level in levels.items()]
+    return [".nodeset " + " ".join(terms[:6])] + [f"+ {' '.join(terms[at:at + 6])}" for at in range(6, len(terms), 6)]
+
+
+def start_lines(core, outer=("row_en", "row_enb")):
+    """The first operating point of a run from the reset state: both node sets, and up to 400 direct
+    Newton steps before gmin stepping. With 100 steps a trim run at tt still took gmin stepping;
+    with 400 its operating point took 17 CPU-seconds at tt, 8 at ss_cold and ff_hot, against 21, 38
+    and 16 through gmin stepping without the node sets (trim bench's decks, 2026-12-20)."""
+    return [*shifter_nodeset(core, outer=outer), *analog_nodeset(core), ".options itl1=400"]
+
+
 SHORT_BLANK = 10  # a search run needs the top plates reset, not a whole blanking row
 SAMPLE = 93       # cycle of the sample instant
 RELEASE = 10      # cycle at which rst falls
@@ -113,7 +164,8 @@ def core_deck(header, netlist, rows, pixels, measures, blank_cycles=SHORT_BLANK,
               stop=None, options=()):
     """A transient deck of channel_core over the rows, ending one cycle after the last unless told."""
     stop = stop or (timing.starts(rows, blank_cycles)[-1] + 1) * timing.PERIOD
-    lines = [f"* {title}", includes(header, netlist), fixture(pixels, rows, blank_cycles), *options]
+    lines = [f"* {title}", includes(header, netlist), fixture(pixels, rows, blank_cycles), *start_lines("xcore"),
+             *options]
     lines.append(".save v(xcore.int) v(vdda) v(bus) " + " ".join(f"v(p{row})" for row in pixels))
     lines += measures
     lines += [f".tran 10n {stop:.9g} 0 {max_step:.6g}", ".end"]
@@ -156,19 +208,6 @@ def find_offset(one, celsius, bias, r25, dt=0.0, first=(5000, 7000), tolerance=0
         got = one(rows, {1: pixel(r25, celsius, dt)}, residual_measures("row", rows, 1))
         return got["row_end"] - got["row_reset"]
     return trim.secant(residual, first=first, tolerance=tolerance, rising=True)
-
-
-def offset_guess(trials, celsius, r25_from, r25_to, window=8.3e-6, c_int=2e-12):
-    """Two first codes for a pixel of r25_to, from a finished search on r25_from: the detector
-    current changes by about 1 V over each resistance, and the residual per code is the search's."""
-    from . import trim
-
-    best = min(trials, key=lambda trial: abs(trial[1]))[0]
-    per_code = trim.slope(trials) or 3e-3
-    kelvin = celsius + 273.15
-    change = (1 / resistance(r25_to, kelvin) - 1 / resistance(r25_from, kelvin)) * window / c_int
-    center = best + change / per_code
-    return int(round(center)), int(round(center + 100 * (1 if change >= 0 else -1)))
 
 
 def run(deck_text, folder, name):
