@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/channel.toml
 export TMPDIR ?= /tmp
 
-.PHONY: deps sequencer channel power channel-transistor test pytest signoff pending clean
+.PHONY: deps sequencer layout channel power channel-transistor test pytest signoff pending clean
 
 # signoff runs on the EDA Python, which must have numpy too
 EDA_PYTHON ?= /opt/eda/bin/python3
@@ -21,6 +21,11 @@ $(SEQUENCER) &: rtl/sequencer.sv flow/synth_sequencer.ys flow/synth_sequencer.sh
 		flow/sequencer_cosim.v flow/cosim_view.py
 	bash flow/synth_sequencer.sh
 
+# the drawn core's leaves, never committed: build/layout/<cell>.mag and .gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
 # the whole channel at typical, with its figures (sequencer co-simulated)
 channel: deps sequencer
 	signoff sim $(CONFIG) channel --corner tt
@@ -34,13 +39,15 @@ channel-transistor: deps sequencer
 	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) channel --corner tt
 	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) power --corner tt
 
-# what CI runs: unit tests, then the whole sign-off, then the open items
-test: deps sequencer pytest signoff pending
+# what CI runs: unit tests, then the whole sign-off of the core and the channel, then the open items
+test: deps sequencer layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q
 
+# the drawn core first (DRC, LVS, its stability row, the layout fault), then the channel
 signoff:
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 pending:

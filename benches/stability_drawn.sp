@@ -1,0 +1,189 @@
+* Stability of the drawn integrator stage: loop cut at fb, three states, Middlebrook double injection
+* The method of benches/stability.sp (same loads, same cut, same margin); the device under test is
+* the integrator_stage leaf, its extracted netlist on a drawn run.
+.include ../cells/bolometer.spice
+.include ../cells/cg_input.spice
+.include ../cells/offset_load.spice
+.include ../cells/bias.spice
+.include ../cells/miller_buf.spice
+.include ../cells/sh_buffer.spice
+
+* supplies, VCM through 1 kohm
+Vdda vdda 0 {vdd}
+Vcmr vcmr 0 dc {vdd/2} ac 0
+Rcm vcmr vcm 1k
+Xbias vcm vdda 0 ibo ibb bias
+
+* front end: shunted detector, column switch and MP1, MN1 with its row switch on
+Xdet vdda column bolometer r25=100k shunt=1
+Xcg column det gate_p sum 0 vdda cg_input
+Xload sum gate_n row_en 0 offset_load r25=100k
+Vrow row_en 0 {vdd}
+* DAC outputs: top plates (17 pF, 40 pF estimated) held at mid-range
+Vgp gate_pr 0 {vdd/2}
+Rgp gate_pr gate_p 1k
+Cgp gate_p 0 17p
+Vgn gate_nr 0 0.95
+Rgn gate_nr gate_n 1k
+Cgn gate_n 0 40p
+
+* the drawn integrator stage, its loop cut at the OTA's inverting input
+Xint sum fb int vcm rst rstb ibo vdda 0 integrator_stage
+Vinj fb sum dc 0 ac 0
+Iinj 0 fb dc 0 ac 0
+Vrst rst 0 0
+Vrstb rstb 0 {vdd}
+
+* S/H and parked bus buffer as the integrator's output load
+Xsh int bus smp smpb ben benb ibb vdda 0 sh_buffer
+Vsmp smp 0 0
+Vsmpb smpb 0 {vdd}
+Vben ben 0 0
+Vbenb benb 0 {vdd}
+* bus wire 5 pF, estimated
+Cbus bus 0 5p
+
+* operating point: 1e12 H across C_int (over 6 Tohm from 1 Hz up) closes the
+* OTA's loop at DC only; the MN1 gate is trimmed below so it carries no current
+Lfb int sum 1e12
+
+* operating point: C_sh holds its sample behind an open T-gate; 1 Gohm noiseless
+* to int gives it the sampled level
+Rhold xsh.hold int 1e9 noisy=0
+
+* the simulator options of the channel's configuration, where benches/stability.sp runs
+.options method=gear reltol=1e-4
+
+.csparam vdd_c = {vdd}
+.control
+save all
+set tvsuffix = ".tv"
+
+* MN1 gate: secant steps null the detector-load imbalance in C_int's DC path
+set vg0 = 0.95
+alter vgn dc = $vg0
+op
+let probe = i(lfb)
+set i0 = "$&probe"
+set vg1 = 0.97
+alter vgn dc = $vg1
+op
+let probe = i(lfb)
+set i1 = "$&probe"
+set n = 0
+let go = abs($i1) gt 1e-10
+while $&go
+  let next = ($vg1) - ($i1)*(($vg1) - ($vg0))/(($i1) - ($i0))
+  set vg0 = "$vg1"
+  set i0 = "$i1"
+  set vg1 = "$&next"
+  alter vgn dc = $vg1
+  op
+  let probe = i(lfb)
+  set i1 = "$&probe"
+  let m = $n + 1
+  set n = "$&m"
+  let go = abs($i1) gt 1e-10 and abs($i1 - $i0) gt 1e-15 and $n lt 8
+end
+let imbalance_na = 1e9*i(lfb)
+let mn1_gate_v = $vg1
+let hold_v = v(xsh.hold)
+let int_v = v(int)
+print imbalance_na mn1_gate_v hold_v int_v
+
+* op check: a railed OTA would give the margins of another loop
+let off_int = abs(v(int) - v(vcm))
+let off_hold = abs(v(xsh.hold) - v(vcm))
+let bad = off_int gt 0.05 or off_hold gt 0.05 or abs(imbalance_na) gt 10
+if $&bad
+  echo Error: the operating point is not the working loop's (int, hold or imbalance off)
+  quit
+end
+
+* each state: series voltage then shunt current injected at the cut;
+* T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(return)/v(forward), Ti = i(return)/i(forward)
+
+* state 1: reset closed, sample open
+alter vrst dc = $&vdd_c
+alter vrstb dc = 0
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 1g
+let tv = -v(sum)/v(fb)
+set first = "$curplot"
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+let iy = i(vinj)
+let ti = iy/(1 - iy)
+let tv = $first$tvsuffix
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac ota_gain_db find tdb at = 1
+meas ac int_rst_ugf_hz when tdb = 0
+meas ac int_rst_phase find tph at = $&int_rst_ugf_hz
+let int_rst_pm_deg = 180 + int_rst_phase
+print int_rst_pm_deg
+set pm_rst = "$&int_rst_pm_deg"
+alter iinj acmag = 0
+
+* state 2: integrating, sample open
+alter vrst dc = 0
+alter vrstb dc = $&vdd_c
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 1g
+let tv = -v(sum)/v(fb)
+set first = "$curplot"
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+let iy = i(vinj)
+let ti = iy/(1 - iy)
+let tv = $first$tvsuffix
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac int_hold_ugf_hz when tdb = 0
+meas ac int_hold_phase find tph at = $&int_hold_ugf_hz
+let int_hold_pm_deg = 180 + int_hold_phase
+print int_hold_pm_deg
+set pm_hold = "$&int_hold_pm_deg"
+alter iinj acmag = 0
+
+* state 3: integrating, sample closed into C_sh
+alter vsmp dc = $&vdd_c
+alter vsmpb dc = 0
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 1g
+let tv = -v(sum)/v(fb)
+set first = "$curplot"
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+let iy = i(vinj)
+let ti = iy/(1 - iy)
+let tv = $first$tvsuffix
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac int_track_ugf_hz when tdb = 0
+meas ac int_track_phase find tph at = $&int_track_ugf_hz
+let int_track_pm_deg = 180 + int_track_phase
+print int_track_pm_deg
+set pm_track = "$&int_track_pm_deg"
+alter iinj acmag = 0
+
+* worst integrator state
+let int_pm_deg = $pm_rst
+if $pm_hold < int_pm_deg
+  let int_pm_deg = $pm_hold
+end
+if $pm_track < int_pm_deg
+  let int_pm_deg = $pm_track
+end
+print int_pm_deg
+.endc
+.end

@@ -460,6 +460,30 @@ bench runs its two orders at once, and the channel's offset search starts
 from a line through the corner codes (6 or 7 runs instead of 10 to 13).
 Still over the target.
 
+**Operating points through gmin stepping (CI time).** A clean-clone run of
+commit 5732008 took 50 minutes with other runs beside it (noise 30 and 36
+minutes at ss_cold and ff_hot, trim 42 and 34). Cause: at ss_cold and ff_hot
+every operating point went through dynamic gmin stepping: in the noise deck
+about a minute each, some 20 of them, and in each trim and channel run 38 of
+135 CPU-seconds. A deck whose every node was set to its solved value
+converged in 7 s; setting groups in turn showed the level shifters' latches
+and outputs, then the analog bias nodes, as the ones that mattered, while a
+partial set with values off by a few tens of mV could make it slower than
+none. Fix: nodesets on every level shifter's nodes in the state of its input
+(the noise deck's static codes; the sequencer's reset state for the
+transient decks, lethe/bench.py start_lines), analog nodesets for the
+transient decks' reset state written against vdd from operating points at
+three corners, and up to 400 direct Newton steps (itl1) before gmin stepping:
+with 100 a trim run at tt still fell back to it. Operating point of a trim
+run: 7.6, 17 and 8.4 CPU-seconds at ss_cold, tt and ff_hot (38, 21 and 16
+before). The noise bench ran in 6 minutes at ff_hot (36 before) with the same
+ratio, 0.6427; at ss_cold its operating points still take about 45 s each
+without gmin stepping (21 minutes on a loaded machine, ratio 0.7313 as
+before). Also: the trim bench searches its two pixels at once, from first
+codes on a parabola through the three corners' codes (3 runs each instead of
+4 to 9), and the DAC deck's code sweeps take steps of up to 100 ns between
+the edges (its figures the same to four digits).
+
 **Crossed-corner page lost the noise figures.** signoff sim cuts a long
 line of figures with "and N more", and flow/crossed_doc.py read only whole
 lines, so the noise crossings showed as not run. Fix: the cut suffix is
@@ -476,3 +500,44 @@ now runs the co-simulated view and prints seq_errors = 0 over 64 edges, but
 no run with a deliberately wrong edge has shown that its checks catch one.
 It has no row; the logic bench that the specification asks for is not built.
 
+
+## Drawn core
+
+**Dummies on the rows' end diffusions (input stage).** A dummy finger that
+shares a row's end diffusion has its drain on det or src: a few pF more on
+those nodes, and a dummy with its gate on the bulk but its source and drain
+on det is kept by the LVS and fails it (only dummies with every terminal on
+one net are dropped). Fix: each dummy stands on its own diffusion, 0.3 um
+from its row, every terminal on the tap. Wiring capacitance src to vss fell
+from 609 to 242 fF and det to vdda from 371 to 220 fF (Magic's extraction).
+
+**Metal2 gate bar of the 0.45 um switches.** The generator's metal2 bar sat
+0.15 um from the source and drain stripes: 14 M2.b errors in the kit's deck.
+Fix: the gates are joined by the generator's metal1 bars.
+
+**Via3 on a 0.29 um gate strap.** It did not fit. Fix: the strap widens to
+0.8 um where it lands on its trunk.
+
+**Gate contacts on one end only (integrator stage).** With the bottom contact
+row left out, the hv devices broke the kit's pSD rules at the uncontacted
+gate ends (72 pSD.i/i1 and 21 pSD.j/j1 errors). Fix: both contact rows kept,
+metal3 passing over the bottom one.
+
+**10 pF reset load over the MIM's largest plate.** One 81.6 um square is
+6659 um2 against the 5625 um2 of MIM.g. Fix: two halves of 40.8 x 81.6 um,
+merged by the LVS.
+
+**rhigh without its implant and block layers.** Magic writes rhigh without
+nSD (7/0) and EXTBlock (111/0). Fix: the layout script writes them into a
+small GDS cell, reads it back read-only and places it over the resistors.
+
+**Gate landings under metal2's minimum area.** Landings on gates under 1 um
+of length broke M2.d. Fix: lengthened outwards.
+
+**XMB1 on a shared diffusion.** Its 6 um finger cannot share the 5 um
+fingers' diffusion. Fix: its own device.
+
+**Core layout script wrote a misnamed cell.** In this Magic (8.3.629) `save`
+with a path renames the cell to that path, and a `gds write` after it wrote
+a top cell named build/layout/<cell>, which the sign-off refused. Fix:
+layout/core.tcl writes the GDS before it saves the .mag.
