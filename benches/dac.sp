@@ -1,5 +1,4 @@
 * DAC arrays: code steps with the top plate held
-.include ../cells/offset_load.spice
 .include ../cells/bias_dac.spice
 .include ../cells/offset_dac.spice
 * sweep 0: MSB arrays count 0..127, then LSB arrays step to full scale; sweep 1: LSB arrays count

@@ -1,5 +1,4 @@
 * DAC range at the gates: each DAC on its own gate, reset, a row at code 0, then a row at full code
-.include ../cells/offset_load.spice
 .include ../cells/bias_dac.spice
 .include ../cells/offset_dac.spice
 
@@ -22,8 +21,10 @@ Rcode code_s code 1k
 XBR gbias code code code code code code code code code code code code code code rst range_bias_vtop vdda range_bias_lsbl vdda 0 bias_dac
 XOR goffset code code code code code code code code code code code code code code rst range_offset_vtop range_offset_lsbh 0 vdda 0 offset_dac
 XBD vdda pixel bolometer r25=100k shunt=1
-XIN pixel det gbias sum row_enb vdda cg_input
-XLD sum goffset row_en 0 offset_load
+XIN pixel det gbias sum row_en row_enb goffset src vdda 0 input_stage
+XB1 src 0 bolometer r25=100k shunt=1
+XB2 src 0 bolometer r25=100k shunt=1
+XB3 src 0 bolometer r25=100k shunt=1
 Vsum sumx vcm 0
 Rsum sumx sum 100
 

@@ -1,5 +1,4 @@
 * front end at 1 V across the detector: codes, bolometer voltage and currents
-.include ../cells/offset_load.spice
 .include ../cells/bias_dac.spice
 .include ../cells/offset_dac.spice
 .param bias_msb=0 bias_lsb=0 offset_msb=0 offset_lsb=0
@@ -77,9 +76,12 @@ Rol6 ol6_s ol6 1k
 * detector on the column, with ammeters for the two currents
 Videt vdda bolo_top 0
 XBD bolo_top pixel bolometer r25=100k shunt=1
-XIN pixel det gbias sum row_enb vdda cg_input
-Viload sum load_sum 0
-XLD load_sum goffset row_en 0 offset_load
+* the input stage; the load current is read at MN1's source, on its way to the three bolometers
+XIN pixel det gbias sum row_en row_enb goffset src vdda 0 input_stage
+Viload src load_src 0
+XB1 load_src 0 bolometer r25=100k shunt=1
+XB2 load_src 0 bolometer r25=100k shunt=1
+XB3 load_src 0 bolometer r25=100k shunt=1
 XBDAC gbias bm0 bm1 bm2 bm3 bm4 bm5 bm6 bl0 bl1 bl2 bl3 bl4 bl5 bl6 rst bias_vtop vdda bias_lsbl vdda 0 bias_dac
 XODAC goffset om0 om1 om2 om3 om4 om5 om6 ol0 ol1 ol2 ol3 ol4 ol5 ol6 rst offset_vtop offset_lsbh 0 vdda 0 offset_dac
 

@@ -1,7 +1,6 @@
 * Linearity: integrator with its real loads, 1 V ramp around mid-scale from a high-impedance test current
 .include ../cells/integrator.spice
 .include ../cells/sh_buffer.spice
-.include ../cells/offset_load.spice
 
 * supplies, VCM through 1 kohm
 Vdda vdda 0 {vdd}
@@ -12,8 +11,10 @@ Xbias vcm vdda 0 ibo ibb bias
 
 * MP1 and MN1 on sum as loads, biased off so only the test current reaches C_int
 Xdet vdda column bolometer r25=100k shunt=1
-Xcg column det vdda sum 0 vdda cg_input
-Xload sum gate_n 0 0 offset_load r25=100k
+Xin column det vdda sum 0 0 gate_n src vdda 0 input_stage
+XB1 src 0 bolometer r25=100k shunt=1
+XB2 src 0 bolometer r25=100k shunt=1
+XB3 src 0 bolometer r25=100k shunt=1
 Rgn vcm gate_n 1k
 
 * test current: a source through about 4 Mohm of rhigh into the virtual ground

@@ -18,7 +18,6 @@
 * Bolometers are shunted and noiseless; top plates are pinned by noiseless paths of over 1 Tohm
 * at gate voltages searched so that the op shows 1.000 V across the detector and the load current
 * within 1 % of it, as a code within one LSB would.
-.include ../cells/offset_load.spice
 .include ../cells/bias_dac.spice
 .include ../cells/offset_dac.spice
 .include ../cells/front_end.spice
@@ -127,22 +126,28 @@ XBi topi pi bolometer r25=100k shunt=1
 XRSi coli 0 pi vdda sg13_hv_pmos w=24u l=0.4u ng=2
 Ccoli coli 0 0.5p
 
-* copy F: the OTA as a follower holds the summing node at VCM; v(meas) is the current it feeds
-* into the front end, v(hold) its own noise
+* copy F: the integrator stage in reset, fb on its sum, a follower that holds the summing node at
+* VCM; v(meas) is the current it feeds into the front end, v(hold) its own noise there
 Rcmf vcmx vcmf 1k
 XBIASF vcmf vdda 0 ibof ibbf bias
-XOTAF vcmf hold hold ibof vdda 0 ota_fc
+Vrstf rstf 0 {vdd}
+Vrstbf rstbf 0 0
+XOTAF hold hold intf vcmf rstf rstbf ibof vdda 0 integrator_stage
 XF vdda 0 vcmf colf detf sumf gpf gnf rowf rowbf drstf kf0 kf1 kf2 kf3 kf4 kf5 kf6 kf7 kf8 kf9 kf10 kf11 kf12 kf13 kf14 kf15 kf16 kf17 kf18 kf19 kf20 kf21 kf22 kf23 kf24 kf25 kf26 kf27 front_end
 Vsense hold held 0
 Vac held sumf dc 0 ac 1
 Hmeas meas 0 Vsense 1
 
-* input capacitance of the OTA at a still output, for C_sum
+* copy C: the integrator stage integrating (rst open), its output held still: the OTA's input
+* capacitance at fb, for C_sum, and C_int as the current into the held output from a step on sum
 Rcmc vcmx vcmc 1k
 XBIASC vcmc vdda 0 iboc ibbc bias
 Vinn innc vcmc dc 0 ac 0
+Vsumc sumc vcmc dc 0 ac 0
 Vout outc vcmc 0
-XOTAC vcmc innc outc iboc vdda 0 ota_fc
+Vrstc rstc 0 0
+Vrstbc rstbc 0 {vdd}
+XOTAC sumc innc outc vcmc rstc rstbc iboc vdda 0 integrator_stage
 
 * copy I: the integrator closed, the S/H and the buffer onto 5 pF
 Rcmi vcmx vcmi 1k
@@ -205,11 +210,11 @@ Rtemp tb 0 1meg noisy=0
 + v(xotaf.fold1)=0.49 v(xotaf.fold2)=0.49 v(xotaf.nb)=0.49 v(xotaf.vbn)=1.0 v(xotaf.vcn)=1.29
 + v(xotac.tail)={vdd/2+0.65} v(xotac.x1)={vdd-0.43} v(xotac.x2)={vdd-0.43} v(xotac.pb)={vdd-1.22} v(xotac.pc)={vdd-1.45}
 + v(xotac.fold1)=0.49 v(xotac.fold2)=0.49 v(xotac.nb)=0.49 v(xotac.vbn)=1.0 v(xotac.vcn)=1.29
-+ v(xinti.xloop.xota.tail)={vdd/2+0.65} v(xinti.xloop.xota.x1)={vdd-0.43} v(xinti.xloop.xota.x2)={vdd-0.43} v(xinti.xloop.xota.pb)={vdd-1.22} v(xinti.xloop.xota.pc)={vdd-1.45}
-+ v(xinti.xloop.xota.fold1)=0.49 v(xinti.xloop.xota.fold2)=0.49 v(xinti.xloop.xota.nb)=0.49 v(xinti.xloop.xota.vbn)=1.0 v(xinti.xloop.xota.vcn)=1.29
++ v(xinti.xst.tail)={vdd/2+0.65} v(xinti.xst.x1)={vdd-0.43} v(xinti.xst.x2)={vdd-0.43} v(xinti.xst.pb)={vdd-1.22} v(xinti.xst.pc)={vdd-1.45}
++ v(xinti.xst.fold1)=0.49 v(xinti.xst.fold2)=0.49 v(xinti.xst.nb)=0.49 v(xinti.xst.vbn)=1.0 v(xinti.xst.vcn)=1.29
 + v(pf)={vdd-1} v(pi)={vdd-1} v(colf)={vdd-1.005} v(coli)={vdd-1.005} v(detf)={vdd-1.01} v(deti)={vdd-1.01}
-+ v(xf.xload.drain)={vdd/2} v(xfi.xload.drain)={vdd/2} v(xf.xload.source)=0.3 v(xfi.xload.source)=0.3
-+ v(sumi)={vdd/2} v(inti)={vdd/2} v(xinti.xloop.load)={vdd/2} v(xshi.hold)={vdd/2} v(busi)={vdd/2}
++ v(xf.xin.drain)={vdd/2} v(xfi.xin.drain)={vdd/2} v(xf.src)=0.3 v(xfi.src)=0.3
++ v(sumi)={vdd/2} v(inti)={vdd/2} v(xinti.xst.load)={vdd/2} v(xshi.hold)={vdd/2} v(busi)={vdd/2}
 + v(xshi.xbuf.d1)={vdd-0.76} v(xshi.xbuf.n1)={vdd-0.76} v(xshi.xbuf.d6)={vdd/2} v(xshi.xbuf.d7)={vdd/2}
 + v(xshi.xbuf.tail)={vdd/2-0.85} v(xshi.xbuf.tn)={vdd/2-0.85} v(xshi.xbuf.vbn)=0.78
 + v(xlsf0.inb)={vddd} v(xlsf0.x)={vdd} v(xlsf0.y)=0 v(xlsf0.yb)={vdd} v(xlsf0.xb)=0 v(kf0)=0 v(kbf0)={vdd}
@@ -380,6 +385,11 @@ let c_sum = $c_front + c_ota_in
 print c_ota_in c_sum
 set c_sum = "$&c_sum"
 alter vinn acmag = 0
+alter vsumc acmag = 1
+ac lin 1 10k 10k
+let c_int = abs(imag(i(vout))) / 62831.853
+set c_int = "$&c_int"
+alter vsumc acmag = 0
 alter iinj acmag = 1
 ac lin 1 10k 10k
 let c_top_offset = 1 / (62831.853 * abs(imag(v(gnf))))
@@ -387,7 +397,7 @@ print c_top_offset
 alter iinj acmag = 0
 alter vac acmag = 1
 op
-let c_int = @c.xinti.xloop.xci.c1[capacitance]
+let c_int = $c_int
 let c_sh = @c.xshi.xcs.c1[capacitance]
 let t_window = 8.3e-6
 print c_int c_sh t_window

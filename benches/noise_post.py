@@ -16,12 +16,13 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from lethe import noise  # noqa: E402
 
-# copy I's front end, by instance path; first match wins
+# copy I's front end. The input stage's devices by the net on their gate and their kind, the same
+# on the schematic and on the extraction, where the devices are renumbered (dummies, with every
+# terminal on one net, have none); the rest of the front end by instance path, first match wins
+FRONT_STAGE = "xfi.xin"
+STAGE_ROLES = {("sg13_hv_pmos", "gate_p"): "mp1", ("sg13_hv_nmos", "gate_n"): "mn1",
+               ("sg13_hv_pmos", "row_enb"): "column_switch", ("sg13_hv_nmos", "row_en"): "load_switch"}
 FRONT = [
-    ("mn1", re.compile(r"(^|\.)xfi\.xload\.xm1\.", re.I)),
-    ("load_switch", re.compile(r"(^|\.)xfi\.xload\.", re.I)),
-    ("column_switch", re.compile(r"(^|\.)xfi\.xinput\.xs1\.", re.I)),
-    ("mp1", re.compile(r"(^|\.)xfi\.xinput\.", re.I)),
     ("references", re.compile(r"(^|\.)xfi\.x(refs|bdac|odac)\.", re.I)),
     ("front_other", re.compile(r"(^|\.)xfi\.", re.I)),
 ]
@@ -89,9 +90,40 @@ def chosen(devices, pattern, name):
     return found
 
 
-def front_group(device):
+def stage_roles(folder):
+    """{device: role} of the input stage's MOS devices, read from the netlist that the run simulated
+    ($SIGNOFF_DIR/cells.spice: the schematic or the extraction of the leaf)."""
+    try:
+        text = open(os.path.join(folder, "cells.spice")).read()
+    except OSError as error:
+        raise noise.NoiseInputError(f"no netlist of the run: {error}") from None
+    found = re.search(r"(?ims)^\.subckt\s+input_stage\s+[^\n]*\n(.*?)^\.ends", text)
+    if not found:
+        raise noise.NoiseInputError("the run's netlist has no input_stage")
+    roles = {}
+    for line in re.sub(r"\n\+", " ", found.group(1)).split("\n"):
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "xX" or len(tokens) < 6 or not tokens[5].startswith("sg13_hv_"):
+            continue
+        name, nets, kind = tokens[0].lower(), [net.lower() for net in tokens[1:5]], tokens[5].lower()
+        if len(set(nets)) == 1:
+            continue
+        role = STAGE_ROLES.get((kind, nets[1]))
+        if role is None:
+            raise noise.NoiseInputError(f"input_stage device {tokens[0]} ({kind}, gate on {nets[1]}) has no role")
+        roles[name] = role
+    missing = set(STAGE_ROLES.values()) - set(roles.values())
+    if missing:
+        raise noise.NoiseInputError(f"the run's input_stage lacks {', '.join(sorted(missing))}")
+    return roles
+
+
+def front_group(device, roles):
     if PIXEL.search(device):
         return "pixel_switch"
+    found = re.search(rf"(^|\.){re.escape(FRONT_STAGE)}\.([^.]+)\.", device, re.I)
+    if found:
+        return roles.get(found.group(2).lower(), "front_other")
     for name, pattern in FRONT:
         if pattern.search(device):
             return name
@@ -120,6 +152,7 @@ def budget(folder):
     kt = noise.BOLTZMANN * kelvin
 
     ratios = probe_ratios(folder, kelvin)
+    roles = stage_roles(folder)
     off = [name for name, ratio in ratios.items() if abs(ratio - 1) > PROBE_TOLERANCE]
     if off:
         listed = ", ".join(f"{name} {ratios[name]:.3g}" for name in off)
@@ -133,7 +166,7 @@ def budget(folder):
     f, devices = spectrum(folder, "noise_int.txt")
     sample = 0.0
     for device, (total, flicker) in devices.items():
-        group = front_group(device)
+        group = front_group(device, roles)
         if group is None:
             if SAMPLE_SWITCH.search(device) or BUFFER.search(device):
                 continue

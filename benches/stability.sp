@@ -1,7 +1,6 @@
 * Stability: integrator loop in three states and the bus buffer, Middlebrook double injection
 .include ../cells/integrator.spice
 .include ../cells/sh_buffer.spice
-.include ../cells/offset_load.spice
 
 * supplies, VCM through 1 kohm
 Vdda vdda 0 {vdd}
@@ -11,8 +10,10 @@ Xbias vcm vdda 0 ibo ibb bias
 
 * front end: shunted detector, column switch and MP1, MN1 with its row switch on
 Xdet vdda column bolometer r25=100k shunt=1
-Xcg column det gate_p sum 0 vdda cg_input
-Xload sum gate_n row_en 0 offset_load r25=100k
+Xin column det gate_p sum row_en 0 gate_n src vdda 0 input_stage
+XB1 src 0 bolometer r25=100k shunt=1
+XB2 src 0 bolometer r25=100k shunt=1
+XB3 src 0 bolometer r25=100k shunt=1
 Vrow row_en 0 {vdd}
 * DAC outputs: top plates (17 pF, 40 pF estimated) held at mid-range
 Vgp gate_pr 0 {vdd/2}
@@ -23,7 +24,7 @@ Rgn gate_nr gate_n 1k
 Cgn gate_n 0 40p
 
 * integrator with its loop cut at the OTA's inverting input
-Xint sum fb int vcm rst rstb ibo vdda 0 integrator_loop
+Xint sum fb int vcm rst rstb ibo vdda 0 integrator_stage
 Vinj fb sum dc 0 ac 0
 Iinj 0 fb dc 0 ac 0
 Vrst rst 0 0

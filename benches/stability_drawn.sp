@@ -2,8 +2,6 @@
 * The method of benches/stability.sp (same loads, same cut, same margin); the device under test is
 * the integrator_stage leaf, its extracted netlist on a drawn run.
 .include ../cells/bolometer.spice
-.include ../cells/cg_input.spice
-.include ../cells/offset_load.spice
 .include ../cells/bias.spice
 .include ../cells/miller_buf.spice
 .include ../cells/sh_buffer.spice
@@ -16,8 +14,10 @@ Xbias vcm vdda 0 ibo ibb bias
 
 * front end: shunted detector, column switch and MP1, MN1 with its row switch on
 Xdet vdda column bolometer r25=100k shunt=1
-Xcg column det gate_p sum 0 vdda cg_input
-Xload sum gate_n row_en 0 offset_load r25=100k
+Xin column det gate_p sum row_en 0 gate_n src vdda 0 input_stage
+XB1 src 0 bolometer r25=100k shunt=1
+XB2 src 0 bolometer r25=100k shunt=1
+XB3 src 0 bolometer r25=100k shunt=1
 Vrow row_en 0 {vdd}
 * DAC outputs: top plates (17 pF, 40 pF estimated) held at mid-range
 Vgp gate_pr 0 {vdd/2}

@@ -19,9 +19,34 @@ PLATES = {"bias": "xcore.gate_p", "offset": "xcore.gate_n"}
 # devices with a DC path into each plate: (instance, terminal current into the device). The
 # frame's droop is their current at the row's code; the current of a source pinning the plate is
 # no measure of it, as it sums 254 branches of cap_cmim's 55 mohm series resistor and reads 3 to
-# 35 pA of round-off that moves with gmin and abstol, against 0.2 to 3 fA in the devices
-LEAKS = {"bias": [("n.xcore.xfe.xinput.xm1.nsg13_hv_pmos", "ige"), ("n.xcore.xfe.xbdac.xrn.nsg13_hv_nmos", "ide")],
-         "offset": [("n.xcore.xfe.xload.xm1.nsg13_hv_nmos", "ige"), ("n.xcore.xfe.xodac.xrn.nsg13_hv_nmos", "ide")]}
+# 35 pA of round-off that moves with gmin and abstol, against 0.2 to 3 fA in the devices.
+# The DACs' reset switches by name; MP1's and MN1's gates (input_stage, front_end's XIN) are
+# found in the netlist that the run simulates, where an extraction renumbers their fingers
+RESET_SWITCHES = {"bias": ("n.xcore.xfe.xbdac.xrn.nsg13_hv_nmos", "ide"),
+                  "offset": ("n.xcore.xfe.xodac.xrn.nsg13_hv_nmos", "ide")}
+PLATE_GATES = {"bias": ("gate_p", "sg13_hv_pmos"), "offset": ("gate_n", "sg13_hv_nmos")}
+STAGE_PATH = "n.xcore.xfe.xin"
+
+
+def plate_leaks(netlist):
+    """{plate: [(device, terminal current)]}: the DAC's reset switch and every finger whose gate is
+    on the plate in the run's input_stage."""
+    text = open(netlist).read()
+    found = re.search(r"(?ims)^\.subckt\s+input_stage\s+[^\n]*\n(.*?)^\.ends", text)
+    if not found:
+        raise bench.RunError(f"no input_stage in {netlist}")
+    leaks = {plate: [switch] for plate, switch in RESET_SWITCHES.items()}
+    for line in re.sub(r"\n\+", " ", found.group(1)).split("\n"):
+        tokens = line.split()
+        if len(tokens) < 6 or tokens[0][0] not in "xX":
+            continue
+        for plate, (gate, kind) in PLATE_GATES.items():
+            if tokens[2].lower() == gate and tokens[5].lower() == kind:
+                leaks[plate].append((f"{STAGE_PATH}.{tokens[0].lower()}.n{kind}", "ige"))
+    short = [plate for plate, devices in leaks.items() if len(devices) < 2]
+    if short:
+        raise bench.RunError(f"no gate on the {', '.join(short)} plate in {netlist}'s input_stage")
+    return leaks
 # the bias search only; an offset residual near zero moved by 5 to 14 mV at tt with reltol 1e-3,
 # so the offset searches keep the project's options
 LOOSE_OPTIONS = (".options reltol=1e-3",)
@@ -91,6 +116,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder, celsius = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_TEMP"])
     count, levels, lock, printing = [0], {}, threading.Lock(), threading.Lock()
+    leaks_of = plate_leaks(netlist)
 
     def say(line):
         with printing:
@@ -139,11 +165,11 @@ def main():
             level = plate_level(code)
             lines += [f"Vpin_{name} {node} 0 {level[name]:.9g}" for name, node in PLATES.items()]
             lines += [".control", "op"]
-            for name, devices in LEAKS.items():
+            for name, devices in leaks_of.items():
                 lines.append(f"let leak_{name} = " + " ".join(f"- @{device}[{current}]" for device, current in devices))
-            lines += ["print " + " ".join(f"leak_{name}" for name in LEAKS), ".endc", ".end"]
+            lines += ["print " + " ".join(f"leak_{name}" for name in leaks_of), ".endc", ".end"]
             got = bench.run("\n".join(lines) + "\n", folder, run_name())
-            found[code] = {name: got[f"leak_{name}"] for name in LEAKS}
+            found[code] = {name: got[f"leak_{name}"] for name in leaks_of}
         return found
 
     def pair(order, codes, charges=None):

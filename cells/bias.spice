@@ -6,7 +6,7 @@
 * I = (vcm - Vgs) / R. The bulk is at vss, so Vgs (0.87 V at tt) carries
 * the body effect, and the current follows vcm, Vgs and R over corners.
 
-* ota_fc bias
+* the OTA's bias
 * W/L 10 keeps Vgs near threshold; 0.78 V on the resistor degenerates it
 XMo ibo vcm so vss sg13_hv_nmos w=20u l=2u ng=4
 * 156 kohm, 5 uA at tt

@@ -3,7 +3,7 @@
 * stability bench can break the loop in place on the extraction too.
 .subckt integrator_stage sum fb int vcm rst rstb ibias vdda vss
 
-* ---- folded-cascode OTA, PMOS input, as cells/ota_fc.spice with inp = vcm, inn = fb, out = int
+* ---- folded-cascode OTA, PMOS input, single-ended: non-inverting input vcm, inverting input fb, output int
 
 * bias input: 5 uA sunk by the bias block
 XMB0 ibias ibias vdda vdda sg13_hv_pmos w=10u l=2u ng=2

@@ -236,7 +236,11 @@ Held on the revised plan with the first cut's schematic figures in hand.
      - blocks extracted noise and the core's stability row
      - Two leaves, front end and integrator with fb on its own pin, joined
        in an undrawn parent.
-     - not built yet: the core's layout is listed in ``signoff/pending``
+     - ``signoff/core.toml`` (DRC, LVS, ``stability_integrator_drawn`` on
+       the extracted integrator stage, loop cut at fb); in the channel the
+       noise bench senses copy F's current and probes the OTA's input
+       capacitance on the integrator stage's pins, and every
+       ``signoff/channel.toml`` row runs on both leaves' extraction
 
 Crossed corners
 ---------------

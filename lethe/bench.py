@@ -12,7 +12,7 @@ import subprocess
 from . import timing
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PARENTS = ("offset_load", "bias_dac", "offset_dac", "front_end", "integrator", "sh_buffer", "channel_core")
+PARENTS = ("bias_dac", "offset_dac", "front_end", "integrator", "sh_buffer", "channel_core")
 
 # bolometer: thermistor law and thermal constants, as in cells/bolometer.spice
 ACTIVATION_EV = 0.1992
@@ -131,8 +131,8 @@ def analog_nodeset(core):
     """A .nodeset of channel_core's analog nodes in the reset state (rst and smp closed, row_en and
     buf_en low, top plates at their taps), from operating points at ss_cold, tt and ff_hot (trim
     bench, 2026-12-20) written against vdd (start_lines)."""
-    ota, buf = f"{core}.xint.xloop.xota", f"{core}.xsh.xbuf"
-    levels = {f"{core}.sum": "{vdd/2}", f"{core}.int": "{vdd/2}", f"{core}.xint.xloop.load": "{vdd/2}",
+    ota, buf = f"{core}.xint.xst", f"{core}.xsh.xbuf"
+    levels = {f"{core}.sum": "{vdd/2}", f"{core}.int": "{vdd/2}", f"{core}.xint.xst.load": "{vdd/2}",
               f"{core}.xsh.hold": "{vdd/2}", f"{core}.ibo": "{vdd-0.9}", f"{core}.ibb": "{vdd-0.7}",
               f"{core}.xbias.so": "{vdd/2-0.87}", f"{core}.xbias.sb": "{vdd/2-0.87}",
               f"{ota}.tail": "{vdd/2+0.6}", f"{ota}.x1": "{vdd-0.36}", f"{ota}.x2": "{vdd-0.36}",
@@ -141,7 +141,7 @@ def analog_nodeset(core):
               # the buffer parked: its tail switch open, its output stages off
               f"{buf}.d1": "{vdd-0.07}", f"{buf}.n1": "{vdd-0.7}", f"{buf}.d6": "{vdd}", f"{buf}.d7": "0",
               f"{buf}.tail": "{vdd/2-0.3}", f"{buf}.tn": "0", f"{buf}.vbn": "0.75", f"{buf}.g7": "0.75", f"{buf}.cc": "{vdd/2}",
-              f"{core}.xfe.xload.drain": "0", f"{core}.xfe.xload.source": "0"}
+              f"{core}.xfe.xin.drain": "0", f"{core}.xfe.src": "0"}
     terms = [f"v({node})={level}" for node, level in levels.items()]
     return [".nodeset " + " ".join(terms[:6])] + [f"+ {' '.join(terms[at:at + 6])}" for at in range(6, len(terms), 6)]
 

@@ -96,10 +96,10 @@ def test_a_source_at_one_instant_then_at_two(tmp_path):
     # with the same charge, which must count exactly twice
     one = copied(tmp_path / "one")
     e = 3e-9
-    add_generator(one / "noise_int.txt", "n.xinti.xloop.xota.xm2.nsg13_hv_pmos", np.full_like(case.F, e))
+    add_generator(one / "noise_int.txt", "n.xinti.xst.xm2.nsg13_hv_pmos", np.full_like(case.F, e))
     two = copied(tmp_path / "two")
     shutil.copy(one / "noise_int.txt", two / "noise_int.txt")
-    add_generator(two / "noise_rst.txt", "n.xinti.xloop.xota.xm2.nsg13_hv_pmos",
+    add_generator(two / "noise_rst.txt", "n.xinti.xst.xm2.nsg13_hv_pmos",
                   np.full_like(case.F, e * case.C_INT / 1e-12))
     _, base, _ = run(CASE)
     _, once, _ = run(one)
@@ -116,7 +116,7 @@ def test_a_source_at_one_instant_then_at_two(tmp_path):
 def test_flicker_at_the_reset_instant_is_left_to_the_window(tmp_path):
     folder = copied(tmp_path)
     flicker = np.sqrt(1e-10 / case.F)
-    add_generator(folder / "noise_rst.txt", "n.xinti.xloop.xota.xm2.nsg13_hv_pmos", flicker, flicker)
+    add_generator(folder / "noise_rst.txt", "n.xinti.xst.xm2.nsg13_hv_pmos", flicker, flicker)
     _, values, _ = run(folder)
     _, base, _ = run(CASE)
     assert values["share_reset_frozen"] == pytest.approx(base["share_reset_frozen"], rel=1e-3)
@@ -125,7 +125,7 @@ def test_flicker_at_the_reset_instant_is_left_to_the_window(tmp_path):
 def test_front_end_on_copy_f_is_not_counted_again(tmp_path):
     # copy F's current holds MN1 too; the window is taken on copy I only
     folder = copied(tmp_path)
-    add_generator(folder / "noise_front.txt", "n.xf.xinput.xm1.nsg13_hv_pmos", np.full_like(case.F, 1e-12))
+    add_generator(folder / "noise_front.txt", "n.xf.xin.x1.nsg13_hv_pmos", np.full_like(case.F, 1e-12))
     _, values, _ = run(folder)
     _, base, _ = run(CASE)
     assert values["ratio"] == pytest.approx(base["ratio"], rel=1e-3)
@@ -162,7 +162,7 @@ def test_negative_density_fails(tmp_path):
     folder = copied(tmp_path)
     path = folder / "noise_rst.txt"
     rows = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    column = rows[0].index("onoise_n.xinti.xloop.xrn.nsg13_hv_nmos")
+    column = rows[0].index("onoise_n.xinti.xst.xrn1.nsg13_hv_nmos")
     rows[5][column] = "-" + rows[5][column]
     path.write_text("\n".join(" " + " ".join(row) for row in rows) + "\n")
     code, values, error = run(folder)
@@ -208,7 +208,7 @@ def test_generators_that_miss_the_total_fail(tmp_path):
     # a dropped generator column leaves the total unexplained
     folder = copied(tmp_path)
     rows = [line.split() for line in (folder / "noise_int.txt").read_text().split("\n") if line.strip()]
-    column = rows[0].index("onoise_n.xfi.xinput.xm1.nsg13_hv_pmos")
+    column = rows[0].index("onoise_n.xfi.xin.x1.nsg13_hv_pmos")
     kept = [row[:column] + row[column + 1:] for row in rows]
     (folder / "noise_int.txt").write_text("\n".join(" ".join(row) for row in kept) + "\n")
     code, values, error = run(folder)
@@ -218,9 +218,9 @@ def test_generators_that_miss_the_total_fail(tmp_path):
 def test_induced_gate_part_of_the_frozen_charge_is_printed_and_counted_once(tmp_path):
     folder = copied(tmp_path)
     e = 5e-9
-    add_generator(folder / "noise_rst.txt", "n.xfi.xinput.xm1.nsg13_hv_pmos", np.full_like(case.F, e))
+    add_generator(folder / "noise_rst.txt", "n.xfi.xin.x1.nsg13_hv_pmos", np.full_like(case.F, e))
     rows = [line.split() for line in (folder / "noise_rst.txt").read_text().split("\n") if line.strip()]
-    rows[0].append("onoise_n.xfi.xinput.xm1.nsg13_hv_pmos_igig")
+    rows[0].append("onoise_n.xfi.xin.x1.nsg13_hv_pmos_igig")
     for row in rows[1:]:
         row.append(f"{e:.9e}")
     (folder / "noise_rst.txt").write_text("\n".join(" " + " ".join(row) for row in rows) + "\n")
@@ -229,3 +229,43 @@ def test_induced_gate_part_of_the_frozen_charge_is_printed_and_counted_once(tmp_
     part = 1e-24 * e ** 2 * BAND / QJ2
     assert values["share_reset_frozen_induced_gate_part"] == pytest.approx(part, rel=0.02), error
     assert values["share_reset_frozen"] - base["share_reset_frozen"] == pytest.approx(part, rel=0.02)
+
+
+def test_input_stage_roles_follow_the_netlist_in_both_orders(tmp_path):
+    # MP1 (share 0.10) and the column switch (0.01) swap their gates in the netlist: their shares swap
+    folder = copied(tmp_path)
+    text = (folder / "cells.spice").read_text()
+    text = text.replace("X1 sum gate_p det", "X1 sum row_enb det").replace("X3 column row_enb det", "X3 column gate_p det")
+    (folder / "cells.spice").write_text(text)
+    code, values, error = run(folder)
+    assert code == 0, error
+    assert values["share_mp1"] == pytest.approx(0.01, rel=0.02)
+    assert values["share_column_switch"] == pytest.approx(0.10, rel=0.02)
+    code, values, error = run(CASE)
+    assert values["share_mp1"] == pytest.approx(0.10, rel=0.02)
+    assert values["share_column_switch"] == pytest.approx(0.01, rel=0.02)
+
+
+def test_a_dummy_of_the_input_stage_is_front_other(tmp_path):
+    folder = copied(tmp_path)
+    add_generator(folder / "noise_int.txt", "n.xfi.xin.x0.nsg13_hv_nmos", case.on_hold(np.full_like(case.F, 0.6 * QJ2 / T)))
+    code, values, error = run(folder)
+    assert code == 0, error
+    assert values["share_front_other"] == pytest.approx(0.3, rel=0.02)
+    assert values["share_mn1_degenerated"] == pytest.approx(0.25, rel=0.02)
+
+
+@pytest.mark.parametrize("change", ["no netlist", "no input_stage", "unknown gate", "no mn1"])
+def test_a_netlist_that_does_not_give_the_roles_fails(tmp_path, change):
+    folder = copied(tmp_path)
+    path = folder / "cells.spice"
+    if change == "no netlist":
+        path.unlink()
+    elif change == "no input_stage":
+        path.write_text(path.read_text().replace("input_stage", "other_stage"))
+    elif change == "unknown gate":
+        path.write_text(path.read_text().replace("X1 sum gate_p det", "X1 sum sum det"))
+    else:
+        path.write_text(path.read_text().replace("X2 drain gate_n src vss sg13_hv_nmos w=80u l=8u\n", ""))
+    code, values, error = run(folder)
+    assert code != 0 and "ratio" not in values and ("input_stage" in error or "netlist" in error)

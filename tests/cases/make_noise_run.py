@@ -64,8 +64,23 @@ def write(name, devices):
             out.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
 
 
+# the input stage as the run's netlist gives it, renumbered as an extraction is, with a dummy
+NETLIST = """* written by tests/cases/make_noise_run.py: input_stage, hand-made in the form of an extraction
+.subckt input_stage column det gate_p sum row_en row_enb gate_n src vdda vss
+X0 vss vss vss vss sg13_hv_nmos w=80u l=8u
+X1 sum gate_p det vdda sg13_hv_pmos w=80u l=4u
+X2 drain gate_n src vss sg13_hv_nmos w=80u l=8u
+X3 column row_enb det vdda sg13_hv_pmos w=10u l=0.45u
+X4 sum row_en drain vss sg13_hv_nmos w=10u l=0.45u
+C0 sum vss 1f
+.ends
+"""
+
+
 def main():
     os.makedirs(HERE, exist_ok=True)
+    with open(os.path.join(HERE, "cells.spice"), "w") as out:
+        out.write(NETLIST)
     with open(os.path.join(HERE, "run.log"), "w") as out:
         out.write("Circuit: noise bench (hand-made case for the post script)\n")
         for name, value in (("t_window", T), ("r_bolo", 100000), ("t_bolo", KELVIN), ("c_int", C_INT),
@@ -77,31 +92,31 @@ def main():
     mn1_flicker = K_MN1 / F
     ota_white = E_OTA ** 2 * (1 + (F_RISE / F) ** 2)
     write("noise_int.txt", {
-        "n.xfi.xload.xm1.nsg13_hv_nmos": (on_hold(mn1_white + mn1_flicker), on_hold(mn1_flicker)),
-        "n.xfi.xinput.xm1.nsg13_hv_pmos": (on_hold(np.full_like(F, S_MP1)), None),
-        "n.xfi.xinput.xs1.nsg13_hv_pmos": (on_hold(np.full_like(F, S_COLUMN)), None),
+        "n.xfi.xin.x2.nsg13_hv_nmos": (on_hold(mn1_white + mn1_flicker), on_hold(mn1_flicker)),
+        "n.xfi.xin.x1.nsg13_hv_pmos": (on_hold(np.full_like(F, S_MP1)), None),
+        "n.xfi.xin.x3.nsg13_hv_pmos": (on_hold(np.full_like(F, S_COLUMN)), None),
         "n.xrsi.nsg13_hv_pmos": (on_hold(np.full_like(F, S_PIXEL)), None),
-        "n.xinti.xloop.xota.xm1.nsg13_hv_pmos": (np.sqrt(ota_white + K_OTA_HOLD / F), np.sqrt(K_OTA_HOLD / F)),
+        "n.xinti.xst.xm1.nsg13_hv_pmos": (np.sqrt(ota_white + K_OTA_HOLD / F), np.sqrt(K_OTA_HOLD / F)),
         "n.xshi.xsn.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
         "n.xshi.xbuf.xm1.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
     })
     write("noise_front.txt", {
         "n.xotaf.xm1.nsg13_hv_pmos": (np.sqrt(W_OTA_FRONT ** 2 + K_OTA_FRONT / F), np.sqrt(K_OTA_FRONT / F)),
-        "n.xf.xload.xm1.nsg13_hv_nmos": (np.full_like(F, 1e-12), None),
+        "n.xf.xin.x2.nsg13_hv_nmos": (np.full_like(F, 1e-12), None),
     })
     write("noise_hold.txt", {
         "n.xotaf.xm1.nsg13_hv_pmos": (np.sqrt(E_OTA_FOLLOWER ** 2 + K_OTA_FOLLOWER / F),
                                       np.sqrt(K_OTA_FOLLOWER / F)),
-        "n.xf.xload.xm1.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
+        "n.xf.xin.x2.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
     })
     write("noise_rst.txt", {
-        "n.xinti.xloop.xrn.nsg13_hv_nmos": (np.full_like(F, E_RESET_SWITCH), None),
-        "n.xfi.xload.xm1.nsg13_hv_nmos": (np.sqrt(E_RESET_MN1 ** 2 + K_RESET_MN1 / F), np.sqrt(K_RESET_MN1 / F)),
+        "n.xinti.xst.xrn1.nsg13_hv_nmos": (np.full_like(F, E_RESET_SWITCH), None),
+        "n.xfi.xin.x2.nsg13_hv_nmos": (np.sqrt(E_RESET_MN1 ** 2 + K_RESET_MN1 / F), np.sqrt(K_RESET_MN1 / F)),
         "n.xrsi.nsg13_hv_pmos": (np.full_like(F, 1e-6), None),
     })
     write("noise_bus.txt", {
         "n.xshi.xbuf.xm1.nsg13_hv_nmos": (np.full_like(F, E_BUFFER), None),
-        "n.xinti.xloop.xota.xm1.nsg13_hv_pmos": (np.full_like(F, 1e-6), None),
+        "n.xinti.xst.xm1.nsg13_hv_pmos": (np.full_like(F, 1e-6), None),
     })
     write("noise_probe.txt", {
         "n.xprp.nsg13_hv_pmos": (np.full_like(F, E_PROBE), None),

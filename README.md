@@ -134,14 +134,50 @@ into its level shifter. The same channel with the sequencer as the kit's
 cells at transistor level is `make channel-transistor`, outside CI, because
 it runs at about 2 CPU-minutes per simulated microsecond.
 
+## Drawn core
+
+The core is drawn in two leaf cells that hold only the kit's devices, so
+that the benches' cut points (the noise bench's current sense, its probe of
+the OTA's input capacitance, the stability bench's loop break at fb) stay
+pins on the extraction:
+
+| leaf | devices | size |
+|---|---|---|
+| `input_stage` | column switch, MP1, MN1 and MN1's drain switch | 260.4 x 185.4 um |
+| `integrator_stage` | the folded-cascode OTA, C_int, the reset T-gate, the output and reset loads; the OTA's inverting input on its own pin, fb | 254.6 x 97.6 um |
+
+`layout/core.tcl` (run by `make layout`, Magic in batch with the kit's
+start-up file) sources one short Tcl file per leaf, which places the kit's
+device generators and draws its own wires. MP1 and MN1 are each four
+identical quarters in a 2 x 2 common-centroid array, with a shorted dummy
+finger at both ends of every row and tap crosses between the quarters; the
+OTA's input pair is one interdigitated ABBA row with dummies at both ends in
+its own well. The front end has an n-well ring on vdda around the PMOS and a
+p+ ring on vss around the NMOS. The .mag and .gds go to build/layout/ and are
+never committed; `doc/layout.png` is drawn from that GDS by
+`flow/layout_png.py` with the klayout module of $PYTHON_EXE.
+
+![drawn core](doc/layout.png)
+
+The detector, the three load bolometers, the DACs and the rest stay in
+undrawn parents (`front_end` joins the leaves' sum with an estimated 0.1 pF
+wire, `integrator` ties fb to sum). `signoff/core.toml` signs the two leaves
+off on their own: zero errors in the kit's KLayout deck, LVS (Magic and
+netgen), `stability_integrator_drawn` on the extracted integrator stage with
+its loop cut at fb, and a planted layout fault (a missing drain via in the
+input stage's straps, `tests/faults/layout_missing_drain_via.patch`) that the
+LVS must catch. `signoff/channel.toml` lists both leaves with their layouts,
+so every channel row runs on their extraction.
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed on this machine
 (its manual is `signoff help`). Only a run whose last line is `SIGNOFF PASS`
 is signed off; `SIGNOFF OPEN` means that every failing item is on the list of
 open items, `signoff/pending`, which CI prints. The limits are the
-specification's, in `signoff/channel.limits.toml`, an exact copy of the
-locked file; `signoff/channel.toml` holds the benches and cells.
+specification's, in `signoff/channel.limits.toml` and
+`signoff/core.limits.toml`, exact copies of the locked files;
+`signoff/channel.toml` and `signoff/core.toml` hold the benches and cells.
 
 ## Set-up
 
@@ -149,8 +185,8 @@ On a fresh machine two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make channel` | installs the Python packages, synthesizes the sequencer, builds its co-simulation view and runs the whole-channel bench at typical, printing its figures |
-| `make test` | the same installs and build, then the unit tests, `signoff run signoff/channel.toml` whole, and the open items |
+| `make channel` | installs the Python packages, synthesizes the sequencer, builds its co-simulation view, draws the core and runs the whole-channel bench at typical on its extraction, printing its figures |
+| `make test` | the same installs and build and the drawn core (`make layout`), then the unit tests, `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` whole, and the open items |
 
 `.ci/run` runs `make test` after installing whatever a machine lacks. On
 8 cores it took 43 minutes (2598 s) on a clean clone on 2026-12-20, while two
@@ -169,10 +205,11 @@ the sequencer as the kit's cells at transistor level).
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; leaf blocks are listed in `signoff/channel.toml` |
+| layout/ | the Magic Tcl script of the drawn core and one file per drawn leaf |
 | rtl/ | the sequencer in SystemVerilog |
-| flow/ | the Yosys script that maps the sequencer onto the kit's cells, the writers of its transistor and co-simulation views (built in CI, never committed), its power script for OpenSTA, and the writer of doc/crossed_corners.md |
+| flow/ | the Yosys script that maps the sequencer onto the kit's cells, the writers of its transistor and co-simulation views (built in CI, never committed), its power script for OpenSTA, the writer of doc/crossed_corners.md and the writer of doc/layout.png |
 | benches/ | ngspice decks and the command benches (trim, channel, power) |
 | lethe/ | measurement code: the noise integrator, row timing, code search |
-| tests/ | unit tests of the measurement code; tests/cases/ holds the inputs they use |
+| tests/ | unit tests of the measurement code; tests/cases/ holds the inputs they use, tests/faults/ the planted faults |
 | corners/ | configurations run outside CI: the crossed corners and the trim under mismatch |
-| doc/ | design review table, design notes, crossed corners, trim under mismatch |
+| doc/ | design review table, design notes, crossed corners, trim under mismatch, the layout's picture |
