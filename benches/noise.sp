@@ -94,7 +94,7 @@ XLRi hi rowi rowbi vddd vdda 0 level_shifter
 * gate pins: noiseless integrating servos to searched levels. DC gain 1e5 into 1e-10 A/V holds each
 * top plate within microvolts against the reset switches' leakage, and the pin is over 10 Tohm at 1 Hz
 Vpinp pinp 0 1.5
-Vpinn pinn 0 1.0
+Vpinn pinn 0 {0.993 - (vdd - 3.0) * 0.178}
 Bsgpfin 0 sgpf i = (v(pinp) - v(gpf)) * 1e-3 - v(sgpf) * 1e-8
 Csgpf sgpf 0 1
 Bsgpf 0 gpf i = v(sgpf) * 1e-10
@@ -126,13 +126,15 @@ XBi topi pi bolometer r25=100k shunt=1
 XRSi coli 0 pi vdda sg13_hv_pmos w=24u l=0.4u ng=2
 Ccoli coli 0 0.5p
 
-* copy F: the integrator stage in reset, fb on its sum, a follower that holds the summing node at
-* VCM; v(meas) is the current it feeds into the front end, v(hold) its own noise there
+* copy F: the integrator stage as a follower, its output, fb and sum on one node that holds the
+* summing node at VCM, rst open (C_int with both plates on that node); v(meas) is the current it
+* feeds into the front end, v(hold) its own noise there. Following through the closed reset
+* T-gate instead made every operating point at ss_cold take 2 to 4 minutes against 6 s
 Rcmf vcmx vcmf 1k
 XBIASF vcmf vdda 0 ibof ibbf bias
-Vrstf rstf 0 {vdd}
-Vrstbf rstbf 0 0
-XOTAF hold hold intf vcmf rstf rstbf ibof vdda 0 integrator_stage
+Vrstf rstf 0 0
+Vrstbf rstbf 0 {vdd}
+XOTAF hold hold hold vcmf rstf rstbf ibof vdda 0 integrator_stage
 XF vdda 0 vcmf colf detf sumf gpf gnf rowf rowbf drstf kf0 kf1 kf2 kf3 kf4 kf5 kf6 kf7 kf8 kf9 kf10 kf11 kf12 kf13 kf14 kf15 kf16 kf17 kf18 kf19 kf20 kf21 kf22 kf23 kf24 kf25 kf26 kf27 front_end
 Vsense hold held 0
 Vac held sumf dc 0 ac 1
@@ -217,6 +219,7 @@ Rtemp tb 0 1meg noisy=0
 + v(sumi)={vdd/2} v(inti)={vdd/2} v(xinti.xst.load)={vdd/2} v(xshi.hold)={vdd/2} v(busi)={vdd/2}
 + v(xshi.xbuf.d1)={vdd-0.76} v(xshi.xbuf.n1)={vdd-0.76} v(xshi.xbuf.d6)={vdd/2} v(xshi.xbuf.d7)={vdd/2}
 + v(xshi.xbuf.tail)={vdd/2-0.85} v(xshi.xbuf.tn)={vdd/2-0.85} v(xshi.xbuf.vbn)=0.78
++ v(hold)={vdd/2} v(held)={vdd/2} v(sumf)={vdd/2} v(xotaf.load)={vdd/2} v(xotac.load)={vdd/2}
 + v(xlsf0.inb)={vddd} v(xlsf0.x)={vdd} v(xlsf0.y)=0 v(xlsf0.yb)={vdd} v(xlsf0.xb)=0 v(kf0)=0 v(kbf0)={vdd}
 + v(xlsf1.inb)={vddd} v(xlsf1.x)={vdd} v(xlsf1.y)=0 v(xlsf1.yb)={vdd} v(xlsf1.xb)=0 v(kf1)=0 v(kbf1)={vdd}
 + v(xlsf2.inb)={vddd} v(xlsf2.x)={vdd} v(xlsf2.y)=0 v(xlsf2.yb)={vdd} v(xlsf2.xb)=0 v(kf2)=0 v(kbf2)={vdd}
@@ -279,6 +282,7 @@ Rtemp tb 0 1meg noisy=0
 + v(xlri.inb)=0 v(xlri.x)=0 v(xlri.y)={vdd} v(xlri.yb)=0 v(xlri.xb)={vdd} v(rowi)={vdd} v(rowbi)=0
 
 .csparam gate_p_guess = {0.89 + (vdd - 3.0) * 1.19}
+.csparam gate_n_guess = {0.993 - (vdd - 3.0) * 0.178}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -313,9 +317,11 @@ while $&go
   let go = abs($e1) gt 0.0002 and $n lt 12
 end
 
-* offset gate: load current equal to the detector's
-set h0 = 0.95
-set h1 = 0.96
+* offset gate: load current equal to the detector's; first guesses from the searched gates at
+* ss_cold (0.993 V) and ff_hot (0.886 V)
+set h0 = "$&gate_n_guess"
+let h = $h0 + 0.005
+set h1 = "$&h"
 alter vpinn dc = $h0
 op
 let d = i(vsense)

@@ -541,3 +541,23 @@ fingers' diffusion. Fix: its own device.
 with a path renames the cell to that path, and a `gds write` after it wrote
 a top cell named build/layout/<cell>, which the sign-off refused. Fix:
 layout/core.tcl writes the GDS before it saves the .mag.
+
+**Benches lost their probes on the extraction.** An extraction renumbers
+the devices (MP1's sixteen fingers become X1, X2, ...), so the noise post
+script's shares by instance path (xinput.xm1, xload.xm1) and the trim
+bench's top-plate leakage by device name would have found nothing, and the
+noise bench's C_int read from the capacitor's instance would have read a
+schematic value. Fix: both read the run's own netlist and take the input
+stage's devices by the net on their gate and their kind (MP1 on gate_p, MN1
+on gate_n, the column switch on row_enb, the drain switch on row_en; a dummy,
+with every terminal on one net, has no role); the noise bench measures C_int
+as the current into the integrator stage's held output from a step on its sum
+pin, and the OTA's input capacitance on its fb pin (copy C), and holds the
+front end with the integrator stage as a follower (copy F). A first copy F
+followed through the closed reset T-gate (output on int, fb and sum on the
+front end): every operating point at ss_cold then took 2 to 4 minutes, with
+or without gmin stepping, and node sets copied from a solved point did not
+help; with the output, fb and sum on one node and rst open it took 6 s. At tt on
+the extraction: noise ratio 0.542 (0.546 on the schematic), C_int 2.036 pF,
+trim 1.64 mV, gain ratio 0.896, integrator phase margin 69.7 deg (signoff
+sim, 2026-12-20).
