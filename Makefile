@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/channel.toml
 export TMPDIR ?= /tmp
 
-.PHONY: deps sequencer layout channel power channel-transistor test pytest signoff pending clean
+.PHONY: deps sequencer layout channel power channel-transistor logic flow test pytest signoff pending clean
 
 # signoff runs on the EDA Python, which must have numpy too
 EDA_PYTHON ?= /opt/eda/bin/python3
@@ -38,6 +38,15 @@ power: deps sequencer
 channel-transistor: deps sequencer
 	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) channel --corner tt
 	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) power --corner tt
+
+# the sequencer's self-checking bench and reset test, RTL and gate level in Icarus (it synthesizes
+# its own netlist), and the sequencer through the kit's stock OpenROAD flow into build/flow
+logic: deps
+	signoff sim $(CONFIG) logic
+
+flow: deps
+	signoff sim $(CONFIG) flow
+	$(PYTHON) flow/sequencer_png.py
 
 # what CI runs: unit tests, then the whole sign-off of the core and the channel, then the open items
 test: deps sequencer layout pytest signoff pending

@@ -56,7 +56,9 @@ First round
      - Code 0 forced on both arrays for all of dac_rst, released one cycle
        before any row code, one blanking row after rst_n.
      - ``sequencer`` bench (gate level, co-simulated); ``channel`` bench runs blanking
-       then two rows with two codes
+       then two rows with two codes; ``logic`` bench checks both rules at every
+       cycle, RTL and gate level, and catches the planted fault of a dac_rst
+       released with the row code
    * - R6
      - At DC the bolometer's electro-thermal loop gain is 7 at 25 °C, so
        ``.op`` has no valid point, and DAC top plates float.
@@ -146,16 +148,17 @@ During the first cut
      - Both are inputs sampled on the rising clock edge; lsync starts a row
        at cycle 0 when the sequencer is idle or in cycle 99, fsync with it
        makes that row a blanking row; codes are latched on that edge.
-     - ``sequencer`` bench (gate level, co-simulated); the self-checking logic bench
-       is not built yet (listed in ``signoff/pending``)
+     - ``sequencer`` bench (gate level, co-simulated); ``logic`` bench (RTL and
+       gate level against a reference model, lsync early and late)
    * - C5
      - The read slot was fixed at cycles 95 to 97, so two channels on one bus
        would drive it together.
      - blocks function in an array
      - A slot input sets buf_en from cycle 95 of a row to cycle 80 of the
        next; slots 81 to 94 fall back to 95.
-     - ``sequencer`` bench; two channels in different slots are for the
-       logic bench, not built yet (listed in ``signoff/pending``)
+     - ``sequencer`` bench; ``logic`` bench runs two channels on one bus in
+       slots three or more cycles apart and checks that buf_en is never high
+       on both
 
 Second round
 ------------

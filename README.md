@@ -66,8 +66,14 @@ reasons.
 | stability_buffer | stability.buf_pm_deg | ≥ 60° | 65.1° (ff_hot) | 68.7, 69.8, 65.1 | met |
 | model_agreement | model.agree_pct | ≤ 5 % | none | | open: no model yet |
 | nedt | model.nedt_mk | ≤ 72 mK | none | | stretch, no model yet |
-| logic_bench, logic_bench_checks, logic_reset | logic.* | | none | | open: no logic bench yet |
-| flow_* | flow.* | | none | | open: no flow script yet |
+| logic_bench | logic.failures | 0 | 0 | RTL and gate level, two seeds each | met |
+| logic_bench_checks | logic.checks | ≥ 100 | 1 540 534 | as above | met |
+| logic_reset | logic.unknown_after_reset | 0 | 0 | sum over both views | met |
+| flow_violations | flow.violations | 0 | 0 | routing DRC 0, antenna nets 0 | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 | 77.47 ns | slow_1p08V_125C, 5 % derate | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 | 0.397 ns | as above | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 | 78.95 ns | fast_1p32V_m40C, 5 % derate | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 | 0.101 ns | as above | met |
 
 The noise ratio splits into shares of the Johnson power (0.38 fC at −20 °C,
 0.83 fC at 25 °C, 1.73 fC at 85 °C) as follows, from the same run:
@@ -134,6 +140,23 @@ into its level shifter. The same channel with the sequencer as the kit's
 cells at transistor level is `make channel-transistor`, outside CI, because
 it runs at about 2 CPU-minutes per simulated microsecond.
 
+The sequencer's logic is proved by `benches/logic.py` (`make logic`): it
+synthesizes the gate-level netlist from rtl/sequencer.sv and runs it and the
+RTL in Icarus under benches/logic_tb.sv, a self-checking bench in which two
+sequencers share one bus in different read slots, each beside a reference
+model of the row timing written apart from the RTL. Every output is compared
+at every cycle over directed and seeded random rows (blanking and pixel
+rows, codes, slots, lsync early and late, rst_n inside rows), and the rules
+are checked on the outputs themselves: code 0 through dac_rst, dac_rst low a
+cycle before a row code, no pixel row before a blanking row after rst_n, never
+buf_en on both channels, a read only of the last pixel sample before smp
+tracks again. Its reset test starts from flops unknown at power-up. The
+planted fault tests/faults/logic_dac_rst_late.patch (dac_rst released with
+the row code) gives 964 failures. `benches/flow.py` (`make flow`) runs the
+kit's stock OpenROAD flow with flow/orfs (10 MHz, slow and fast corners, 5 %
+derate) into build/flow in about 5 minutes on one core: a die of 157 um
+square, 501 cells; doc/sequencer_layout.png.
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed on this machine
@@ -170,8 +193,8 @@ the sequencer as the kit's cells at transistor level).
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block; leaf blocks are listed in `signoff/channel.toml` |
 | rtl/ | the sequencer in SystemVerilog |
-| flow/ | the Yosys script that maps the sequencer onto the kit's cells, the writers of its transistor and co-simulation views (built in CI, never committed), its power script for OpenSTA, and the writer of doc/crossed_corners.md |
-| benches/ | ngspice decks and the command benches (trim, channel, power) |
+| flow/ | the Yosys script that maps the sequencer onto the kit's cells, the writers of its transistor and co-simulation views (built in CI, never committed), its power script for OpenSTA, its stock OpenROAD flow (orfs_sequencer.sh with the settings in flow/orfs), and the writers of doc/crossed_corners.md and doc/sequencer_layout.png |
+| benches/ | ngspice decks and the command benches (trim, channel, power, logic with its bench logic_tb.sv, flow) |
 | lethe/ | measurement code: the noise integrator, row timing, code search |
 | tests/ | unit tests of the measurement code; tests/cases/ holds the inputs they use |
 | corners/ | configurations run outside CI: the crossed corners and the trim under mismatch |

@@ -541,3 +541,38 @@ fingers' diffusion. Fix: its own device.
 with a path renames the cell to that path, and a `gds write` after it wrote
 a top cell named build/layout/<cell>, which the sign-off refused. Fix:
 layout/core.tcl writes the GDS before it saves the .mag.
+
+## Sequencer logic and its flow
+
+**Named struct patterns in the logic bench.** Icarus 13 stopped with a syntax
+error at `'{drst_was: 1, ...}` for a packed struct's reset value, and at a
+task named `cover` (a SystemVerilog keyword). Fix: the value as a
+concatenation, the task renamed `met`.
+
+**A bench that passes from its first run proves little.** The logic bench
+passed the RTL and the netlist at once, so it was run on mutated copies of
+rtl/sequencer.sv (failures of the RTL over seed 1, in the bench before its
+glitch case was added): dac_rst one cycle longer (230), smp
+one cycle longer (658), the early slots up to 81 (124), reads of two cycles
+(651), pixel rows without a blanking row (2484), a row started on any lsync
+(7225), the blanking row keeping the last code (28476), no check that a late
+slot is late (1024), and code without its reset (56 outputs unknown after
+reset). Two mutants passed and are equivalent: `pending` not cleared after
+its read (it is reloaded at every row start, and a row meets its slot once),
+and the slot latched at blanking rows too (only pixel rows use it). The bench
+also fails if a run meets no blanking row, pixel row, early or late read,
+refused pixel row, lsync inside a row, or cycle on a shared bus, so a
+stimulus change cannot empty it silently.
+
+**Clock root over the fanout limit (first flow run).** With
+CTS_BUF_DISTANCE = 100 the tree's root buffer drove all 16 leaf buffers,
+against Liberty's fanout limit of 8 (one max-fanout violation in the final
+report). Fix: CTS_BUF_DISTANCE = 50, which adds a level; no fanout, slew or
+capacitance violation is left.
+
+**Hold buffers for a 10 MHz clock.** A clock uncertainty of 0.25 ns with the
+0.1 ns hold margin left 57 endpoints short of hold at the fast corner before
+repair, and the flow inserted 68 buffers. The uncertainty stands for the
+array clock's jitter only (the tree's skew is propagated once it is built),
+so 0.1 ns is enough: 33 endpoints, 33 buffers, and the run fell from 4.8 to
+4.3 minutes on one core.
