@@ -30,36 +30,69 @@ Vcmx vcmx 0 {vdd/2}
 
 * static logic: mid codes, dac_rst low, row_en high
 Vhigh hi 0 {vddd}
-XLSf0 0 kf0 kbf0 vddd vdda 0 level_shifter
-XLSf1 0 kf1 kbf1 vddd vdda 0 level_shifter
-XLSf2 0 kf2 kbf2 vddd vdda 0 level_shifter
-XLSf3 0 kf3 kbf3 vddd vdda 0 level_shifter
-XLSf4 0 kf4 kbf4 vddd vdda 0 level_shifter
-XLSf5 0 kf5 kbf5 vddd vdda 0 level_shifter
-XLSf6 hi kf6 kbf6 vddd vdda 0 level_shifter
-XLSf7 0 kf7 kbf7 vddd vdda 0 level_shifter
-XLSf8 0 kf8 kbf8 vddd vdda 0 level_shifter
-XLSf9 0 kf9 kbf9 vddd vdda 0 level_shifter
-XLSf10 0 kf10 kbf10 vddd vdda 0 level_shifter
-XLSf11 0 kf11 kbf11 vddd vdda 0 level_shifter
-XLSf12 0 kf12 kbf12 vddd vdda 0 level_shifter
-XLSf13 hi kf13 kbf13 vddd vdda 0 level_shifter
-XLSf14 0 kf14 kbf14 vddd vdda 0 level_shifter
-XLSf15 0 kf15 kbf15 vddd vdda 0 level_shifter
-XLSf16 0 kf16 kbf16 vddd vdda 0 level_shifter
-XLSf17 0 kf17 kbf17 vddd vdda 0 level_shifter
-XLSf18 0 kf18 kbf18 vddd vdda 0 level_shifter
-XLSf19 0 kf19 kbf19 vddd vdda 0 level_shifter
-XLSf20 hi kf20 kbf20 vddd vdda 0 level_shifter
-XLSf21 0 kf21 kbf21 vddd vdda 0 level_shifter
-XLSf22 0 kf22 kbf22 vddd vdda 0 level_shifter
-XLSf23 0 kf23 kbf23 vddd vdda 0 level_shifter
-XLSf24 0 kf24 kbf24 vddd vdda 0 level_shifter
-XLSf25 0 kf25 kbf25 vddd vdda 0 level_shifter
-XLSf26 0 kf26 kbf26 vddd vdda 0 level_shifter
-XLSf27 hi kf27 kbf27 vddd vdda 0 level_shifter
-XLDf 0 drstf drstbf vddd vdda 0 level_shifter
-XLRf hi rowf rowbf vddd vdda 0 level_shifter
+* copy F's bottom plates at the same static levels from ideal sources: its front end's own
+* generators are not counted (copy I's are), and its 30 shifters' latches made the operating
+* points at ss_cold take minutes
+Vkf0 kf0 0 0
+Vkbf0 kbf0 0 {vdd}
+Vkf1 kf1 0 0
+Vkbf1 kbf1 0 {vdd}
+Vkf2 kf2 0 0
+Vkbf2 kbf2 0 {vdd}
+Vkf3 kf3 0 0
+Vkbf3 kbf3 0 {vdd}
+Vkf4 kf4 0 0
+Vkbf4 kbf4 0 {vdd}
+Vkf5 kf5 0 0
+Vkbf5 kbf5 0 {vdd}
+Vkf6 kf6 0 {vdd}
+Vkbf6 kbf6 0 0
+Vkf7 kf7 0 0
+Vkbf7 kbf7 0 {vdd}
+Vkf8 kf8 0 0
+Vkbf8 kbf8 0 {vdd}
+Vkf9 kf9 0 0
+Vkbf9 kbf9 0 {vdd}
+Vkf10 kf10 0 0
+Vkbf10 kbf10 0 {vdd}
+Vkf11 kf11 0 0
+Vkbf11 kbf11 0 {vdd}
+Vkf12 kf12 0 0
+Vkbf12 kbf12 0 {vdd}
+Vkf13 kf13 0 {vdd}
+Vkbf13 kbf13 0 0
+Vkf14 kf14 0 0
+Vkbf14 kbf14 0 {vdd}
+Vkf15 kf15 0 0
+Vkbf15 kbf15 0 {vdd}
+Vkf16 kf16 0 0
+Vkbf16 kbf16 0 {vdd}
+Vkf17 kf17 0 0
+Vkbf17 kbf17 0 {vdd}
+Vkf18 kf18 0 0
+Vkbf18 kbf18 0 {vdd}
+Vkf19 kf19 0 0
+Vkbf19 kbf19 0 {vdd}
+Vkf20 kf20 0 {vdd}
+Vkbf20 kbf20 0 0
+Vkf21 kf21 0 0
+Vkbf21 kbf21 0 {vdd}
+Vkf22 kf22 0 0
+Vkbf22 kbf22 0 {vdd}
+Vkf23 kf23 0 0
+Vkbf23 kbf23 0 {vdd}
+Vkf24 kf24 0 0
+Vkbf24 kbf24 0 {vdd}
+Vkf25 kf25 0 0
+Vkbf25 kbf25 0 {vdd}
+Vkf26 kf26 0 0
+Vkbf26 kbf26 0 {vdd}
+Vkf27 kf27 0 {vdd}
+Vkbf27 kbf27 0 0
+Vdrstf drstf 0 0
+Vdrstbf drstbf 0 {vdd}
+Vrowf rowf 0 {vdd}
+Vrowbf rowbf 0 0
 XLSi0 0 ki0 kbi0 vddd vdda 0 level_shifter
 XLSi1 0 ki1 kbi1 vddd vdda 0 level_shifter
 XLSi2 0 ki2 kbi2 vddd vdda 0 level_shifter
@@ -220,36 +253,6 @@ Rtemp tb 0 1meg noisy=0
 + v(xshi.xbuf.d1)={vdd-0.76} v(xshi.xbuf.n1)={vdd-0.76} v(xshi.xbuf.d6)={vdd/2} v(xshi.xbuf.d7)={vdd/2}
 + v(xshi.xbuf.tail)={vdd/2-0.85} v(xshi.xbuf.tn)={vdd/2-0.85} v(xshi.xbuf.vbn)=0.78
 + v(hold)={vdd/2} v(held)={vdd/2} v(sumf)={vdd/2} v(xotaf.load)={vdd/2} v(xotac.load)={vdd/2}
-+ v(xlsf0.inb)={vddd} v(xlsf0.x)={vdd} v(xlsf0.y)=0 v(xlsf0.yb)={vdd} v(xlsf0.xb)=0 v(kf0)=0 v(kbf0)={vdd}
-+ v(xlsf1.inb)={vddd} v(xlsf1.x)={vdd} v(xlsf1.y)=0 v(xlsf1.yb)={vdd} v(xlsf1.xb)=0 v(kf1)=0 v(kbf1)={vdd}
-+ v(xlsf2.inb)={vddd} v(xlsf2.x)={vdd} v(xlsf2.y)=0 v(xlsf2.yb)={vdd} v(xlsf2.xb)=0 v(kf2)=0 v(kbf2)={vdd}
-+ v(xlsf3.inb)={vddd} v(xlsf3.x)={vdd} v(xlsf3.y)=0 v(xlsf3.yb)={vdd} v(xlsf3.xb)=0 v(kf3)=0 v(kbf3)={vdd}
-+ v(xlsf4.inb)={vddd} v(xlsf4.x)={vdd} v(xlsf4.y)=0 v(xlsf4.yb)={vdd} v(xlsf4.xb)=0 v(kf4)=0 v(kbf4)={vdd}
-+ v(xlsf5.inb)={vddd} v(xlsf5.x)={vdd} v(xlsf5.y)=0 v(xlsf5.yb)={vdd} v(xlsf5.xb)=0 v(kf5)=0 v(kbf5)={vdd}
-+ v(xlsf6.inb)=0 v(xlsf6.x)=0 v(xlsf6.y)={vdd} v(xlsf6.yb)=0 v(xlsf6.xb)={vdd} v(kf6)={vdd} v(kbf6)=0
-+ v(xlsf7.inb)={vddd} v(xlsf7.x)={vdd} v(xlsf7.y)=0 v(xlsf7.yb)={vdd} v(xlsf7.xb)=0 v(kf7)=0 v(kbf7)={vdd}
-+ v(xlsf8.inb)={vddd} v(xlsf8.x)={vdd} v(xlsf8.y)=0 v(xlsf8.yb)={vdd} v(xlsf8.xb)=0 v(kf8)=0 v(kbf8)={vdd}
-+ v(xlsf9.inb)={vddd} v(xlsf9.x)={vdd} v(xlsf9.y)=0 v(xlsf9.yb)={vdd} v(xlsf9.xb)=0 v(kf9)=0 v(kbf9)={vdd}
-+ v(xlsf10.inb)={vddd} v(xlsf10.x)={vdd} v(xlsf10.y)=0 v(xlsf10.yb)={vdd} v(xlsf10.xb)=0 v(kf10)=0 v(kbf10)={vdd}
-+ v(xlsf11.inb)={vddd} v(xlsf11.x)={vdd} v(xlsf11.y)=0 v(xlsf11.yb)={vdd} v(xlsf11.xb)=0 v(kf11)=0 v(kbf11)={vdd}
-+ v(xlsf12.inb)={vddd} v(xlsf12.x)={vdd} v(xlsf12.y)=0 v(xlsf12.yb)={vdd} v(xlsf12.xb)=0 v(kf12)=0 v(kbf12)={vdd}
-+ v(xlsf13.inb)=0 v(xlsf13.x)=0 v(xlsf13.y)={vdd} v(xlsf13.yb)=0 v(xlsf13.xb)={vdd} v(kf13)={vdd} v(kbf13)=0
-+ v(xlsf14.inb)={vddd} v(xlsf14.x)={vdd} v(xlsf14.y)=0 v(xlsf14.yb)={vdd} v(xlsf14.xb)=0 v(kf14)=0 v(kbf14)={vdd}
-+ v(xlsf15.inb)={vddd} v(xlsf15.x)={vdd} v(xlsf15.y)=0 v(xlsf15.yb)={vdd} v(xlsf15.xb)=0 v(kf15)=0 v(kbf15)={vdd}
-+ v(xlsf16.inb)={vddd} v(xlsf16.x)={vdd} v(xlsf16.y)=0 v(xlsf16.yb)={vdd} v(xlsf16.xb)=0 v(kf16)=0 v(kbf16)={vdd}
-+ v(xlsf17.inb)={vddd} v(xlsf17.x)={vdd} v(xlsf17.y)=0 v(xlsf17.yb)={vdd} v(xlsf17.xb)=0 v(kf17)=0 v(kbf17)={vdd}
-+ v(xlsf18.inb)={vddd} v(xlsf18.x)={vdd} v(xlsf18.y)=0 v(xlsf18.yb)={vdd} v(xlsf18.xb)=0 v(kf18)=0 v(kbf18)={vdd}
-+ v(xlsf19.inb)={vddd} v(xlsf19.x)={vdd} v(xlsf19.y)=0 v(xlsf19.yb)={vdd} v(xlsf19.xb)=0 v(kf19)=0 v(kbf19)={vdd}
-+ v(xlsf20.inb)=0 v(xlsf20.x)=0 v(xlsf20.y)={vdd} v(xlsf20.yb)=0 v(xlsf20.xb)={vdd} v(kf20)={vdd} v(kbf20)=0
-+ v(xlsf21.inb)={vddd} v(xlsf21.x)={vdd} v(xlsf21.y)=0 v(xlsf21.yb)={vdd} v(xlsf21.xb)=0 v(kf21)=0 v(kbf21)={vdd}
-+ v(xlsf22.inb)={vddd} v(xlsf22.x)={vdd} v(xlsf22.y)=0 v(xlsf22.yb)={vdd} v(xlsf22.xb)=0 v(kf22)=0 v(kbf22)={vdd}
-+ v(xlsf23.inb)={vddd} v(xlsf23.x)={vdd} v(xlsf23.y)=0 v(xlsf23.yb)={vdd} v(xlsf23.xb)=0 v(kf23)=0 v(kbf23)={vdd}
-+ v(xlsf24.inb)={vddd} v(xlsf24.x)={vdd} v(xlsf24.y)=0 v(xlsf24.yb)={vdd} v(xlsf24.xb)=0 v(kf24)=0 v(kbf24)={vdd}
-+ v(xlsf25.inb)={vddd} v(xlsf25.x)={vdd} v(xlsf25.y)=0 v(xlsf25.yb)={vdd} v(xlsf25.xb)=0 v(kf25)=0 v(kbf25)={vdd}
-+ v(xlsf26.inb)={vddd} v(xlsf26.x)={vdd} v(xlsf26.y)=0 v(xlsf26.yb)={vdd} v(xlsf26.xb)=0 v(kf26)=0 v(kbf26)={vdd}
-+ v(xlsf27.inb)=0 v(xlsf27.x)=0 v(xlsf27.y)={vdd} v(xlsf27.yb)=0 v(xlsf27.xb)={vdd} v(kf27)={vdd} v(kbf27)=0
-+ v(xldf.inb)={vddd} v(xldf.x)={vdd} v(xldf.y)=0 v(xldf.yb)={vdd} v(xldf.xb)=0 v(drstf)=0 v(drstbf)={vdd}
-+ v(xlrf.inb)=0 v(xlrf.x)=0 v(xlrf.y)={vdd} v(xlrf.yb)=0 v(xlrf.xb)={vdd} v(rowf)={vdd} v(rowbf)=0
 + v(xlsi0.inb)={vddd} v(xlsi0.x)={vdd} v(xlsi0.y)=0 v(xlsi0.yb)={vdd} v(xlsi0.xb)=0 v(ki0)=0 v(kbi0)={vdd}
 + v(xlsi1.inb)={vddd} v(xlsi1.x)={vdd} v(xlsi1.y)=0 v(xlsi1.yb)={vdd} v(xlsi1.xb)=0 v(ki1)=0 v(kbi1)={vdd}
 + v(xlsi2.inb)={vddd} v(xlsi2.x)={vdd} v(xlsi2.y)=0 v(xlsi2.yb)={vdd} v(xlsi2.xb)=0 v(ki2)=0 v(kbi2)={vdd}

@@ -155,7 +155,11 @@ During the first cut
        would drive it together.
      - blocks function in an array
      - A slot input sets buf_en from cycle 95 of a row to cycle 80 of the
-       next; slots 81 to 94 fall back to 95.
+       next; slots 81 to 94 fall back to 95. A read lasts three cycles, so
+       the channels on one bus need slots at least three apart in read order
+       (95 to 99, then 0 to 80): a read in slot 98 or 99 runs into cycles 0
+       and 1 of the next row, and slots 99 and 0 would drive the bus
+       together.
      - ``sequencer`` bench; ``logic`` bench runs two channels on one bus in
        slots three or more cycles apart and checks that buf_en is never high
        on both

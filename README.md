@@ -143,7 +143,10 @@ it runs at about 2 CPU-minutes per simulated microsecond.
 The sequencer's logic is proved by `benches/logic.py` (`make logic`): it
 synthesizes the gate-level netlist from rtl/sequencer.sv and runs it and the
 RTL in Icarus under benches/logic_tb.sv, a self-checking bench in which two
-sequencers share one bus in different read slots, each beside a reference
+sequencers share one bus in read slots three or more cycles apart (a read
+lasts three cycles, so an array gives the channels on one bus slots at least
+three apart in read order, 95 to 99 and then 0 to 80; slots 99 and 0 would
+drive the bus together), each beside a reference
 model of the row timing written apart from the RTL. Every output is compared
 at every cycle over directed and seeded random rows (blanking and pixel
 rows, codes, slots, lsync early and late, rst_n inside rows), and the rules

@@ -557,7 +557,13 @@ front end with the integrator stage as a follower (copy F). A first copy F
 followed through the closed reset T-gate (output on int, fb and sum on the
 front end): every operating point at ss_cold then took 2 to 4 minutes, with
 or without gmin stepping, and node sets copied from a solved point did not
-help; with the output, fb and sum on one node and rst open it took 6 s. At tt on
+help; with the output, fb and sum on one node and rst open it took 6 s in
+one deck, but the full bench at ss_cold still spent 25 s to 3 minutes on
+each operating point, depending on the guesses. Copy F's 30 level shifters
+(latches that direct Newton steps must settle) now give way to ideal
+sources at the same static levels: copy F's front-end generators are never
+counted (copy I's are), and the ratio at ff_hot stayed 0.6326 to four
+digits. At tt on
 the extraction: noise ratio 0.542 (0.546 on the schematic), C_int 2.036 pF,
 trim 1.64 mV, gain ratio 0.896, integrator phase margin 69.7 deg (signoff
 sim, 2026-12-20).
