@@ -45,10 +45,10 @@ STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 VIEWS = ("cosim", "transistor")
 
 
-def sequencer_lines(view):
+def sequencer_lines(view, folder):
     """The sequencer's view: co-simulated gate-level netlist, or the kit's cells as transistors."""
     if view == "cosim":
-        return [f'.include "{bench.ROOT}/build/sequencer/sequencer_cosim.spice"']
+        return cosim_view(folder)
     if view != "transistor":
         raise ValueError(f"sequencer view {view!r} is not one of {VIEWS}")
     return [f'.include "{bench.ROOT}/build/sequencer/sequencer.spice"',
@@ -71,7 +71,7 @@ def search_stop(measures):
     return max(instants) + 50e-9
 
 
-def channel_deck(header, netlist, bias, offset, celsius, rows=2, view="cosim", sequencer=None):
+def channel_deck(header, netlist, bias, offset, celsius, folder, rows=2, view="cosim", sequencer=None):
     row = timing.ROW * timing.PERIOD
     start_a, start_b = FIRST_EDGE + row, FIRST_EDGE + 2 * row
     stop = (start_b if rows == 2 else start_a) + row + 50e-9
@@ -81,7 +81,7 @@ def channel_deck(header, netlist, bias, offset, celsius, rows=2, view="cosim", s
     codes = " ".join(f"bias_code_{bit}" for bit in range(14)) + " " + " ".join(f"offset_code_{bit}" for bit in range(14))
     lines = ["* whole channel", bench.includes(header, netlist),
              f'.include "{bench.ROOT}/cells/channel.spice"',
-             *(sequencer or sequencer_lines(view)),
+             *(sequencer or sequencer_lines(view, folder)),
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vcmx vcmx 0 {vdd/2}", "Rcm vcmx vcm 1k",
              f"Xdut vdda vddd 0 clk rst_n fsync lsync {slot} {codes} vcm column det bus row_en row_enb channel",
              "Cbus bus 0 5p", *bench.COLUMN, *bench.start_lines("xdut.xcore"),
@@ -174,16 +174,29 @@ LIBERTY = "build/sequencer/sg13g2_stdcell_typ_1p20V_25C.lib"
 NETLIST_V = "build/sequencer/sequencer.v"
 
 
-def cosim_view_with_vcd(folder):
-    """The co-simulation view, its Icarus run told to dump the netlist's activity (+vcd) into folder."""
+LINK = "sequencer_cosim"
+
+
+def cosim_view(folder, vcd=False):
+    """The co-simulation view for one run folder. ngspice lowercases d_cosim's sim_args, so the
+    compiled netlist's absolute path (which may hold capitals, as a clone's folder may) is reached
+    through a link in the run folder, ngspice's working folder, under a lowercase name. With vcd,
+    its Icarus run dumps the netlist's activity (+vcd) into folder."""
     text = open(os.path.join(bench.ROOT, COSIM_VIEW)).read()
-    text, found = re.subn(r'sim_args=\["([^"]+)"\]', r'sim_args=["\1" "+vcd"]', text)
-    if found != 1:
-        raise ValueError(f"{COSIM_VIEW} has {found} d_cosim sim_args, not one")
-    stale = os.path.join(folder, "sequencer.vcd")
-    if os.path.exists(stale):
-        os.remove(stale)
-    path = os.path.join(folder, "sequencer_cosim_vcd.spice")
+    found = re.findall(r'sim_args=\["([^"]+)"\]', text)
+    if len(found) != 1:
+        raise ValueError(f"{COSIM_VIEW} has {len(found)} d_cosim sim_args, not one")
+    link = os.path.join(folder, LINK)
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(found[0], link)
+    args = f'"{LINK}" "+vcd"' if vcd else f'"{LINK}"'
+    text = re.sub(r'sim_args=\["[^"]+"\]', lambda _: f"sim_args=[{args}]", text)
+    if vcd:
+        stale = os.path.join(folder, "sequencer.vcd")
+        if os.path.exists(stale):
+            os.remove(stale)
+    path = os.path.join(folder, "sequencer_cosim_vcd.spice" if vcd else "sequencer_cosim_run.spice")
     with open(path, "w") as out:
         out.write(text)
     return [f'.include "{path}"']
@@ -214,9 +227,9 @@ def sta_estimate_mw(folder):
 
 
 def offset_start(celsius):
-    """First two offset codes for the nominal pixel, on lines through the codes found at tt (7248),
-    ss_cold (10408) and ff_hot (2348); they only shorten the search."""
-    guess = 7248 - (70 if celsius < 25 else 82) * (celsius - 25)
+    """First two offset codes for the nominal pixel, on lines through the codes found on the
+    extraction at tt (7502), ss_cold (10740) and ff_hot (2488); they only shorten the search."""
+    guess = 7502 - (72 if celsius < 25 else 84) * (celsius - 25)
     guess = int(min(max(round(guess), 0), trim.LAST - 200))
     return guess, guess + 200
 
@@ -230,7 +243,7 @@ def power(one, header, netlist, folder, celsius, vdd, vddd, view):
     offset, _, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=offset_start(celsius), tolerance=0.3)
     print(f"bias_code = {bias}")
     print(f"offset_code = {offset}")
-    whole = bench.run(channel_deck(header, netlist, bias, offset, celsius, rows=1, sequencer=cosim_view_with_vcd(folder)),
+    whole = bench.run(channel_deck(header, netlist, bias, offset, celsius, folder, rows=1, sequencer=cosim_view(folder, vcd=True)),
                       folder, "power_channel")
     analog = {phase: supply_mw(whole, phase, vdd, vddd) for phase in ("off", "on")}
     print(f"analog_off_mw = {analog['off']:.5g}")
@@ -276,7 +289,7 @@ def main():
     print(f"search_residual_mv = {offset_miss * 1e3:.4g}")
     print(f"search_runs = {count[0]}")
 
-    got = bench.run(channel_deck(header, netlist, bias, offset, celsius, view=view), folder, "channel")
+    got = bench.run(channel_deck(header, netlist, bias, offset, celsius, folder, view=view), folder, "channel")
     for name, value in gain_figures(got).items():
         print(f"{name} = {value:.6g}")
     return 0

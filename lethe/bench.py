@@ -186,6 +186,15 @@ def pixel(r25, celsius, dt=0.0):
     return (r25, dt, periodic_rise(r25, celsius + dt))
 
 
+def bias_start(celsius):
+    """First two bias codes, on lines through the codes found on the extraction at ss_cold (2151),
+    tt (6326) and ff_hot (10076) (clean-clone CI run, 2026-12-20); they only shorten the search."""
+    from . import trim
+    guess = 6326 + (93 if celsius < 25 else 62.5) * (celsius - 25)
+    guess = int(min(max(round(guess), 0), trim.LAST - 300))
+    return guess, guess + 300
+
+
 def find_bias(one, celsius, r25=100e3, offset=6400, tolerance=0.0005):
     """Bias code value that puts 1.000 V across a nominal pixel at mid-row. one(rows, pixels, measures) runs a deck."""
     from . import trim
@@ -196,7 +205,7 @@ def find_bias(one, celsius, r25=100e3, offset=6400, tolerance=0.0005):
         got = one(rows, {1: pixel(r25, celsius)}, [f".meas tran vtop find v(vdda) at={at:.9g}",
                                                     f".meas tran vbottom find v(p1) at={at:.9g}"])
         return got["vtop"] - got["vbottom"] - 1.0
-    return trim.secant(residual, first=(6000, 7000), tolerance=tolerance, rising=False)
+    return trim.secant(residual, first=bias_start(celsius), tolerance=tolerance, rising=False)
 
 
 def find_offset(one, celsius, bias, r25, dt=0.0, first=(5000, 7000), tolerance=0.002):

@@ -43,16 +43,40 @@ def test_supply_power_from_source_currents():
         channel.supply_mw({"ia_off": -100e-6}, "off", 3.3, 1.2)
 
 
-def test_sequencer_views(monkeypatch):
+def cosim_root(tmp_path, monkeypatch, compiled="/Work/Clone/build/sequencer/sequencer_cosim"):
+    view = tmp_path / "build" / "sequencer"
+    view.mkdir(parents=True)
+    (view / "sequencer_cosim.spice").write_text(f'.model m d_cosim simulation="ivlng" sim_args=["{compiled}"] delay=2e-10\n')
+    monkeypatch.setattr(channel.bench, "ROOT", str(tmp_path))
+    run = tmp_path / "run"
+    run.mkdir()
+    return view, run
+
+
+def test_sequencer_views(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    assert any("sequencer_cosim.spice" in line for line in channel.sequencer_lines("cosim"))
-    assert not any("cshunt" in line for line in channel.sequencer_lines("cosim"))
-    transistor = channel.sequencer_lines("transistor")
+    _, run = cosim_root(tmp_path, monkeypatch)
+    cosim = channel.sequencer_lines("cosim", str(run))
+    assert any("sequencer_cosim_run.spice" in line for line in cosim)
+    assert not any("cshunt" in line for line in cosim)
+    transistor = channel.sequencer_lines("transistor", str(run))
     assert any(line.endswith('sequencer.spice"') for line in transistor)
     assert channel.search_options("transistor") == channel.bench.LOGIC_OPTIONS
     assert channel.search_options("cosim") == ()
     with pytest.raises(ValueError):
-        channel.sequencer_lines("rtl")
+        channel.sequencer_lines("rtl", str(run))
+
+
+def test_cosim_view_reaches_a_path_with_capitals_through_a_lowercase_link(tmp_path, monkeypatch):
+    # ngspice lowercases d_cosim's sim_args: the view names a link in the run folder instead
+    _, run = cosim_root(tmp_path, monkeypatch)
+    line = channel.cosim_view(str(run))[0]
+    written = open(line.split('"')[1]).read()
+    assert 'sim_args=["sequencer_cosim"]' in written and "Clone" not in written
+    assert os.readlink(run / "sequencer_cosim") == "/Work/Clone/build/sequencer/sequencer_cosim"
+    # a second run in the same folder replaces the link
+    channel.cosim_view(str(run))
+    assert os.readlink(run / "sequencer_cosim") == "/Work/Clone/build/sequencer/sequencer_cosim"
 
 
 def test_logic_source_edges_are_one_ns_through_100_ohm():
@@ -83,13 +107,10 @@ def test_report_power_total_is_the_last_column_of_the_total_row():
 
 
 def test_vcd_view_adds_the_plusarg_once(tmp_path, monkeypatch):
-    view = tmp_path / "build" / "sequencer"
-    view.mkdir(parents=True)
-    (view / "sequencer_cosim.spice").write_text('.model m d_cosim simulation="ivlng" sim_args=["/x/seq"] delay=2e-10\n')
-    monkeypatch.setattr(channel.bench, "ROOT", str(tmp_path))
-    line = channel.cosim_view_with_vcd(str(tmp_path))[0]
+    view, run = cosim_root(tmp_path, monkeypatch, "/x/seq")
+    line = channel.cosim_view(str(run), vcd=True)[0]
     written = open(line.split('"')[1]).read()
-    assert 'sim_args=["/x/seq" "+vcd"]' in written
+    assert written.count("+vcd") == 1 and 'sim_args=["sequencer_cosim" "+vcd"]' in written
     (view / "sequencer_cosim.spice").write_text("* no model\n")
     with pytest.raises(ValueError):
-        channel.cosim_view_with_vcd(str(tmp_path))
+        channel.cosim_view(str(run), vcd=True)

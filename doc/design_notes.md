@@ -602,3 +602,14 @@ repair, and the flow inserted 68 buffers. The uncertainty stands for the
 array clock's jitter only (the tree's skew is propagated once it is built),
 so 0.1 ns is enough: 33 endpoints, 33 buffers, and the run fell from 4.8 to
 4.3 minutes on one core.
+
+**Whole channel lost its sequencer in a clone with capitals in its path.**
+A clean-clone run in /tmp/ci.znmP printed gain_ratio = 0 at every corner and
+an analog power with the buffer never on: ngspice lowercases d_cosim's
+sim_args, so Icarus was asked for /tmp/ci.znmp/.../sequencer_cosim ("Unable
+to open input file"), and the co-simulator came up with no ports (39/0
+inputs), every strobe held. Fix: the channel and power benches write the
+view into each run folder with sim_args naming a link there,
+"sequencer_cosim", to the compiled netlist's absolute path (a test checks a
+path with capitals). benches/sequencer.sp, a design deck that no row runs,
+still includes the built view directly.
