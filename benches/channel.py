@@ -227,9 +227,9 @@ def sta_estimate_mw(folder):
 
 
 def offset_start(celsius):
-    """First two offset codes for the nominal pixel, on lines through the codes found on the
-    extraction at tt (7502), ss_cold (10740) and ff_hot (2488); they only shorten the search."""
-    guess = 7502 - (72 if celsius < 25 else 84) * (celsius - 25)
+    """First two offset codes for the nominal pixel, on lines through the codes found at tt (7248),
+    ss_cold (10408) and ff_hot (2348) on the schematic; they only shorten the search."""
+    guess = 7248 - (70 if celsius < 25 else 82) * (celsius - 25)
     guess = int(min(max(round(guess), 0), trim.LAST - 200))
     return guess, guess + 200
 

@@ -200,11 +200,11 @@ def main():
 
     # first row after blanking: each pixel searched alone, right after the top-plate reset, the two
     # at once on their own ngspice. First codes of the -10 % pixel on a parabola through the codes
-    # found on the extraction at ss_cold, tt and ff_hot (11835, 8561, 3527 at -20, 25 and 85 C), the
-    # +10 % pixel's 1950 codes below it (1913 to 2005 there; clean-clone CI run, 2026-12-20); they
-    # only shorten the search
-    guess = round(10433 - 72.22 * celsius - 0.1061 * celsius ** 2)
-    starts = {"m10": guess, "p10": guess - 1950}
+    # found at ss_cold, tt and ff_hot (11461, 8276, 3326 at -20, 25 and 85 C), the +10 % pixel's
+    # 1860 codes below it (1823 to 1922 there; schematic, clean-clone CI run, 2026-12-20); they
+    # only shorten the search. On the extraction the codes were 11835, 8561 and 3527
+    guess = round(10101 - 70.22 * celsius - 0.1116 * celsius ** 2)
+    starts = {"m10": guess, "p10": guess - 1860}
     starts = {label: min(max(code, 0), trim.LAST - 60) for label, code in starts.items()}
 
     def searched(label):
