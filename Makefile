@@ -27,15 +27,15 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
 
 # the whole channel at typical, with its figures (sequencer co-simulated)
-channel: deps sequencer layout
+channel: deps sequencer
 	signoff sim $(CONFIG) channel --corner tt
 
 # power over a row at typical
-power: deps sequencer layout
+power: deps sequencer
 	signoff sim $(CONFIG) power --corner tt
 
 # the same benches with the sequencer as transistors; not in CI, each stopped at its bench's minutes
-channel-transistor: deps sequencer layout
+channel-transistor: deps sequencer
 	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) channel --corner tt
 	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) power --corner tt
 
@@ -77,13 +77,13 @@ CELL_STATE = cells of commit $$(git rev-parse --short HEAD)$$(git diff --quiet H
 
 .PHONY: trim-mc crossed
 
-trim-mc: deps layout
+trim-mc: deps
 	mkdir -p build/records
 	-set -o pipefail; signoff sim corners/trim_mc.toml trim --corner tt --samples 5 -j $(RECORD_JOBS) --out build/records/trim_mc \
 		| tee build/records/trim_mc.log
 
 # a missed row still leaves its figures in the log, so the doc is written either way
-crossed: deps layout
+crossed: deps
 	mkdir -p build/records
 	-set -o pipefail; signoff sim corners/crossed.toml shifter --corner $(SHIFTER_CROSSINGS) -j $(RECORD_JOBS) \
 		--out build/records/crossed_shifter | tee build/records/crossed_shifter.log

@@ -246,8 +246,9 @@ Held on the revised plan with the first cut's schematic figures in hand.
      - ``signoff/core.toml`` (DRC, LVS, ``stability_integrator_drawn`` on
        the extracted integrator stage, loop cut at fb); in the channel the
        noise bench senses copy F's current and probes the OTA's input
-       capacitance on the integrator stage's pins, and every
-       ``signoff/channel.toml`` row runs on both leaves' extraction
+       capacitance on the integrator stage's pins; the channel's rows run
+       on the leaves' schematic until the gain row's miss at ff_hot on their
+       extraction is found (``signoff/pending``, channel_extracted)
 
 Crossed corners
 ---------------

@@ -31,25 +31,26 @@ the column line to the detector input during the row.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from
-`bash .ci/run` on a clean clone of commit 8093c5f on 2026-12-20 (`signoff run
-signoff/channel.toml`, SIGNOFF OPEN), at the corners of
-`signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V −20 °C, ff_hot
-3.6 V 85 °C). "Worst" is the worst corner; mismatch rows are the worst of 20
-fixed-seed samples at tt. Rows not met are in `signoff/pending` with their
-reasons.
+Every figure below is from the schematic, from `bash .ci/run` on a clean
+clone of commit 3dd21d2 on 2026-12-20 (`signoff run signoff/channel.toml`,
+SIGNOFF OPEN; `signoff run signoff/core.toml`, SIGNOFF PASS), at the corners
+of `signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V −20 °C,
+ff_hot 3.6 V 85 °C). The drawn leaves run here on their schematic; their
+extraction is signed off on its own (below, Drawn core). "Worst" is the
+worst corner; mismatch rows are the worst of 20 fixed-seed samples at tt.
+Rows not met are in `signoff/pending` with their reasons.
 
 | row | figure | limit | worst | per corner (tt, ss_cold, ff_hot) | status |
 |---|---|---|---|---|---|
-| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.916 | tt 0.916 | met |
-| function | channel.gain_ratio | 0.8 to 1.2 | 0.844 (ss_cold) | 0.916, 0.844, 1.031 | met |
-| noise | noise.ratio | ≤ 0.75 | 0.731 (ss_cold) | 0.546, 0.731, 0.643 | met |
-| noise_stretch | noise.ratio | ≤ 0.6 | 0.731 (ss_cold) | as above | stretch, missed at ss_cold and ff_hot |
-| trim | trim.residual_mv | ≤ 50 mV | 8.78 mV (ff_hot) | 2.15, 0.40, 8.78 | met |
-| dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 0.99999 (ff_hot) | | met |
-| dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9998 (ff_hot) | | met |
+| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.919 | tt 0.919 | met |
+| function | channel.gain_ratio | 0.8 to 1.2 | 0.850 (ss_cold) | 0.919, 0.850, 1.090 | met |
+| noise | noise.ratio | ≤ 0.75 | 0.724 (ss_cold) | 0.543, 0.724, 0.642 | met |
+| noise_stretch | noise.ratio | ≤ 0.6 | 0.724 (ss_cold) | as above | stretch, missed at ss_cold and ff_hot |
+| trim | trim.residual_mv | ≤ 50 mV | 8.40 mV (ff_hot) | 1.23, 0.46, 8.40 | met |
+| dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 0.99992 (ss_cold) | | met |
+| dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9919 (ss_cold) | | met |
 | dac_offset_msb_monotonic | dac.offset_msb_min_step | > 0 | 1.000 (ff_hot) | | met |
-| dac_offset_lsb_monotonic | dac.offset_lsb_min_step | > 0 | 0.9999 (ff_hot) | | met |
+| dac_offset_lsb_monotonic | dac.offset_lsb_min_step | > 0 | 0.9976 (ss_cold) | | met |
 | dac_bias_overlap | dac.bias_overlap | ≤ 0.9 | 0.784 (ss_cold) | | met |
 | dac_offset_overlap | dac.offset_overlap | ≤ 0.9 | 0.788 (ss_cold) | | met |
 | dac_bias_msb_monotonic_mc | dac.bias_msb_min_step | > 0 | 0.943 | 20 samples at tt | met |
@@ -58,10 +59,10 @@ reasons.
 | dac_offset_lsb_monotonic_mc | dac.offset_lsb_min_step | > 0 | 0.980 | 20 samples at tt | met |
 | dac_bias_overlap_mc | dac.bias_overlap | ≤ 0.9 | 0.812 | 20 samples at tt | met |
 | dac_offset_overlap_mc | dac.offset_overlap | ≤ 0.9 | 0.814 | 20 samples at tt | met |
-| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0017 % (ss_cold) | 0.0010, 0.0017, 0.0010 | met |
+| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0017 % (ss_cold) | 0.0010 to 0.0017 | met |
 | settle | settle.t_settle_ns | ≤ 100 ns | 85.9 ns (ss_cold, 85 °C) | 6 runs, 37.3 to 85.9 | met |
 | power_off | power.off_mw | ≤ 0.4 mW | none | tt | open: no transient of the logic; analog part 0.242 mW plus OpenSTA's estimate of the logic 0.038 mW |
-| power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; analog part 1.942 mW in the read slot plus 0.038 mW |
+| power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; analog part 1.943 mW in the read slot plus 0.038 mW |
 | stability_integrator | stability.int_pm_deg | ≥ 60° | 71.0° (ff_hot) | 71.6, 72.6, 71.0 | met |
 | stability_buffer | stability.buf_pm_deg | ≥ 60° | 65.1° (ff_hot) | 68.7, 69.8, 65.1 | met |
 | model_agreement | model.agree_pct | ≤ 5 % | none | | open: no model yet |
@@ -75,27 +76,31 @@ reasons.
 | flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 | 78.95 ns | fast_1p32V_m40C, 5 % derate | met |
 | flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 | 0.101 ns | as above | met |
 
+The drawn core's own row (`signoff/core.toml`, extracted integrator stage,
+same run): stability_integrator_drawn 68.8° worst (ff_hot), with zero DRC
+errors, LVS matched and the planted layout fault caught.
+
 The noise ratio splits into shares of the Johnson power (0.38 fC at −20 °C,
 0.83 fC at 25 °C, 1.73 fC at 85 °C) as follows, from the same run:
 
 | share | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | MN1 degenerated | 0.153 | 0.107 | 0.251 |
-| MN1 above its source corner | 0.008 | 0.019 | 0.002 |
+| MN1 above its source corner | 0.009 | 0.019 | 0.003 |
 | MN1 flicker | 0.014 | 0.003 | 0.051 |
 | MP1 | 0.033 | 0.025 | 0.069 |
 | column switch | 0.0015 | 0.0005 | 0.0052 |
 | references | 0.003 | 0.001 | 0.010 |
-| OTA at the sample (white, flicker) | 0.010 | 0.040 | 0.004 |
-| frozen at the reset | 0.058 | 0.258 | 0.017 |
+| OTA at the sample (white, flicker) | 0.010 | 0.038 | 0.004 |
+| frozen at the reset | 0.054 | 0.247 | 0.015 |
 | kT/C of the sample | 0.002 | 0.011 | 0.001 |
 | buffer on the bus | 0.015 | 0.071 | 0.004 |
-| total (ratio²) | 0.299 | 0.535 | 0.413 |
+| total (ratio²) | 0.295 | 0.523 | 0.412 |
 | pixel select switch, 24/0.4 um, not counted | 0.004 | 0.001 | 0.026 |
 
-Of the frozen share at ss_cold, 0.099 is the PSP model's induced gate noise
+Of the frozen share at ss_cold, 0.096 is the PSP model's induced gate noise
 of MN1 and MP1, far above their f_T; it is counted. The trim bench prints a
-drift of 0.08 mV/K at ff_hot (0.011 at tt): at the plate leakage that the
+drift of 0.045 mV/K at ff_hot (0.0014 at tt): at the plate leakage that the
 kit's models give (0.2 to 3 fA), a calibration keeps the trim row through
 any substrate drift that the temperature range allows.
 
@@ -192,8 +197,12 @@ off on their own: zero errors in the kit's KLayout deck, LVS (Magic and
 netgen), `stability_integrator_drawn` on the extracted integrator stage with
 its loop cut at fb, and a planted layout fault (a missing drain via in the
 input stage's straps, `tests/faults/layout_missing_drain_via.patch`) that the
-LVS must catch. `signoff/channel.toml` lists both leaves with their layouts,
-so every channel row runs on their extraction.
+LVS must catch. The channel's rows still run on the two leaves' schematic:
+with their layouts listed in `signoff/channel.toml`, every row ran on their
+extraction in a clean-clone run (commit 72c0c43, 2026-12-20) and all held
+but the gain at ff_hot, 1.257 against 1.2 (1.054 on the schematic); until
+its cause is found the layouts stay out of the channel's configuration
+(`signoff/pending`, channel_extracted; doc/design_notes.md).
 
 ## Sign-off
 
@@ -211,14 +220,17 @@ On a fresh machine two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make channel` | installs the Python packages, synthesizes the sequencer, builds its co-simulation view, draws the core and runs the whole-channel bench at typical on its extraction, printing its figures |
+| `make channel` | installs the Python packages, synthesizes the sequencer, builds its co-simulation view and runs the whole-channel bench at typical, printing its figures |
 | `make test` | the same installs and build and the drawn core (`make layout`), then the unit tests, `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` whole, and the open items |
 
 `.ci/run` runs `make test` after installing whatever a machine lacks. On
-8 cores it took 43 minutes (2598 s) on a clean clone on 2026-12-20, while two
-noise runs of the crossed corners and the trim record ran beside it; the
-longest benches are trim (24 to 29 ngspice runs a corner), noise (about 20
-operating points and four noise sweeps a corner) and the whole channel.
+8 cores it took 36.5 minutes (2192 s) on a clean clone of commit 3dd21d2 on
+2026-12-20, against a target of 30. The whole sign-off of the channel took
+35 minutes of it; its longest runs were the noise bench at ss_cold (34
+minutes: on the leaves' schematic 17 of its 21 operating points there went
+through gmin stepping, about two minutes each, while on their extraction
+the same deck took 15 minutes), the whole channel (16 to 17 minutes a
+corner) and trim (12 to 13). The core's sign-off takes about 1.5 minutes.
 
 Records too long for CI are make targets: `make crossed` (each block's
 shortest bench at the crossed corners, written to doc/crossed_corners.md),

@@ -613,3 +613,32 @@ view into each run folder with sim_args naming a link there,
 "sequencer_cosim", to the compiled netlist's absolute path (a test checks a
 path with capitals). benches/sequencer.sp, a design deck that no row runs,
 still includes the built view directly.
+
+**Gain row missed at ff_hot on the extraction.** With both leaves' layouts
+listed in signoff/channel.toml, the clean-clone run of commit 72c0c43
+(2026-12-20) gave gain ratios of 0.875 (tt) and 0.845 (ss_cold) but 1.257
+at ff_hot against 1.2: the bus fell by 308 mV for 245 mV expected from the
+detector's charge, where the schematic gives 259 mV (1.054). Row B follows
+row A with the same codes, so the extra 50 mV is a change of the channel's
+offset from the first row after blanking to the second, larger on the
+extraction at 85 C. Noise (0.542, 0.732, 0.633), trim (6.8 mV worst), the
+DAC, linearity, settle and stability rows held on the extraction in the same
+run. Not found yet; suspects are MP1's and MN1's floating gates (the
+extraction adds about 0.5 and 1.9 pF of area capacitance on them, and the
+sixteen and thirty-two fingers carry their channel charge apart) and the
+dummies' and fingers' junctions at 85 C. Until it is found, the layouts stay
+out of the channel's configuration (signoff/pending, channel_extracted),
+and the channel's rows run on the leaves' schematic.
+
+**CI still over its 30 minutes.** The clean-clone run of commit 3dd21d2
+(2026-12-20) took 36.5 minutes: the operating-point fixes above brought the
+trim bench to 12 to 13 minutes a corner and the noise bench to 4 and 3
+minutes at tt and ff_hot, but at ss_cold the noise deck on the leaves'
+schematic sent 17 of its 21 operating points through gmin stepping (34
+minutes), where the same deck on the extraction converged without it (15
+minutes). The direct Newton start of that deck is fragile: a few mV on a
+gate pin, or which nodes carry a node set, moves an operating point between
+6 s and 4 minutes. Next: give each operating point a start that does not
+depend on luck (fewer operating points, by a DC sweep for the two gate
+searches and one AC run per copy state, or the deck split so that each copy
+solves alone).
