@@ -160,10 +160,10 @@ cycle before a row code, no pixel row before a blanking row after rst_n, never
 buf_en on both channels, a read only of the last pixel sample before smp
 tracks again. Its reset test starts from flops unknown at power-up. The
 planted fault tests/faults/logic_dac_rst_late.patch (dac_rst released with
-the row code) gives 964 failures. `benches/flow.py` (`make flow`) runs the
+the row code) gives 964 failures (logic bench on a patched copy, 2026-12-20; in CI the sign-off's faults check plants it). `benches/flow.py` (`make flow`) runs the
 kit's stock OpenROAD flow with flow/orfs (10 MHz, slow and fast corners, 5 %
 derate) into build/flow in about 5 minutes on one core: a die of 157 um
-square, 501 cells; doc/sequencer_layout.png.
+square, 501 cells (flow bench, 2026-12-20); doc/sequencer_layout.png.
 
 ## Drawn core
 
@@ -191,7 +191,7 @@ never committed; `doc/layout.png` is drawn from that GDS by
 ![drawn core](doc/layout.png)
 
 The detector, the three load bolometers, the DACs and the rest stay in
-undrawn parents (`front_end` joins the leaves' sum with an estimated 0.1 pF
+undrawn parents (`front_end` joins the leaves' sum with an estimated 0.3 pF
 wire, `integrator` ties fb to sum). `signoff/core.toml` signs the two leaves
 off on their own: zero errors in the kit's KLayout deck, LVS (Magic and
 netgen), `stability_integrator_drawn` on the extracted integrator stage with

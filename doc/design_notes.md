@@ -642,3 +642,10 @@ gate pin, or which nodes carry a node set, moves an operating point between
 depend on luck (fewer operating points, by a DC sweep for the two gate
 searches and one AC run per copy state, or the deck split so that each copy
 solves alone).
+
+**Summing-node wire estimate cut with no extraction behind it.** The core
+partition cut the estimated sum wiring in front_end from 0.3 to 0.1 pF, on
+the reasoning that the leaves' own wiring would come from their extraction;
+when the layouts were taken back out of the channel's configuration, the
+rows ran on the schematic with only 0.1 pF, an easier load than before.
+Fix: 0.3 pF again while the channel runs on the leaves' schematic.
