@@ -17,7 +17,7 @@ XB1 src vss bolometer r25={r25} shunt=1
 XB2 src vss bolometer r25={r25} shunt=1
 XB3 src vss bolometer r25={r25} shunt=1
 
-* summing node wiring from MP1 and MN1 to the OTA, estimated: 0.3 pF while the channel runs on
-* the leaves' schematic, which holds none of the wiring inside them
-Csum_wire sum vss 0.3p
+* sum from the input stage to the integrator stage, beside the two leaves: an estimate of
+* 100 um of metal3 and its vias (the wiring inside each leaf comes from its extraction)
+Csum_wire sum vss 0.1p
 .ends front_end

@@ -191,7 +191,7 @@ never committed; `doc/layout.png` is drawn from that GDS by
 ![drawn core](doc/layout.png)
 
 The detector, the three load bolometers, the DACs and the rest stay in
-undrawn parents (`front_end` joins the leaves' sum with an estimated 0.3 pF
+undrawn parents (`front_end` joins the leaves' sum with an estimated 0.1 pF
 wire, `integrator` ties fb to sum). `signoff/core.toml` signs the two leaves
 off on their own: zero errors in the kit's KLayout deck, LVS (Magic and
 netgen), `stability_integrator_drawn` on the extracted integrator stage with

@@ -647,5 +647,11 @@ solves alone).
 partition cut the estimated sum wiring in front_end from 0.3 to 0.1 pF, on
 the reasoning that the leaves' own wiring would come from their extraction;
 when the layouts were taken back out of the channel's configuration, the
-rows ran on the schematic with only 0.1 pF, an easier load than before.
-Fix: 0.3 pF again while the channel runs on the leaves' schematic.
+rows ran on the schematic with only 0.1 pF, an easier load than before
+(the extraction puts about 43 fF of sum wiring inside the integrator stage;
+the input stage's sum trunk was not read out). Not mended yet: 0.3 pF again
+while the channel runs on the schematic was committed once (574248f), but
+its clean-clone CI run did not finish in the session (the noise bench at
+ss_cold sent every operating point through gmin stepping, two minutes
+each), so the tree keeps the CI-tested 0.1 pF and the item is listed in
+signoff/pending.
