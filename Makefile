@@ -54,10 +54,15 @@ test: deps sequencer layout pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q
 
-# the drawn core first (DRC, LVS, its stability row, the layout fault), then the channel
+# the drawn core (DRC, LVS, its stability row, the layout fault) beside the channel: the core's
+# few runs take a core of the channel's eight for about two minutes; its log follows the channel's
 signoff:
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
+	@mkdir -p build
+	@signoff run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); channel=$$?; \
+	wait $$core; corerc=$$?; \
+	echo "---- signoff run signoff/core.toml (exit $$corerc) ----"; cat build/signoff_core.log; \
+	test $$corerc -eq 0 && test $$channel -eq 0
 
 pending:
 	@echo "---- signoff/pending: rows and parts not met or not built ----"

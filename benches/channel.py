@@ -227,9 +227,11 @@ def sta_estimate_mw(folder):
 
 
 def offset_start(celsius):
-    """First two offset codes for the nominal pixel, on lines through the codes found at tt (7248),
-    ss_cold (10408) and ff_hot (2348) on the schematic; they only shorten the search."""
-    guess = 7248 - (70 if celsius < 25 else 82) * (celsius - 25)
+    """First two offset codes for the nominal pixel, on lines through codes estimated for tt (6450),
+    ss_cold (9250) and ff_hot (3980) on the extraction: the schematic's codes with MN1's park
+    switch at the 0.22 vdda plate level (4502, 7293, 2034) moved by the 0.20 level's 1700 codes
+    and the extraction's 250; they only shorten the search."""
+    guess = 6450 - (62.2 if celsius < 25 else 41.2) * (celsius - 25)
     guess = int(min(max(round(guess), 0), trim.LAST - 200))
     return guess, guess + 200
 
@@ -239,8 +241,10 @@ def power(one, header, netlist, folder, celsius, vdd, vddd, view):
     co-simulated. The logic's share needs the sequencer alone at transistor level (view
     'transistor'), which does not finish in CI's time (doc/design_notes.md); the co-simulated run's
     activity gives OpenSTA's estimate of it in every view."""
-    bias, _, _ = bench.find_bias(one, celsius, tolerance=0.02)
-    offset, _, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=offset_start(celsius), tolerance=0.3)
+    # coarse tolerances: a first code within them is kept after one run
+    bias, _, _ = bench.find_bias(one, celsius, tolerance=0.02, settle_first=True)
+    offset, _, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=offset_start(celsius), tolerance=0.3,
+                                     settle_first=True)
     print(f"bias_code = {bias}")
     print(f"offset_code = {offset}")
     whole = bench.run(channel_deck(header, netlist, bias, offset, celsius, folder, rows=1, sequencer=cosim_view(folder, vcd=True)),
@@ -282,8 +286,9 @@ def main():
         return 0
 
     # the gain needs int well inside its swing, not exactly at mid-scale
-    bias, _, _ = bench.find_bias(one, celsius, tolerance=0.003)
-    offset, offset_miss, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=offset_start(celsius), tolerance=0.05)
+    bias, _, _ = bench.find_bias(one, celsius, tolerance=0.003, settle_first=True)
+    offset, offset_miss, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=offset_start(celsius), tolerance=0.05,
+                                               settle_first=True)
     print(f"bias_code = {bias}")
     print(f"offset_code = {offset}")
     print(f"search_residual_mv = {offset_miss * 1e3:.4g}")

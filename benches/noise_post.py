@@ -21,7 +21,8 @@ from lethe import noise  # noqa: E402
 # terminal on one net, have none); the rest of the front end by instance path, first match wins
 FRONT_STAGE = "xfi.xin"
 STAGE_ROLES = {("sg13_hv_pmos", "gate_p"): "mp1", ("sg13_hv_nmos", "gate_n"): "mn1",
-               ("sg13_hv_pmos", "row_enb"): "column_switch", ("sg13_hv_nmos", "row_en"): "load_switch"}
+               ("sg13_hv_pmos", "row_enb"): "column_switch", ("sg13_hv_nmos", "row_en"): "load_switch",
+               ("sg13_hv_nmos", "row_enb"): "park_switch"}
 FRONT = [
     ("references", re.compile(r"(^|\.)xfi\.x(refs|bdac|odac)\.", re.I)),
     ("front_other", re.compile(r"(^|\.)xfi\.", re.I)),
@@ -159,7 +160,7 @@ def budget(folder):
         raise noise.NoiseInputError(f"noise probes off kT/C: {listed}")
 
     shares = dict.fromkeys(("mn1_degenerated", "mn1_above_corner", "mn1_flicker", "mp1", "column_switch",
-                            "load_switch", "references", "front_other"), 0.0)
+                            "load_switch", "park_switch", "references", "front_other"), 0.0)
     apart = {"pixel_switch": 0.0}
 
     # window: front-end generators on hold of the closed integrator, back to the current on C_int

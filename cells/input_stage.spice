@@ -11,6 +11,10 @@ XM1 sum gate_p det vdda sg13_hv_pmos w=1280u l=4u ng=16
 * row switch in MN1's drain, in triode (6 mV at 36.6 uA); MN1's output resistance keeps its noise
 * out of the load current
 XS2 sum row_en drain vss sg13_hv_nmos w=20u l=0.45u ng=2
+* park switch: while row_en is low, MN1's current goes to vdda instead of stopping, so MN1 keeps
+* its channel charge (about 6 pC in 20480 um2 of gate) and src and gate_n their levels; with the
+* drain left open, the charge came back out of sum at each row_en and the reset slewed past rst
+XS3 vdda row_enb drain vss sg13_hv_nmos w=20u l=0.45u ng=2
 * MN1: 20480 um2 for flicker; W/L 320 gives gm/Id 26 /V at 10 uA, weak inversion
 XM2 drain gate_n src vss sg13_hv_nmos w=2560u l=8u ng=32
 .ends input_stage

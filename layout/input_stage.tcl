@@ -4,13 +4,16 @@
 #   XS1 column switch  hv PMOS  60/0.45  ng 6   column - det,  gate row_enb, bulk vdda
 #   XM1 MP1            hv PMOS 1280/4    ng 16  sum - det,     gate gate_p,  bulk vdda
 #   XS2 drain switch   hv NMOS  20/0.45  ng 2   sum - drain,   gate row_en,  bulk vss
+#   XS3 park switch    hv NMOS  20/0.45  ng 2   vdda - drain,  gate row_enb, bulk vss
 #   XM2 MN1            hv NMOS 2560/8    ng 32  drain - src,   gate gate_n,  bulk vss
 #
 # Floor plan (x to the right, y up; ports on the edges):
 #
 #   top edge     det  column row_enb                  row_en
+#                        row_enb: Metal5 from XS1's gate riser to XS3's, under the top edge
+#                                 vdda: Metal3 from the n+ ring to XS3, above the top rings
 #                +----------------------+      +------------------------------------+
-#                | XS1                  |      | XS2                                |
+#                | XS1                  |      | XS2  XS3  vdda drop                |
 #                |----------------------|      |------------------------------------|
 #    gate_p  det | MP1 q  |  MP1 q      | sum  drain | MN1 q       |  MN1 q        | src gate_n
 #    trunk trunk |--------+-------------| trunk trunk|-------------+---------------| trunk trunk
@@ -39,6 +42,11 @@
 # sum and det are 3 um trunks reached by straps 4 um wide; the two gate trunks stay at the
 # outer edges and run nowhere near row_en and row_enb, which leave from the switch row at
 # the top edge.
+# The park switch XS3 sits right of XS2 in the same row and shares its drain strap. Its gate
+# riser joins XS1's (the row_enb port) by a Metal5 bar under the top edge, and its vdda side
+# reaches the n+ ring by a Metal3 bar above the top rings: the NMOS half has no vdda of its
+# own. The two bars cross only each other, the p+ ring and the row_en and row_enb risers,
+# far from gate_p and gate_n.
 #
 # Everything is placed in a work cell and flattened into input_stage at the end: the tap
 # ring and cross are then one drawn shape per layer, so Magic cuts one contact array on
@@ -374,6 +382,35 @@ proc draw_input_stage {} {
         set r_enb [switch_row xs1 sg13_hv_pmos $xs1 $ysw 6 det column [lindex $x_det 0] "" $top $xs1]
         set xs2 [expr {$xnl + $h + 2.0 + 0.98}]
         set r_en [switch_row xs2 sg13_hv_nmos $xs2 $ysw 2 sum drain [lindex $x_sum 0] [lindex $x_drn 0] $top ""]
+        # XS3 (park switch), the same device, 2 um right of XS2's gate riser: vdda on its outer
+        # columns (strap below the centre, out to a drop right of its own gate riser, which
+        # ends 2.78 um right of its centre), drain on its middle column (strap above the
+        # centre, over XS2's drain strap to the drain trunk)
+        set xs3 [expr {[lindex $r_en 1] + 2.0 + 0.98}]
+        set x_vd [list [expr {$xs3 + 3.78}] [expr {$xs3 + 5.28}]]
+        set r_enb3 [switch_row xs3 sg13_hv_nmos $xs3 $ysw 2 vdda drain [lindex $x_vd 1] [lindex $x_drn 0] $top ""]
+
+        # ---- row_enb to XS3: a Metal5 bar under the top edge, from XS1's gate riser to XS3's,
+        # clear of the port tops; it crosses only XS2's riser (row_en, its complement)
+        set ye1 [expr {$top - 2.2}]; set ye2 [expr {$top - 1.2}]
+        rect m5 [lindex $r_enb 0] $ye1 [lindex $r_enb3 1] $ye2
+        foreach r [list $r_enb $r_enb3] {
+            rect via4 [expr {[lindex $r 0] + 0.1}] [expr {$ye1 + 0.1}] [expr {[lindex $r 1] - 0.1}] [expr {$ye2 - 0.1}]
+        }
+
+        # ---- vdda to XS3: the n+ ring holds the only vdda metal. A 4 um Metal1 pad on the top
+        # stripe's right end, above its diffusion (no via1 on the tap contacts), takes a
+        # via1-via2 stack to a Metal3 bar above the top rings, which runs right to a 1.5 um
+        # Metal3 drop down to XS3's vdda strap. The bar clears the gate stacks' Metal3 (switch
+        # row centre +5..+5.8) by 2.4 um and passes under the row_en and row_enb risers.
+        set yv1 [expr {$yt + $h + 0.1}]; set yv2 [expr {$yv1 + 1.3}]
+        set xv0 [expr {$xpr + $h - 4.0}]; set xv1 [expr {$xpr + $h}]
+        rect m1 $xv0 [expr {$yt + $h}] $xv1 $yv2
+        foreach v {via1 via2} {
+            rect $v [expr {$xv0 + 0.1}] [expr {$yv1 + 0.1}] [expr {$xv1 - 0.1}] [expr {$yv2 - 0.1}]
+        }
+        rect m3 $xv0 $yv1 [lindex $x_vd 1] $yv2
+        rect m3 [lindex $x_vd 0] [expr {$ysw - 4.0}] [lindex $x_vd 1] $yv2
 
         # ---- Metal4 trunks; gate_p, sum, src and gate_n leave at the bottom edge, det at the top
         trunk gate_p {*}$x_gp 0 [lindex [ends gate_p] 1]

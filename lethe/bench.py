@@ -195,8 +195,9 @@ def bias_start(celsius):
     return guess, guess + 300
 
 
-def find_bias(one, celsius, r25=100e3, offset=6400, tolerance=0.0005):
-    """Bias code value that puts 1.000 V across a nominal pixel at mid-row. one(rows, pixels, measures) runs a deck."""
+def find_bias(one, celsius, r25=100e3, offset=6400, tolerance=0.0005, settle_first=False):
+    """Bias code value that puts 1.000 V across a nominal pixel at mid-row. one(rows, pixels, measures) runs a deck.
+    With settle_first, a first code within tolerance ends the search after one run."""
     from . import trim
 
     def residual(value):
@@ -205,18 +206,20 @@ def find_bias(one, celsius, r25=100e3, offset=6400, tolerance=0.0005):
         got = one(rows, {1: pixel(r25, celsius)}, [f".meas tran vtop find v(vdda) at={at:.9g}",
                                                     f".meas tran vbottom find v(p1) at={at:.9g}"])
         return got["vtop"] - got["vbottom"] - 1.0
-    return trim.secant(residual, first=bias_start(celsius), tolerance=tolerance, rising=False)
+    return trim.secant(residual, first=bias_start(celsius), tolerance=tolerance, rising=False,
+                       settle_first=settle_first)
 
 
-def find_offset(one, celsius, bias, r25, dt=0.0, first=(5000, 7000), tolerance=0.002):
-    """Offset code value that brings int back to its reset level at the sample instant."""
+def find_offset(one, celsius, bias, r25, dt=0.0, first=(5000, 7000), tolerance=0.002, settle_first=False):
+    """Offset code value that brings int back to its reset level at the sample instant (settle_first
+    as in find_bias)."""
     from . import trim
 
     def residual(value):
         rows = [("blank", 0), ("pixel", timing.code_word(*trim.split(bias), *trim.split(value)))]
         got = one(rows, {1: pixel(r25, celsius, dt)}, residual_measures("row", rows, 1))
         return got["row_end"] - got["row_reset"]
-    return trim.secant(residual, first=first, tolerance=tolerance, rising=True)
+    return trim.secant(residual, first=first, tolerance=tolerance, rising=True, settle_first=settle_first)
 
 
 def run(deck_text, folder, name):

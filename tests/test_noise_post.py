@@ -255,6 +255,20 @@ def test_a_dummy_of_the_input_stage_is_front_other(tmp_path):
     assert values["share_mn1_degenerated"] == pytest.approx(0.25, rel=0.02)
 
 
+def test_the_park_switch_has_its_own_share(tmp_path):
+    # MN1's park switch (gate on row_enb, an NMOS) is counted apart from the column switch (a PMOS
+    # on the same gate net) and from front_other
+    folder = copied(tmp_path)
+    add_generator(folder / "noise_int.txt", "n.xfi.xin.x5.nsg13_hv_nmos", case.on_hold(np.full_like(case.F, 0.1 * QJ2 / T)))
+    code, values, error = run(folder)
+    assert code == 0, error
+    assert values["share_park_switch"] == pytest.approx(0.05, rel=0.02)
+    assert values["share_column_switch"] == pytest.approx(0.01, rel=0.02)
+    _, base, _ = run(CASE)
+    assert base["share_park_switch"] == 0
+    assert values["share_front_other"] == pytest.approx(base["share_front_other"], abs=1e-6)
+
+
 @pytest.mark.parametrize("change", ["no netlist", "no input_stage", "unknown gate", "no mn1"])
 def test_a_netlist_that_does_not_give_the_roles_fails(tmp_path, change):
     folder = copied(tmp_path)

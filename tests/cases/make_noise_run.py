@@ -72,6 +72,7 @@ X1 sum gate_p det vdda sg13_hv_pmos w=80u l=4u
 X2 drain gate_n src vss sg13_hv_nmos w=80u l=8u
 X3 column row_enb det vdda sg13_hv_pmos w=10u l=0.45u
 X4 sum row_en drain vss sg13_hv_nmos w=10u l=0.45u
+X5 vdda row_enb drain vss sg13_hv_nmos w=10u l=0.45u
 C0 sum vss 1f
 .ends
 """

@@ -174,7 +174,7 @@ pins on the extraction:
 
 | leaf | devices | size |
 |---|---|---|
-| `input_stage` | column switch, MP1, MN1 and MN1's drain switch | 260.4 x 185.4 um |
+| `input_stage` | column switch, MP1, MN1 and MN1's drain and park switches | 260.4 x 185.4 um |
 | `integrator_stage` | the folded-cascode OTA, C_int, the reset T-gate, the output and reset loads; the OTA's inverting input on its own pin, fb | 254.6 x 97.6 um |
 
 `layout/core.tcl` (run by `make layout`, Magic in batch with the kit's

@@ -630,6 +630,34 @@ dummies' and fingers' junctions at 85 C. Until it is found, the layouts stay
 out of the channel's configuration (signoff/pending, channel_extracted),
 and the channel's rows run on the leaves' schematic.
 
+**Cause of the gain miss: the reset did not settle, and each row began where
+the row before left MN1.** The same ff_hot runs rerun with the waveforms
+written (schematic and extraction, decks of the clean-clone runs of 3dd21d2
+and 72c0c43, 2026-12-20) show it. While row_en was low, MN1's drain switch
+was open: MN1 stopped, src fell through the three load bolometers from
+0.33 V to 0.07 V within the gap between rows (to 0 V through blanking), and
+the floating offset plate followed it down through MN1's gate capacitance
+(0.88 to 0.71 V). At row_en MN1 had to form its channel again (about 6 pC
+in 20480 um2 of gate) and took it out of sum: sum and int fell from 1.8 to
+0.7 V, and the OTA, with the 10 pF reset load on int, slewed them back at
+about 1 V/us, reaching the reset level only at 1.1 us, after rst had opened
+at 0.9 us. int then started 0.2 to 0.28 V above its reset level, by an
+amount that depended on where the row before had left src and det: 2.034 V
+in row A and 1.989 V in row B on the schematic, 2.078 and 2.000 V on the
+extraction, which carries more gate and junction capacitance. That row-to-row
+difference is the 23 mV (schematic) and 63 mV (extraction) by which the bus
+step exceeded the detector's, and the same cause made a pixel's code depend
+on the row before it (above, trim). Fix: a park switch (XS3, the drain
+switch's size, gate on row_enb) takes MN1's drain to vdda while row_en is
+low, so MN1 never stops: src and the offset plate keep their levels between
+rows, and at row_en the current only moves from vdda to sum. It costs MN1's
+current from vdda outside the row (0.12 mW in the read slot; the row itself
+is unchanged). src no longer lifts the offset plate at row_en (it did by
+about 0.18 V), so the plate's reset level rises from 0.165 to 0.22 vdda to
+keep the codes near the middle of the range; with the old level the code at
+ff_hot moved from 2348 to about 6400, which would have put ss_cold past full
+scale.
+
 **CI still over its 30 minutes.** The clean-clone run of commit 3dd21d2
 (2026-12-20) took 36.5 minutes: the operating-point fixes above brought the
 trim bench to 12 to 13 minutes a corner and the noise bench to 4 and 3
