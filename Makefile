@@ -26,16 +26,16 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
 
-# the whole channel at typical, with its figures (sequencer co-simulated)
-channel: deps sequencer
+# the whole channel at typical, with its figures (sequencer co-simulated, the drawn leaves extracted)
+channel: deps sequencer layout
 	signoff sim $(CONFIG) channel --corner tt
 
 # power over a row at typical
-power: deps sequencer
+power: deps sequencer layout
 	signoff sim $(CONFIG) power --corner tt
 
 # the same benches with the sequencer as transistors; not in CI, each stopped at its bench's minutes
-channel-transistor: deps sequencer
+channel-transistor: deps sequencer layout
 	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) channel --corner tt
 	-LETHE_SEQUENCER=transistor signoff sim $(CONFIG) power --corner tt
 

@@ -227,11 +227,10 @@ def sta_estimate_mw(folder):
 
 
 def offset_start(celsius):
-    """First two offset codes for the nominal pixel, on lines through codes estimated for tt (6450),
-    ss_cold (9250) and ff_hot (3980) on the extraction: the schematic's codes with MN1's park
-    switch at the 0.22 vdda plate level (4502, 7293, 2034) moved by the 0.20 level's 1700 codes
-    and the extraction's 250; they only shorten the search."""
-    guess = 6450 - (62.2 if celsius < 25 else 41.2) * (celsius - 25)
+    """First two offset codes for the nominal pixel, on lines through the codes found at tt (6303),
+    ss_cold (8962) and ff_hot (3756) on the extraction (clean-clone CI run of commit 282ad90,
+    2026-12-20); they only shorten the search."""
+    guess = 6303 - (59.1 if celsius < 25 else 42.5) * (celsius - 25)
     guess = int(min(max(round(guess), 0), trim.LAST - 200))
     return guess, guess + 200
 

@@ -199,13 +199,12 @@ def main():
     print(f"bias_vbolo_error_mv = {bias_miss * 1e3:.4g}")
 
     # first row after blanking: each pixel searched alone, right after the top-plate reset, the two
-    # at once on their own ngspice. First codes of the -10 % pixel on a parabola through codes
-    # estimated for ss_cold, tt and ff_hot (10280, 7480, 5010 at -20, 25 and 85 C: the nominal
-    # pixel's estimates in benches/channel.py's offset_start and the 1030 codes by which the -10 %
-    # pixel's lay above them before MN1's park switch), the +10 % pixel's 1860 codes below it
-    # (1823 to 1922 then); they only shorten the search
-    guess = round(8935 - 63.22 * celsius + 0.2005 * celsius ** 2)
-    starts = {"m10": guess, "p10": guess - 1860}
+    # at once on their own ngspice. First codes of the -10 % pixel on a parabola through the codes
+    # found at ss_cold, tt and ff_hot (10061, 7360, 4798 at -20, 25 and 85 C), the +10 % pixel's
+    # 1950 codes below it (1917 to 2001 there; extraction, clean-clone CI run of commit 282ad90,
+    # 2026-12-20); they only shorten the search
+    guess = round(8778 - 60.85 * celsius + 0.165 * celsius ** 2)
+    starts = {"m10": guess, "p10": guess - 1950}
     starts = {label: min(max(code, 0), trim.LAST - 60) for label, code in starts.items()}
 
     def searched(label):

@@ -246,9 +246,12 @@ Held on the revised plan with the first cut's schematic figures in hand.
      - ``signoff/core.toml`` (DRC, LVS, ``stability_integrator_drawn`` on
        the extracted integrator stage, loop cut at fb); in the channel the
        noise bench senses copy F's current and probes the OTA's input
-       capacitance on the integrator stage's pins; the channel's rows run
-       on the leaves' schematic until the gain row's miss at ff_hot on their
-       extraction is found (``signoff/pending``, channel_extracted)
+       capacitance on the integrator stage's pins; every channel row runs
+       on the leaves' extraction. The gain row's first miss there (1.257 at
+       ff_hot) was MN1 forming its channel again at each row_en and taking
+       the charge out of sum, which the reset did not settle before rst
+       opened; MN1's park switch keeps it conducting between rows
+       (``doc/design_notes.md``), and ``channel`` and ``trim`` cover it
 
 Crossed corners
 ---------------

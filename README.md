@@ -23,7 +23,8 @@ the column line to the detector input during the row.
                                        sum ──┬── C_int 2 pF ──┐
                                         │    └─ (−) OTA ──────┴─ int ─ S/H 10 pF ─ Miller buffer ─ bus (5 pF)
    offset DAC ─ gate ─ MN1 ── row_en switch   (+) VCM                              read slot only
-                        │   (hv NMOS, 20480 um²)
+                        │   (hv NMOS,  └─ park switch to VDDA (row_enb): MN1 keeps its current between rows
+                        │    20480 um²)
               3 shunted bolometers to VSS
 
  sequencer (sg13g2 cells, 1.2 V) ── 33 level shifters ── DAC bottom plates, rst, smp, buf_en, row_en, dac_rst
@@ -197,12 +198,14 @@ off on their own: zero errors in the kit's KLayout deck, LVS (Magic and
 netgen), `stability_integrator_drawn` on the extracted integrator stage with
 its loop cut at fb, and a planted layout fault (a missing drain via in the
 input stage's straps, `tests/faults/layout_missing_drain_via.patch`) that the
-LVS must catch. The channel's rows still run on the two leaves' schematic:
-with their layouts listed in `signoff/channel.toml`, every row ran on their
-extraction in a clean-clone run (commit 72c0c43, 2026-12-20) and all held
-but the gain at ff_hot, 1.257 against 1.2 (1.054 on the schematic); until
-its cause is found the layouts stay out of the channel's configuration
-(`signoff/pending`, channel_extracted; doc/design_notes.md).
+LVS must catch. `signoff/channel.toml` lists both leaves with their
+layouts, so every channel row runs on their extraction (Magic's, with its
+area and perimeter capacitance) inside the undrawn parents. A first
+extracted run missed the gain row at ff_hot (1.257 against 1.2, commit
+72c0c43): MN1 stopped between rows with its drain switch open, formed its
+channel again at each row_en out of sum, and the reset had not settled when
+rst opened. MN1's park switch (XS3, in the input stage) now keeps MN1
+conducting into vdda while row_en is low (doc/design_notes.md).
 
 ## Sign-off
 

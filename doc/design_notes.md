@@ -671,6 +671,21 @@ depend on luck (fewer operating points, by a DC sweep for the two gate
 searches and one AC run per copy state, or the deck split so that each copy
 solves alone).
 
+**Noise bench split into three decks (CI time).** In the clean-clone run of
+commit 282ad90 (2026-12-20, leaves extracted) the one deck of the noise bench
+still took over 30 minutes at ss_cold, the last job of the sign-off, while
+every other run had ended by 27 minutes. Its operating points there took one
+to two minutes each, and each noise analysis solves on ngspice's SPARSE
+solver rather than KLU ("Using SPARSE 1.3 as Direct Linear Solver" before
+each), over the whole 10 460 equations of all three copies and the probes.
+Fix: benches/noise.py runs three decks: copies F and C with the gate
+searches, the capacitances and copy F's spectra (noise_front.sp); copy I at
+the gate pins found there (noise_int.sp); the probes alone (noise_probe.sp);
+the accounting is unchanged (benches/noise_post.py on the three logs). On
+the extraction the whole bench then took 3.3 minutes at ss_cold, 1.5 at tt
+and 1 at ff_hot, with ratios of 0.733, 0.5425 and 0.633 (0.732, 0.542,
+0.633 from the one deck on the extraction before; signoff sim, 2026-12-20).
+
 **Summing-node wire estimate cut with no extraction behind it.** The core
 partition cut the estimated sum wiring in front_end from 0.3 to 0.1 pF, on
 the reasoning that the leaves' own wiring would come from their extraction;
