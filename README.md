@@ -32,40 +32,43 @@ the column line to the detector input during the row.
 
 ## Results
 
-Every figure below is from the schematic, from `bash .ci/run` on a clean
-clone of commit 3dd21d2 on 2026-12-20 (`signoff run signoff/channel.toml`,
-SIGNOFF OPEN; `signoff run signoff/core.toml`, SIGNOFF PASS), at the corners
-of `signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V −20 °C,
-ff_hot 3.6 V 85 °C). The drawn leaves run here on their schematic; their
-extraction is signed off on its own (below, Drawn core). "Worst" is the
-worst corner; mismatch rows are the worst of 20 fixed-seed samples at tt.
-Rows not met are in `signoff/pending` with their reasons.
+Every figure below is from `bash .ci/run` on a clean clone of commit 956706e
+on 2026-12-20 (`signoff run signoff/channel.toml`, SIGNOFF OPEN;
+`signoff run signoff/core.toml`, SIGNOFF PASS), at the corners of
+`signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V −20 °C, ff_hot
+3.6 V 85 °C). Source: the drawn leaves (input stage, integrator stage) are
+their extraction and the rest of the channel its schematic in every row
+whose bench holds one of them (function, noise, trim, power, linearity,
+settle, both stability rows), marked "extracted"; the DAC rows hold no drawn
+leaf and are schematic, and the logic and flow rows are the sequencer's. "Worst" is the worst corner;
+mismatch rows are the worst of 20 fixed-seed samples at tt. Rows not met are
+in `signoff/pending` with their reasons.
 
 | row | figure | limit | worst | per corner (tt, ss_cold, ff_hot) | status |
 |---|---|---|---|---|---|
-| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.919 | tt 0.919 | met |
-| function | channel.gain_ratio | 0.8 to 1.2 | 0.850 (ss_cold) | 0.919, 0.850, 1.090 | met |
-| noise | noise.ratio | ≤ 0.75 | 0.724 (ss_cold) | 0.543, 0.724, 0.642 | met |
-| noise_stretch | noise.ratio | ≤ 0.6 | 0.724 (ss_cold) | as above | stretch, missed at ss_cold and ff_hot |
-| trim | trim.residual_mv | ≤ 50 mV | 8.40 mV (ff_hot) | 1.23, 0.46, 8.40 | met |
-| dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 0.99992 (ss_cold) | | met |
-| dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9919 (ss_cold) | | met |
-| dac_offset_msb_monotonic | dac.offset_msb_min_step | > 0 | 1.000 (ff_hot) | | met |
-| dac_offset_lsb_monotonic | dac.offset_lsb_min_step | > 0 | 0.9976 (ss_cold) | | met |
-| dac_bias_overlap | dac.bias_overlap | ≤ 0.9 | 0.784 (ss_cold) | | met |
-| dac_offset_overlap | dac.offset_overlap | ≤ 0.9 | 0.788 (ss_cold) | | met |
-| dac_bias_msb_monotonic_mc | dac.bias_msb_min_step | > 0 | 0.943 | 20 samples at tt | met |
-| dac_bias_lsb_monotonic_mc | dac.bias_lsb_min_step | > 0 | 0.961 | 20 samples at tt | met |
-| dac_offset_msb_monotonic_mc | dac.offset_msb_min_step | > 0 | 0.970 | 20 samples at tt | met |
-| dac_offset_lsb_monotonic_mc | dac.offset_lsb_min_step | > 0 | 0.980 | 20 samples at tt | met |
-| dac_bias_overlap_mc | dac.bias_overlap | ≤ 0.9 | 0.812 | 20 samples at tt | met |
-| dac_offset_overlap_mc | dac.offset_overlap | ≤ 0.9 | 0.814 | 20 samples at tt | met |
-| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0017 % (ss_cold) | 0.0010 to 0.0017 | met |
-| settle | settle.t_settle_ns | ≤ 100 ns | 85.9 ns (ss_cold, 85 °C) | 6 runs, 37.3 to 85.9 | met |
-| power_off | power.off_mw | ≤ 0.4 mW | none | tt | open: no transient of the logic; analog part 0.242 mW plus OpenSTA's estimate of the logic 0.038 mW |
-| power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; analog part 1.943 mW in the read slot plus 0.038 mW |
-| stability_integrator | stability.int_pm_deg | ≥ 60° | 71.0° (ff_hot) | 71.6, 72.6, 71.0 | met |
-| stability_buffer | stability.buf_pm_deg | ≥ 60° | 65.1° (ff_hot) | 68.7, 69.8, 65.1 | met |
+| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.950 | tt 0.950 | met, extracted |
+| function | channel.gain_ratio | 0.8 to 1.2 | 0.846 (ss_cold) | 0.950, 0.846, 1.042 | met, extracted |
+| noise | noise.ratio | ≤ 0.75 | 0.733 (ss_cold) | 0.5425, 0.733, 0.633 | met, extracted |
+| noise_stretch | noise.ratio | ≤ 0.6 | 0.733 (ss_cold) | as above | stretch, missed at ss_cold and ff_hot |
+| trim | trim.residual_mv | ≤ 50 mV | 10.9 mV (ff_hot) | 1.72, 0.41, 10.9 | met, extracted |
+| dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 0.99992 (ss_cold) | | met, schematic |
+| dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9919 (ss_cold) | | met, schematic |
+| dac_offset_msb_monotonic | dac.offset_msb_min_step | > 0 | 1.000 (ff_hot) | | met, schematic |
+| dac_offset_lsb_monotonic | dac.offset_lsb_min_step | > 0 | 0.9976 (ss_cold) | | met, schematic |
+| dac_bias_overlap | dac.bias_overlap | ≤ 0.9 | 0.784 (ss_cold) | | met, schematic |
+| dac_offset_overlap | dac.offset_overlap | ≤ 0.9 | 0.788 (ss_cold) | | met, schematic |
+| dac_bias_msb_monotonic_mc | dac.bias_msb_min_step | > 0 | 0.943 | 20 samples at tt | met, schematic |
+| dac_bias_lsb_monotonic_mc | dac.bias_lsb_min_step | > 0 | 0.961 | 20 samples at tt | met, schematic |
+| dac_offset_msb_monotonic_mc | dac.offset_msb_min_step | > 0 | 0.970 | 20 samples at tt | met, schematic |
+| dac_offset_lsb_monotonic_mc | dac.offset_lsb_min_step | > 0 | 0.980 | 20 samples at tt | met, schematic |
+| dac_bias_overlap_mc | dac.bias_overlap | ≤ 0.9 | 0.812 | 20 samples at tt | met, schematic |
+| dac_offset_overlap_mc | dac.offset_overlap | ≤ 0.9 | 0.814 | 20 samples at tt | met, schematic |
+| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0018 % (ss_cold) | 0.0018, 0.0018, 0.0013 | met, extracted |
+| settle | settle.t_settle_ns | ≤ 100 ns | 85.9 ns (ss_cold, 85 °C) | 6 runs, 37.3 to 85.9 | met, extracted |
+| power_off | power.off_mw | ≤ 0.4 mW | none | tt | open: no transient of the logic; analog part 0.240 mW (extracted) plus OpenSTA's estimate of the logic 0.038 mW |
+| power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; analog part 1.982 mW in the read slot plus 0.038 mW |
+| stability_integrator | stability.int_pm_deg | ≥ 60° | 69.4° (ff_hot) | 69.8, 70.9, 69.4 | met, extracted |
+| stability_buffer | stability.buf_pm_deg | ≥ 60° | 65.1° (ff_hot) | 68.7, 69.8, 65.1 | met, extracted |
 | model_agreement | model.agree_pct | ≤ 5 % | none | | open: no model yet |
 | nedt | model.nedt_mk | ≤ 72 mK | none | | stretch, no model yet |
 | logic_bench | logic.failures | 0 | 0 | RTL and gate level, two seeds each | met |
@@ -78,32 +81,36 @@ Rows not met are in `signoff/pending` with their reasons.
 | flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 | 0.101 ns | as above | met |
 
 The drawn core's own row (`signoff/core.toml`, extracted integrator stage,
-same run): stability_integrator_drawn 68.8° worst (ff_hot), with zero DRC
+same run): stability_integrator_drawn 69.4° worst (ff_hot), with zero DRC
 errors, LVS matched and the planted layout fault caught.
 
 The noise ratio splits into shares of the Johnson power (0.38 fC at −20 °C,
-0.83 fC at 25 °C, 1.73 fC at 85 °C) as follows, from the same run:
+0.83 fC at 25 °C, 1.73 fC at 85 °C) as follows, from the same run
+(extracted leaves):
 
 | share | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| MN1 degenerated | 0.153 | 0.107 | 0.251 |
-| MN1 above its source corner | 0.009 | 0.019 | 0.003 |
-| MN1 flicker | 0.014 | 0.003 | 0.051 |
-| MP1 | 0.033 | 0.025 | 0.069 |
+| MN1 degenerated | 0.150 | 0.106 | 0.243 |
+| MN1 above its source corner | 0.009 | 0.021 | 0.003 |
+| MN1 flicker | 0.014 | 0.003 | 0.050 |
+| MP1 | 0.033 | 0.025 | 0.066 |
 | column switch | 0.0015 | 0.0005 | 0.0052 |
-| references | 0.003 | 0.001 | 0.010 |
-| OTA at the sample (white, flicker) | 0.010 | 0.038 | 0.004 |
-| frozen at the reset | 0.054 | 0.247 | 0.015 |
+| references | 0.003 | 0.001 | 0.009 |
+| OTA at the sample (white, flicker) | 0.010 | 0.041 | 0.005 |
+| frozen at the reset | 0.055 | 0.254 | 0.015 |
 | kT/C of the sample | 0.002 | 0.011 | 0.001 |
-| buffer on the bus | 0.015 | 0.071 | 0.004 |
-| total (ratio²) | 0.295 | 0.523 | 0.412 |
+| buffer on the bus | 0.016 | 0.073 | 0.004 |
+| total (ratio²) | 0.294 | 0.537 | 0.400 |
 | pixel select switch, 24/0.4 um, not counted | 0.004 | 0.001 | 0.026 |
 
-Of the frozen share at ss_cold, 0.096 is the PSP model's induced gate noise
-of MN1 and MP1, far above their f_T; it is counted. The trim bench prints a
-drift of 0.045 mV/K at ff_hot (0.0014 at tt): at the plate leakage that the
-kit's models give (0.2 to 3 fA), a calibration keeps the trim row through
-any substrate drift that the temperature range allows.
+The load switch and MN1's park switch add under 1e-4 each. Of the frozen
+share at ss_cold, 0.098 is the PSP model's induced gate noise of MN1 and MP1,
+far above their f_T; it is counted. The trim bench prints a drift of
+0.027 mV/K at ff_hot (0.004 at tt): at the plate leakage that the kit's
+models give (0.2 to 3 fA), a calibration keeps the trim row through any
+substrate drift that the temperature range allows. The trim bench's codes
+sit at least 2766 codes from either end of the offset DAC's range at every
+corner (`offset_margin_codes`).
 
 ## Design notes in brief
 
@@ -227,13 +234,11 @@ On a fresh machine two commands do all the set-up:
 | `make test` | the same installs and build and the drawn core (`make layout`), then the unit tests, `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` whole, and the open items |
 
 `.ci/run` runs `make test` after installing whatever a machine lacks. On
-8 cores it took 36.5 minutes (2192 s) on a clean clone of commit 3dd21d2 on
-2026-12-20, against a target of 30. The whole sign-off of the channel took
-35 minutes of it; its longest runs were the noise bench at ss_cold (34
-minutes: on the leaves' schematic 17 of its 21 operating points there went
-through gmin stepping, about two minutes each, while on their extraction
-the same deck took 15 minutes), the whole channel (16 to 17 minutes a
-corner) and trim (12 to 13). The core's sign-off takes about 1.5 minutes.
+8 cores it took 24.3 minutes (1455 s) on a clean clone of commit 956706e on
+2026-12-20. The channel's sign-off took 23.4 minutes of it, with the core's
+beside it; its longest runs were trim at ff_hot (19 minutes), the power
+bench (7, started last), the whole channel (12 minutes a corner) and trim at
+tt and ss_cold (14 to 15). The noise bench took 1 to 3 minutes a corner.
 
 Records too long for CI are make targets: `make crossed` (each block's
 shortest bench at the crossed corners, written to doc/crossed_corners.md),

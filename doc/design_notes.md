@@ -653,10 +653,19 @@ low, so MN1 never stops: src and the offset plate keep their levels between
 rows, and at row_en the current only moves from vdda to sum. It costs MN1's
 current from vdda outside the row (0.12 mW in the read slot; the row itself
 is unchanged). src no longer lifts the offset plate at row_en (it did by
-about 0.18 V), so the plate's reset level rises from 0.165 to 0.22 vdda to
-keep the codes near the middle of the range; with the old level the code at
-ff_hot moved from 2348 to about 6400, which would have put ss_cold past full
-scale.
+about 0.18 V at ff_hot), so the plate's reset level rises from 0.165 vdda:
+with the old level the nominal pixel's code at ff_hot moved from 2348 to
+about 6400, which would have put ss_cold past full scale; at 0.22 vdda the
+codes sat low in the range (2034, 4502 and 7293 at ff_hot, tt and ss_cold,
+schematic, signoff sim, 2026-12-20), and 0.20 vdda centres them: 3756, 6303
+and 8962 on the extraction, the trim bench's codes at least 2766 from either
+end of the range at every corner (clean-clone run of commit 282ad90,
+2026-12-20). The corner spread of the code fell from 8060 to 5206, since the
+lift that src gave the plate changed with the corner. In the same run the
+gain ratios were 0.950, 0.846 and 1.039 (tt, ss_cold, ff_hot) on the
+extraction, against 0.919, 0.850 and 1.090 on the schematic before the park
+switch, and the trim bench's pairs kept their single-pixel codes (one run a
+pair at the first place, where three were needed at ff_hot before).
 
 **CI still over its 30 minutes.** The clean-clone run of commit 3dd21d2
 (2026-12-20) took 36.5 minutes: the operating-point fixes above brought the
