@@ -41,6 +41,13 @@ def logic_source(name, points, high="{vddd}"):
     return [f"V{name} {name}_s 0 pwl({' '.join(pairs)})", f"R{name} {name}_s {name} 100"]
 
 
+# The bench clock, 10 MHz, through 100 ohm: rising edges at 50 ns and falling edges at 100 ns of
+# each period, each about 1.1 ns from 10 to 90 % (tanh of 32 sin), held low for the first 25 ns.
+# A pulse source puts four breakpoints in every period, and ngspice restarts its step after each:
+# 70 % of a co-simulated run's 12 000 time points sat on them (channel bench at ff_hot, 2026-12-20)
+CLOCK = ["Bclk clk_s 0 v = {vddd}/2 * (1 - tanh(32 * sin(6.283185307e7 * time) + 40 * max(0, 1 - time / 25e-9)))",
+         "Rclk clk_s clk 100"]
+
 STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 VIEWS = ("cosim", "transistor")
 
@@ -84,8 +91,7 @@ def channel_deck(header, netlist, bias, offset, celsius, folder, rows=2, view="c
              *(sequencer or sequencer_lines(view, folder)),
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vcmx vcmx 0 {vdd/2}", "Rcm vcmx vcm 1k",
              f"Xdut vdda vddd 0 clk rst_n fsync lsync {slot} {codes} vcm column det bus row_en row_enb channel",
-             "Cbus bus 0 5p", *bench.COLUMN, *bench.start_lines("xdut.xcore"),
-             "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100"]
+             "Cbus bus 0 5p", *bench.COLUMN, *bench.start_lines("xdut.xcore"), *CLOCK]
     lines += logic_source("rst_n", [(0.32e-6, 1)])
     lines += logic_source("fsync", [(FIRST_EDGE - 50e-9, 1), (FIRST_EDGE + 50e-9, 0)])
     lines += logic_source("lsync", sorted([(start - 50e-9, 1) for start in (FIRST_EDGE, start_a, start_b)]
@@ -130,8 +136,7 @@ def sequencer_deck(header, netlist, bias, offset):
              f'.include "{bench.ROOT}/build/sequencer/sequencer.spice"',
              f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
              "Vddd vddd 0 {vddd}",
-             f"Xseq clk rst_n fsync lsync {slot} {codes} {' '.join(outputs)} vddd 0 sequencer",
-             "Vclk clk_s 0 pulse(0 {vddd} 49.5n 1n 1n 49n 100n)", "Rclk clk_s clk 100",
+             f"Xseq clk rst_n fsync lsync {slot} {codes} {' '.join(outputs)} vddd 0 sequencer", *CLOCK,
              "* ngspice needs these to pass the standard cells' clock edges (lethe/bench.py); with gear it",
              "* stopped at a clock edge at 4 us, with trap it passed (doc/design_notes.md)",
              *bench.LOGIC_OPTIONS, ".options method=trap"]

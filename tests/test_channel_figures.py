@@ -114,3 +114,28 @@ def test_vcd_view_adds_the_plusarg_once(tmp_path, monkeypatch):
     (view / "sequencer_cosim.spice").write_text("* no model\n")
     with pytest.raises(ValueError):
         channel.cosim_view(str(run), vcd=True)
+
+def clock_at(time, vddd=1.2):
+    """The bench clock's B-source expression, evaluated as ngspice would."""
+    import math
+    expression = channel.CLOCK[0].split("v = ", 1)[1].replace("{vddd}", repr(vddd))
+    return eval(expression, {"tanh": math.tanh, "sin": math.sin, "max": max, "time": time})
+
+
+def test_the_clock_starts_low_rises_at_50_ns_and_falls_at_100_ns():
+    assert clock_at(0.0) == pytest.approx(0.0, abs=1e-6)
+    assert clock_at(25e-9) == pytest.approx(0.0, abs=1e-6)
+    assert clock_at(48e-9) < 0.01
+    assert clock_at(50e-9) == pytest.approx(0.6, abs=1e-6)
+    assert clock_at(52e-9) > 1.19
+    assert clock_at(98e-9) > 1.19
+    assert clock_at(102e-9) < 0.01
+    assert clock_at(1e-6 + 50e-9) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_the_clock_edges_last_about_a_nanosecond():
+    rise = [t * 1e-12 for t in range(48000, 52000)]
+    levels = [clock_at(t) for t in rise]
+    t10 = next(t for t, v in zip(rise, levels) if v > 0.12)
+    t90 = next(t for t, v in zip(rise, levels) if v > 1.08)
+    assert 0.8e-9 < t90 - t10 < 1.5e-9

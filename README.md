@@ -149,7 +149,9 @@ calibration and use (`drift_mv_per_k`).
 The sequencer runs in the whole-channel benches as its synthesized
 gate-level netlist in Icarus, co-simulated by ngspice's d_cosim, with every
 output leaving through a 0.15 ns dac bridge and 1.7 kΩ (a _1 cell's drive)
-into its level shifter. The same channel with the sequencer as the kit's
+into its level shifter. The bench clock has edges of about 1.1 ns through
+100 Ω, drawn by a behavioural source so that ngspice does not restart its
+step at four breakpoints in every period. The same channel with the sequencer as the kit's
 cells at transistor level is `make channel-transistor`, outside CI, because
 it runs at about 2 CPU-minutes per simulated microsecond.
 

@@ -18,7 +18,7 @@ their own, the logic supply at one end against the analog supply at the other.
 | shift_1v08_3v6 | ss | 3.6 | 1.08 | -20 | wcs |
 | shift_1v32_3v0 | ff | 3.0 | 1.32 | 85 | bcs |
 
-Run on 2026-12-20 with `make crossed RECORD_JOBS=2 NOISE_CROSSINGS=ss_cold_bcs,ff_cold_3v6 (the shifter from the same target on commit a8f4500)`, schematic netlists, cells of commit 8093c5f. This page is written by
+Run on 2026-12-20 with `make crossed NOISE_CROSSINGS=ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,sf,fs,ss_cold_bcs,ff_hot_wcs`, schematic netlists, cells of commit ea5300d. This page is written by
 flow/crossed_doc.py from the logs of that run.
 
 ## Figures
@@ -41,13 +41,13 @@ flow/crossed_doc.py from the logs of that run.
 
 | crossing | int_pm_deg | buf_pm_deg |
 |---|---|---|
-| ss_hot_3v0 | 75.15 | 63.58 |
-| ff_cold_3v6 | 68.11 | 73.18 |
-| ff_hot_3v0 | 72.73 | 59.28 |
-| sf | 71.64 | 68.42 |
-| fs | 71.51 | 68.98 |
-| ss_cold_bcs | 71.31 | 62.18 |
-| ff_hot_wcs | 72.5 | 73.44 |
+| ss_hot_3v0 | 75.2 | 63.59 |
+| ff_cold_3v6 | 68.17 | 73.18 |
+| ff_hot_3v0 | 72.78 | 59.28 |
+| sf | 71.69 | 68.42 |
+| fs | 71.56 | 68.98 |
+| ss_cold_bcs | 71.37 | 62.18 |
+| ff_hot_wcs | 72.54 | 73.44 |
 
 ### settle
 
@@ -65,13 +65,13 @@ flow/crossed_doc.py from the logs of that run.
 
 | crossing | bias_msb_min_step | bias_lsb_min_step | offset_msb_min_step | offset_lsb_min_step | bias_overlap | offset_overlap |
 |---|---|---|---|---|---|---|
-| ss_hot_3v0 | 1 | 0.9999 | 1 | 1 | 0.7851 | 0.79 |
-| ff_cold_3v6 | 1 | 1 | 1 | 1 | 0.7825 | 0.7834 |
-| ff_hot_3v0 | 1 | 0.9998 | 1 | 0.9999 | 0.7836 | 0.7864 |
-| sf | 1 | 0.9999 | 1 | 1 | 0.7839 | 0.7869 |
-| fs | 1 | 1 | 1 | 1 | 0.7839 | 0.7869 |
-| ss_cold_bcs | 1 | 1 | 1 | 1 | 0.7825 | 0.7834 |
-| ff_hot_wcs | 1 | 0.9999 | 1 | 1 | 0.7852 | 0.79 |
+| ss_hot_3v0 | 0.9999 | 0.9916 | 1 | 0.9979 | 0.7851 | 0.79 |
+| ff_cold_3v6 | 1 | 0.9962 | 1 | 0.9995 | 0.7825 | 0.7834 |
+| ff_hot_3v0 | 1 | 0.996 | 1 | 0.9996 | 0.7836 | 0.7864 |
+| sf | 1 | 0.9941 | 1 | 0.999 | 0.7839 | 0.7869 |
+| fs | 1 | 0.9941 | 1 | 0.999 | 0.7839 | 0.7869 |
+| ss_cold_bcs | 1 | 0.9957 | 1 | 0.9996 | 0.7825 | 0.7834 |
+| ff_hot_wcs | 0.9999 | 0.9928 | 1 | 0.9972 | 0.7852 | 0.79 |
 
 ### linearity
 
@@ -80,25 +80,25 @@ flow/crossed_doc.py from the logs of that run.
 | ss_hot_3v0 | 0.001506 |
 | ff_cold_3v6 | 0.0008249 |
 | ff_hot_3v0 | 0.001889 |
-| sf | 0.001161 |
-| fs | 0.001019 |
-| ss_cold_bcs | 0.0008567 |
+| sf | 0.001162 |
+| fs | 0.001018 |
+| ss_cold_bcs | 0.0008568 |
 | ff_hot_wcs | 0.001533 |
 
 ### noise
 
 | crossing | ratio |
 |---|---|
-| ff_cold_3v6 | 0.7033 |
-| ss_cold_bcs | 0.7183 |
+| ss_hot_3v0 | 0.646 |
+| ff_cold_3v6 | 0.6939 |
+| ff_hot_3v0 | 0.6413 |
+| sf | 0.5443 |
+| fs | 0.543 |
+| ss_cold_bcs | 0.7106 |
+| ff_hot_wcs | 0.6363 |
 
 ## Rows missed
 
 | row | crossing | figure | limit |
 |---|---|---|---|
-| noise | ss_hot_3v0 | no figure (not run, or the run failed) | max 0.75 |
-| noise | ff_hot_3v0 | no figure (not run, or the run failed) | max 0.75 |
-| noise | sf | no figure (not run, or the run failed) | max 0.75 |
-| noise | fs | no figure (not run, or the run failed) | max 0.75 |
-| noise | ff_hot_wcs | no figure (not run, or the run failed) | max 0.75 |
 | stability_buffer | ff_hot_3v0 | 59.28 | min 60 |

@@ -695,6 +695,21 @@ the extraction the whole bench then took 3.3 minutes at ss_cold, 1.5 at tt
 and 1 at ff_hot, with ratios of 0.733, 0.5425 and 0.633 (0.732, 0.542,
 0.633 from the one deck on the extraction before; signoff sim, 2026-12-20).
 
+**Co-simulated runs spent their time points on the clock's corners (CI
+time).** The whole channel's 30.5 us run at ff_hot took 12 081 time points
+(631 s), 70 % of them within a few nanoseconds of a clock edge: the bench's
+pulse source puts four breakpoints in every 100 ns period, and ngspice
+restarts its step after each one. Fix: the bench clock is a behavioural
+source with edges of about 1.1 ns (10 to 90 %) at the same instants, through
+the same 100 ohm, with no breakpoints. The same deck then took 4963 points
+(346 s, on a machine loaded with other runs). The gain ratio moved from
+1.042 to 1.031: the bus in row A moved by 6 mV and in row B by 0.6 mV. Row A
+is the one where the codes first reach the top plates after blanking, and
+at ff_hot 6 mV of int is about 40 uV on the bias plate, under one step of
+the bias DAC (47 uV): the floating plates' charge after the code step is
+where the two time grids differ (decks of the clean-clone run of 956706e at
+ff_hot, 2026-12-20).
+
 **Summing-node wire estimate cut with no extraction behind it.** The core
 partition cut the estimated sum wiring in front_end from 0.3 to 0.1 pF, on
 the reasoning that the leaves' own wiring would come from their extraction;
