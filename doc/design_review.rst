@@ -284,9 +284,8 @@ the specification's ranges allow (``make crossed``, corners in
        stability_buffer (65.1° at ff_hot).
      - not mended yet; listed in ``signoff/pending``
        (``crossed_buffer_ff_hot_3v0``)
-   * - ss and ff, −20 °C
-     - Noise, the binding figure, at the cold crossings: 0.718 (ss, bcs
-       passives) and 0.703 (ff, 3.6 V), under 0.75; the five warmer
-       crossings were not run.
-     - ``noise`` bench at those crossings; the rest listed in
-       ``signoff/pending`` (``crossed_noise``)
+   * - all seven
+     - Noise, the binding figure, at every crossing: 0.7106 worst (ss,
+       −20 °C, bcs passives), under 0.75; 0.54 to 0.69 elsewhere
+       (schematic, with MN1's park switch, 2026-12-20).
+     - ``noise`` bench at those crossings (``make crossed``)
