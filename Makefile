@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/channel.toml
 export TMPDIR ?= /tmp
 
-.PHONY: deps sequencer layout channel power channel-transistor logic flow test pytest signoff pending clean
+.PHONY: deps sequencer layout channel power channel-transistor logic flow test pytest signoff pending clean datasheet-plots
 
 # signoff runs on the EDA Python, which must have numpy too
 EDA_PYTHON ?= /opt/eda/bin/python3
@@ -63,6 +63,15 @@ signoff:
 	wait $$core; corerc=$$?; \
 	echo "---- signoff run signoff/core.toml (exit $$corerc) ----"; cat build/signoff_core.log; \
 	test $$corerc -eq 0 && test $$channel -eq 0
+
+# the datasheet's plots: the dac and settle benches at tt with their steps and waveforms written,
+# then doc/*.png from those runs and the committed tables in doc/figures/; any missing input fails
+DATASHEET_RUNS := build/datasheet
+datasheet-plots: deps
+	rm -rf $(DATASHEET_RUNS)
+	signoff sim $(CONFIG) dac --corner tt --samples 0 -j 1 --out $(DATASHEET_RUNS)/dac
+	signoff sim $(CONFIG) settle --corner tt --samples 0 -j 2 --out $(DATASHEET_RUNS)/settle
+	$(PYTHON) flow/datasheet_plots.py --dac $(DATASHEET_RUNS)/dac --settle $(DATASHEET_RUNS)/settle --out doc
 
 pending:
 	@echo "---- signoff/pending: rows and parts not met or not built ----"

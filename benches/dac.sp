@@ -161,6 +161,12 @@ let bias_overlap = vecmax(bstep) / (top_bias[3345] - top_bias[3295])
 let offset_overlap = vecmax(ostep) / (top_offset[3345] - top_offset[3295])
 print bias_msb_min_step offset_msb_min_step bias_overlap offset_overlap
 
+* top-plate level per code, for the datasheet's step plot (flow/datasheet_plots.py); the code
+* becomes this plot's scale, which nothing below reads
+let code = vector(128)
+setscale code
+wrdata dac_msb_codes.txt vb vo
+
 * LSB sweep on smaller held plates
 alterparam sweep = 1
 alterparam chold_bias = 10p
@@ -181,5 +187,10 @@ let ostep = vo[1,127] - vo[0,126]
 let bias_lsb_min_step = vecmin(bstep) / mean(bstep)
 let offset_lsb_min_step = vecmin(ostep) / mean(ostep)
 print bias_lsb_min_step offset_lsb_min_step
+
+* top-plate level per code, for the datasheet's step plot
+let code = vector(128)
+setscale code
+wrdata dac_lsb_codes.txt vb vo
 .endc
 .end

@@ -77,6 +77,8 @@ let err = abs(v(bus) - v_final)
 meas tran t_last when err = 0.5m fall = last
 let t_rise_ns = 1e9*(t_last - t_en)
 print t_rise_ns
+* bus and enable waveform, for the datasheet's settling plot
+wrdata settle_rise.txt v(bus) v(eni)
 * slew over 20 % to 80 % of the step
 let v20 = vcm_c - 0.8
 let v80 = vcm_c - 0.2
@@ -100,6 +102,7 @@ let err = abs(v(bus) - v_final)
 meas tran t_last when err = 0.5m fall = last
 let t_fall_ns = 1e9*(t_last - t_en)
 print t_fall_ns
+wrdata settle_fall.txt v(bus) v(eni)
 * slew over 20 % to 80 % of the step
 let v20 = vcm_c + 0.8
 let v80 = vcm_c + 0.2

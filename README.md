@@ -39,8 +39,8 @@ on 2026-12-20 (`signoff run signoff/channel.toml`, SIGNOFF OPEN;
 3.6 V 85 °C). Source: the drawn leaves (input stage, integrator stage) are
 their extraction and the rest of the channel its schematic in every row
 whose bench holds one of them (function, noise, trim, power, linearity,
-settle, both stability rows), marked "extracted"; the DAC rows hold no drawn
-leaf and are schematic, and the logic and flow rows are the sequencer's. "Worst" is the worst corner;
+both stability rows), marked "extracted"; the DAC and settle rows hold no
+drawn leaf and are schematic, and the logic and flow rows are the sequencer's. "Worst" is the worst corner;
 mismatch rows are the worst of 20 fixed-seed samples at tt. Rows not met are
 in `signoff/pending` with their reasons.
 
@@ -64,7 +64,7 @@ in `signoff/pending` with their reasons.
 | dac_bias_overlap_mc | dac.bias_overlap | ≤ 0.9 | 0.812 | 20 samples at tt | met, schematic |
 | dac_offset_overlap_mc | dac.offset_overlap | ≤ 0.9 | 0.814 | 20 samples at tt | met, schematic |
 | linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0018 % (ss_cold) | 0.0018, 0.0018, 0.0013 | met, extracted |
-| settle | settle.t_settle_ns | ≤ 100 ns | 85.9 ns (ss_cold, 85 °C) | 6 runs, 37.3 to 85.9 | met, extracted |
+| settle | settle.t_settle_ns | ≤ 100 ns | 85.9 ns (ss_cold, 85 °C) | 6 runs, 37.3 to 85.9 | met, schematic |
 | power_off | power.off_mw | ≤ 0.4 mW | none | tt | open: no transient of the logic; analog part 0.240 mW (extracted) plus OpenSTA's estimate of the logic 0.038 mW |
 | power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; analog part 1.982 mW in the read slot plus 0.038 mW |
 | stability_integrator | stability.int_pm_deg | ≥ 60° | 69.4° (ff_hot) | 69.8, 70.9, 69.4 | met, extracted |
@@ -260,4 +260,4 @@ the sequencer as the kit's cells at transistor level).
 | lethe/ | measurement code: the noise integrator, row timing, code search |
 | tests/ | unit tests of the measurement code; tests/cases/ holds the inputs they use, tests/faults/ the planted faults |
 | corners/ | configurations run outside CI: the crossed corners and the trim under mismatch |
-| doc/ | design review table, design notes, crossed corners, trim under mismatch, the layout's picture |
+| doc/ | datasheet (doc/datasheet.md, plots by `make datasheet-plots` from flow/datasheet_plots.py and the tables in doc/figures/), design review table, design notes, crossed corners, trim under mismatch, the layout's picture |

@@ -722,3 +722,12 @@ its clean-clone CI run did not finish in the session (the noise bench at
 ss_cold sent every operating point through gmin stepping, two minutes
 each), so the tree keeps the CI-tested 0.1 pF and the item is listed in
 signoff/pending.
+
+## Datasheet plots
+
+**DAC bench's code levels not written.** The first version of the dac
+deck's step writing read the code levels as tran1.vb, but `linearize` puts
+its vectors in a new plot (named tran2), so the MSB writing failed with "no
+such vector" and the LSB writing read the MSB sweep's levels (signoff sim,
+tt, 2026-12-20). Fix: the deck gives the current plot a 128-point code
+scale (`setscale code`) and writes vb and vo from there.
