@@ -216,6 +216,15 @@ channel again at each row_en out of sum, and the reset had not settled when
 rst opened. MN1's park switch (XS3, in the input stage) now keeps MN1
 conducting into vdda while row_en is low (doc/design_notes.md).
 
+Two planted circuit faults stand in `signoff/channel.toml` beside the logic
+fault, each a patch that the sign-off's faults check applies to a copy:
+`tests/faults/dac_offset_lsb_tap_half.patch` draws the offset LSB tap's
+bottom resistor at half its length, and dac_offset_overlap rises from 0.787
+to 1.52 (tt, ss_cold, ff_hot alike, against 0.9); `tests/faults/buffer_cc_half.patch`
+halves the bus buffer's compensation capacitor, and stability_buffer falls
+from 65.1° to 45.9° at ff_hot (50.4° at tt, 53.0° at ss_cold, against 60°)
+(signoff sim on patched copies, schematic, 2026-12-20).
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed on this machine
