@@ -25,6 +25,7 @@ STEP_K = 0.1
 C_INT = 2e-12           # nominal C_int, the figure's reference
 FIRST_EDGE = 0.45e-6    # clock edge that starts the blanking row
 SLOT = 95
+PIXELS = "abcd"
 
 
 def logic_source(name, points, high="{vddd}"):
@@ -78,10 +79,16 @@ def search_stop(measures):
     return max(instants) + 50e-9
 
 
-def channel_deck(header, netlist, bias, offset, celsius, folder, rows=2, view="cosim", sequencer=None):
+def channel_deck(header, netlist, bias, offset, celsius, folder, rows=2, view="cosim", sequencer=None,
+                 steps=(0.0, STEP_K), read_int=False):
+    """Blanking, then one pixel row for each entry of steps (the pixel's temperature above the
+    substrate's, in kelvin), of which the first rows are run. read_int measures int at the release
+    of rst and at the sample instant in each row run."""
+    if not 1 <= rows <= len(steps) <= len(PIXELS):
+        raise ValueError(f"{rows} rows run of {len(steps)} pixels")
     row = timing.ROW * timing.PERIOD
-    start_a, start_b = FIRST_EDGE + row, FIRST_EDGE + 2 * row
-    stop = (start_b if rows == 2 else start_a) + row + 50e-9
+    starts = [FIRST_EDGE + (index + 1) * row for index in range(len(steps))]
+    stop = starts[rows - 1] + row + 50e-9
     bias_word = timing.code_word(*trim.split(bias), 0, 0)
     offset_word = timing.code_word(0, 0, *trim.split(offset)) >> 14
     slot = " ".join(f"slot_{bit}" for bit in range(7))
@@ -94,26 +101,30 @@ def channel_deck(header, netlist, bias, offset, celsius, folder, rows=2, view="c
              "Cbus bus 0 5p", *bench.COLUMN, *bench.start_lines("xdut.xcore"), *CLOCK]
     lines += logic_source("rst_n", [(0.32e-6, 1)])
     lines += logic_source("fsync", [(FIRST_EDGE - 50e-9, 1), (FIRST_EDGE + 50e-9, 0)])
-    lines += logic_source("lsync", sorted([(start - 50e-9, 1) for start in (FIRST_EDGE, start_a, start_b)]
-                                          + [(start + 50e-9, 0) for start in (FIRST_EDGE, start_a, start_b)]))
+    lines += logic_source("lsync", sorted([(start - 50e-9, 1) for start in (FIRST_EDGE, *starts)]
+                                          + [(start + 50e-9, 0) for start in (FIRST_EDGE, *starts)]))
     for bit in range(7):
         lines += logic_source(f"slot_{bit}", [(0, SLOT >> bit & 1)])
     for bit in range(14):
         lines += logic_source(f"bias_code_{bit}", [(0, bias_word >> bit & 1)])
         lines += logic_source(f"offset_code_{bit}", [(0, offset_word >> bit & 1)])
 
-    # pixels A and B on the column, each behind its row select and the channel's row_en
-    for name, start, dt in (("a", start_a, 0.0), ("b", start_b, STEP_K)):
+    # pixels A, B, ... on the column, each behind its row select and the channel's row_en
+    for name, start, dt in zip(PIXELS, starts, steps):
         select = (f"0 {{vdd}} {start - 20e-9:.9g} {{vdd}} {start - 19e-9:.9g} 0 "
                   f"{start + row - 20e-9:.9g} 0 {start + row - 19e-9:.9g} {{vdd}}")
         lines += bench.pixel_lines(name, select, *bench.pixel(NOMINAL, celsius, dt))
     period = timing.PERIOD
-    lines.append(".save v(bus) i(vsa) i(vsb) i(vdda) i(vddd) v(xdut.xcore.int) v(xdut.xcore.sum) v(det)")
-    for name, start in (("a", start_a), ("b", start_b))[:rows]:
+    senses = " ".join(f"i(vs{name})" for name in PIXELS[:len(steps)])
+    lines.append(f".save v(bus) {senses} i(vdda) i(vddd) v(xdut.xcore.int) v(xdut.xcore.sum) v(det)")
+    for name, start in list(zip(PIXELS, starts))[:rows]:
         lines += [f".meas tran q{name} integ i(vs{name}) from={start + 10 * period:.9g} to={start + 93 * period:.9g}",
                   f".meas tran bus_{name} find v(bus) at={start + 98 * period - 2e-9:.9g}"]
+        if read_int:
+            lines += [f".meas tran int_{name}_reset find v(xdut.xcore.int) at={start + bench.RELEASE * period - 2e-9:.9g}",
+                      f".meas tran int_{name}_end find v(xdut.xcore.int) at={start + bench.SAMPLE * period - 2e-9:.9g}"]
     # power over the last row: buffer off in cycles 1..94, on in its slot 95..97
-    last = start_b if rows == 2 else start_a
+    last = starts[rows - 1]
     lines += [f".meas tran ia_off avg i(vdda) from={last + 1 * period:.9g} to={last + 95 * period:.9g}",
               f".meas tran id_off avg i(vddd) from={last + 1 * period:.9g} to={last + 95 * period:.9g}",
               f".meas tran ia_on avg i(vdda) from={last + 95 * period:.9g} to={last + 98 * period:.9g}",

@@ -33,7 +33,7 @@ def test_settling_time_both_signs_and_sizes(tmp_path):
     write_settle(slow, tau=16e-9, step=1.0)
     times = [plots.settle_case(str(path))[3] for path in (rise, fall, slow)]
     assert times[0] == pytest.approx(times[1], abs=0.3)
-    assert times[2] - 5 == pytest.approx(2 * (times[0] - 5), rel=0.02)
+    assert times[2] - 5 == pytest.approx(2 * (times[0] - 5), rel=0.02, abs=0)
 
 
 def test_settle_without_enable_edge_fails(tmp_path):

@@ -83,12 +83,12 @@ def test_known_case_gives_known_shares():
         "reset_frozen": frozen / QJ2, "ktc_sample": ktc / QJ2, "buffer": buffer / QJ2,
     }
     for name, value in expected.items():
-        assert values["share_" + name] == pytest.approx(value, rel=0.02), name
-    assert values["share_pixel_switch_not_counted"] == pytest.approx(1.0, rel=0.01)
+        assert values["share_" + name] == pytest.approx(value, rel=0.02, abs=0), name
+    assert values["share_pixel_switch_not_counted"] == pytest.approx(1.0, rel=0.01, abs=0)
     assert values["ratio"] == pytest.approx(math.sqrt(sum(expected.values())), rel=0.01)
-    assert values["q_johnson_fc"] == pytest.approx(0.826, rel=0.01)
+    assert values["q_johnson_fc"] == pytest.approx(0.826, rel=0.01, abs=0)
     for probe in ("pmos", "nmos", "rppd", "rhigh"):
-        assert values[f"probe_{probe}_ktc"] == pytest.approx(1.0, rel=0.01)
+        assert values[f"probe_{probe}_ktc"] == pytest.approx(1.0, rel=0.01, abs=0)
 
 
 def test_a_source_at_one_instant_then_at_two(tmp_path):
@@ -109,8 +109,8 @@ def test_a_source_at_one_instant_then_at_two(tmp_path):
     def total(values):
         return values["ratio"] ** 2
 
-    assert total(once) - total(base) == pytest.approx(variance, rel=0.02)
-    assert total(twice) - total(base) == pytest.approx(2 * variance, rel=0.02)
+    assert total(once) - total(base) == pytest.approx(variance, rel=0.02, abs=0)
+    assert total(twice) - total(base) == pytest.approx(2 * variance, rel=0.02, abs=0)
 
 
 def test_flicker_at_the_reset_instant_is_left_to_the_window(tmp_path):
@@ -119,7 +119,7 @@ def test_flicker_at_the_reset_instant_is_left_to_the_window(tmp_path):
     add_generator(folder / "noise_rst.txt", "n.xinti.xst.xm2.nsg13_hv_pmos", flicker, flicker)
     _, values, _ = run(folder)
     _, base, _ = run(CASE)
-    assert values["share_reset_frozen"] == pytest.approx(base["share_reset_frozen"], rel=1e-3)
+    assert values["share_reset_frozen"] == pytest.approx(base["share_reset_frozen"], rel=1e-3, abs=0)
 
 
 def test_front_end_on_copy_f_is_not_counted_again(tmp_path):
@@ -128,7 +128,7 @@ def test_front_end_on_copy_f_is_not_counted_again(tmp_path):
     add_generator(folder / "noise_front.txt", "n.xf.xin.x1.nsg13_hv_pmos", np.full_like(case.F, 1e-12))
     _, values, _ = run(folder)
     _, base, _ = run(CASE)
-    assert values["ratio"] == pytest.approx(base["ratio"], rel=1e-3)
+    assert values["ratio"] == pytest.approx(base["ratio"], rel=1e-3, abs=0)
 
 
 def test_johnson_reference_follows_the_simulated_bolometer(tmp_path):
@@ -138,7 +138,7 @@ def test_johnson_reference_follows_the_simulated_bolometer(tmp_path):
     (folder / "run.log").write_text(log)
     _, warm, _ = run(folder)
     _, nominal, _ = run(CASE)
-    assert warm["q_johnson_fc"] == pytest.approx(0.826 * math.sqrt(100 / 27.3), rel=0.01)
+    assert warm["q_johnson_fc"] == pytest.approx(0.826 * math.sqrt(100 / 27.3), rel=0.01, abs=0)
     assert warm["ratio"] < nominal["ratio"]
 
 
@@ -227,8 +227,8 @@ def test_induced_gate_part_of_the_frozen_charge_is_printed_and_counted_once(tmp_
     _, values, error = run(folder)
     _, base, _ = run(CASE)
     part = 1e-24 * e ** 2 * BAND / QJ2
-    assert values["share_reset_frozen_induced_gate_part"] == pytest.approx(part, rel=0.02), error
-    assert values["share_reset_frozen"] - base["share_reset_frozen"] == pytest.approx(part, rel=0.02)
+    assert values["share_reset_frozen_induced_gate_part"] == pytest.approx(part, rel=0.02, abs=0), error
+    assert values["share_reset_frozen"] - base["share_reset_frozen"] == pytest.approx(part, rel=0.02, abs=0)
 
 
 def test_input_stage_roles_follow_the_netlist_in_both_orders(tmp_path):
@@ -239,11 +239,11 @@ def test_input_stage_roles_follow_the_netlist_in_both_orders(tmp_path):
     (folder / "cells.spice").write_text(text)
     code, values, error = run(folder)
     assert code == 0, error
-    assert values["share_mp1"] == pytest.approx(0.01, rel=0.02)
-    assert values["share_column_switch"] == pytest.approx(0.10, rel=0.02)
+    assert values["share_mp1"] == pytest.approx(0.01, rel=0.02, abs=0)
+    assert values["share_column_switch"] == pytest.approx(0.10, rel=0.02, abs=0)
     code, values, error = run(CASE)
-    assert values["share_mp1"] == pytest.approx(0.10, rel=0.02)
-    assert values["share_column_switch"] == pytest.approx(0.01, rel=0.02)
+    assert values["share_mp1"] == pytest.approx(0.10, rel=0.02, abs=0)
+    assert values["share_column_switch"] == pytest.approx(0.01, rel=0.02, abs=0)
 
 
 def test_a_dummy_of_the_input_stage_is_front_other(tmp_path):
@@ -251,8 +251,8 @@ def test_a_dummy_of_the_input_stage_is_front_other(tmp_path):
     add_generator(folder / "noise_int.txt", "n.xfi.xin.x0.nsg13_hv_nmos", case.on_hold(np.full_like(case.F, 0.6 * QJ2 / T)))
     code, values, error = run(folder)
     assert code == 0, error
-    assert values["share_front_other"] == pytest.approx(0.3, rel=0.02)
-    assert values["share_mn1_degenerated"] == pytest.approx(0.25, rel=0.02)
+    assert values["share_front_other"] == pytest.approx(0.3, rel=0.02, abs=0)
+    assert values["share_mn1_degenerated"] == pytest.approx(0.25, rel=0.02, abs=0)
 
 
 def test_the_park_switch_has_its_own_share(tmp_path):
@@ -262,8 +262,8 @@ def test_the_park_switch_has_its_own_share(tmp_path):
     add_generator(folder / "noise_int.txt", "n.xfi.xin.x5.nsg13_hv_nmos", case.on_hold(np.full_like(case.F, 0.1 * QJ2 / T)))
     code, values, error = run(folder)
     assert code == 0, error
-    assert values["share_park_switch"] == pytest.approx(0.05, rel=0.02)
-    assert values["share_column_switch"] == pytest.approx(0.01, rel=0.02)
+    assert values["share_park_switch"] == pytest.approx(0.05, rel=0.02, abs=0)
+    assert values["share_column_switch"] == pytest.approx(0.01, rel=0.02, abs=0)
     _, base, _ = run(CASE)
     assert base["share_park_switch"] == 0
     assert values["share_front_other"] == pytest.approx(base["share_front_other"], abs=1e-6)

@@ -20,14 +20,14 @@ def test_white_current_gives_half_window():
     # white S: Q^2 = S * T / 2
     s = 1.645e-25
     f, density = sweep(lambda f: np.full_like(f, math.sqrt(s)))
-    assert noise.window_charge_sq(f, density, T) == pytest.approx(s * T / 2, rel=0.01)
+    assert noise.window_charge_sq(f, density, T) == pytest.approx(s * T / 2, rel=0.01, abs=0)
 
 
 def test_white_current_scales_with_window():
     s = 1e-24
     f, density = sweep(lambda f: np.full_like(f, math.sqrt(s)))
     ratio = noise.window_charge_sq(f, density, 2 * T) / noise.window_charge_sq(f, density, T)
-    assert ratio == pytest.approx(2.0, rel=0.01)
+    assert ratio == pytest.approx(2.0, rel=0.01, abs=0)
 
 
 def test_flicker_current_closed_form():
@@ -35,7 +35,7 @@ def test_flicker_current_closed_form():
     k = 3e-22
     f, density = sweep(lambda f: np.sqrt(k / f))
     expected = k * T ** 2 * (math.log(1 / (math.pi * 1.0 * T)) + 1.5 - EULER - math.log(2))
-    assert noise.window_charge_sq(f, density, T) == pytest.approx(expected, rel=0.01)
+    assert noise.window_charge_sq(f, density, T) == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_flicker_counts_from_one_hertz_not_from_the_window():
@@ -44,13 +44,13 @@ def test_flicker_counts_from_one_hertz_not_from_the_window():
     f, density = sweep(lambda f: np.sqrt(k / f))
     low = noise.window_charge_sq(f, density, T, f_low=1.0)
     high = noise.window_charge_sq(f[30:], density[30:], T, f_low=1e3)
-    assert (low - high) / (k * T ** 2) == pytest.approx(math.log(1000), rel=0.02)
+    assert (low - high) / (k * T ** 2) == pytest.approx(math.log(1000), rel=0.02, abs=0)
 
 
 def test_johnson_charge_of_100k_at_25c():
     # 0.83 fC over 8.3 us
     q = math.sqrt(noise.johnson_charge_sq(100e3, 298.15, T))
-    assert q == pytest.approx(0.826e-15, rel=0.01)
+    assert q == pytest.approx(0.826e-15, rel=0.01, abs=0)
 
 
 def test_johnson_charge_refuses_zero_resistance():
@@ -103,12 +103,12 @@ def test_wrdata_repeated_scale_kept_once():
 
 def test_band_power_of_white_noise():
     f, density = sweep(lambda f: np.full_like(f, 10e-9), stop=1e6)
-    assert noise.band_power(f, density) == pytest.approx(1e-16 * (1e6 - 1), rel=0.01)
+    assert noise.band_power(f, density) == pytest.approx(1e-16 * (1e6 - 1), rel=0.01, abs=0)
 
 
 def test_band_power_of_flicker_is_logarithmic():
     f, density = sweep(lambda f: np.sqrt(1e-12 / f), stop=1e6)
-    assert noise.band_power(f, density) == pytest.approx(1e-12 * math.log(1e6), rel=0.01)
+    assert noise.band_power(f, density) == pytest.approx(1e-12 * math.log(1e6), rel=0.01, abs=0)
 
 
 def test_band_power_refuses_a_late_start():
@@ -163,7 +163,7 @@ def test_held_below_keeps_the_density_at_the_edge():
     f = np.logspace(0, 6, 61)
     density = 1e-9 * np.sqrt(1 + (1e4 / f) ** 2)
     held = noise.held_below(f, density, 1e5)
-    assert held[0] == pytest.approx(1e-9 * math.sqrt(1.01), rel=1e-3)
+    assert held[0] == pytest.approx(1e-9 * math.sqrt(1.01), rel=1e-3, abs=0)
     assert held[-1] == pytest.approx(density[-1])
 
 
@@ -176,6 +176,6 @@ def test_held_below_refuses_an_edge_outside_the_sweep():
 def test_current_on_capacitor_of_a_known_case():
     # 1 uV/sqrt(Hz) on 2 pF at 1 MHz: 2 pi 1e6 2e-12 1e-6 = 12.57 pA/sqrt(Hz)
     current = noise.current_on_capacitor(np.array([1e6]), np.array([1e-6]), 2e-12)
-    assert current[0] == pytest.approx(12.566e-12, rel=1e-3)
+    assert current[0] == pytest.approx(12.566e-12, rel=1e-3, abs=0)
     with pytest.raises(noise.NoiseInputError):
         noise.current_on_capacitor(np.array([1e6]), np.array([1e-6]), 0.0)

@@ -710,6 +710,13 @@ the bias DAC (47 uV): the floating plates' charge after the code step is
 where the two time grids differ (decks of the clean-clone run of 956706e at
 ff_hot, 2026-12-20).
 
+**Unit tests of charges that passed whatever the value.** pytest.approx keeps
+an absolute tolerance of 1e-12 when only a relative one is given, and the
+noise tests compare charge variances near 1e-30 C^2, so a factor of 2 there
+would have passed. Run once with that tolerance at zero, every existing test
+still passed; the 29 comparisons with a relative tolerance in the noise and
+datasheet tests now give abs=0, and the model's tests do throughout.
+
 **Summing-node wire estimate cut with no extraction behind it.** The core
 partition cut the estimated sum wiring in front_end from 0.3 to 0.1 pF, on
 the reasoning that the leaves' own wiring would come from their extraction;
@@ -731,3 +738,35 @@ its vectors in a new plot (named tran2), so the MSB writing failed with "no
 such vector" and the LSB writing read the MSB sweep's levels (signoff sim,
 tt, 2026-12-20). Fix: the deck gives the current plot a 128-point code
 scale (`setscale code`) and writes vb and vo from there.
+
+## Model
+
+**The detector's charge drifts from row to row.** The model bench's first
+run compared the warm pixel's row (B, 10 mK) with the nominal row after it
+(C) and missed by 10.5 % at tt: the model gave −10.29 mV of int and the
+transistors −11.50 mV. The two nominal pixels carried different charge over
+the window, 3.2 fC more in the row after blanking (A) than in the third row
+(C), though both sit at the same temperature. So the detector's bias moves
+between rows, and B against C held about half of that drift as well as the
+pixel. Fix: the bench takes B against the mean of A and C, which removes a
+drift that is straight over the three rows. From the same run's figures this
+gives −10.04 mV against −10.29 mV (2.4 %), and 20.7 fC of pixel charge
+against the model's 20.9 fC (signoff sim, tt, schematic with the drawn
+leaves extracted, 2026-12-20). Whether the drift is straight, or a settling
+after blanking that a fourth row would show, is not yet checked.
+
+**DAC steps at the wrong gate level.** The first DAC deck held the MSB bits
+at the row's code through the top-plate reset, so the gates sat at their
+reset level (0.85 V bias, 0.65 V offset at tt) and MN1's gate capacitance was
+that of a device near cut-off. Fix: the MSB bits are 0 through the reset, as
+dac_rst holds them, and switch to the row's code after it.
+
+**The row drift at ff_hot is larger than the pixel.** With the mean of the
+neighbours, ff_hot missed by 18.9 % (−23.96 mV against the model's
+−28.50 mV). There the nominal pixel carries 27 fC more charge in the row
+after blanking than in the third row, against 52 fC for the 10 mK step, and
+int's row offset is −12.2 mV. The warm row against the row after it gives
+−30.06 mV (5.5 %). Three rows can't separate a straight drift from a
+settling after blanking, and ngspice prints each row's charge to six digits,
+1 fC at ff_hot. Not fixed yet: the planned fix is a fourth row, with the warm
+pixel between two rows that both follow a row.
