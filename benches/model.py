@@ -13,6 +13,7 @@ row offset, in int and in the detector's charge.
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
@@ -92,14 +93,17 @@ def main():
     folder, celsius = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_TEMP"])
     substrate = celsius + 273.15
 
-    blocks = block_runs(header, netlist, folder)
+    # the block runs, the DAC deck and the whole channel share nothing but the codes, so each runs on
+    # its own ngspice at once: the whole channel, the longest, starts as soon as the codes are found
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        blocks_run = pool.submit(block_runs, header, netlist, folder)
+        bias, offset = searched_codes(header, netlist, folder, celsius)
+        dac_run = pool.submit(dac_steps, header, netlist, folder, bias, offset)
+        # transistors: blanking, A, B 10 mK warmer, C
+        got = bench.run(channel.channel_deck(header, netlist, bias, offset, celsius, folder, rows=len(STEPS),
+                                             steps=STEPS, read_int=True), folder, "model_channel")
+        blocks, lsb = blocks_run.result(), dac_run.result()
     values = model.parameters(blocks, list(blocks))
-    bias, offset = searched_codes(header, netlist, folder, celsius)
-    lsb = dac_steps(header, netlist, folder, bias, offset)
-
-    # transistors: blanking, A, B 10 mK warmer, C
-    got = bench.run(channel.channel_deck(header, netlist, bias, offset, celsius, folder, rows=len(STEPS),
-                                         steps=STEPS, read_int=True), folder, "model_channel")
     steps = row_steps(got)
     transistor_step = pixel_step(steps)
     transistor_charge = pixel_step({name: got[f"q{name}"] for name in steps})

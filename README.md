@@ -69,8 +69,8 @@ in `signoff/pending` with their reasons.
 | power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; analog part 1.982 mW in the read slot plus 0.038 mW |
 | stability_integrator | stability.int_pm_deg | ≥ 60° | 69.4° (ff_hot) | 69.8, 70.9, 69.4 | met, extracted |
 | stability_buffer | stability.buf_pm_deg | ≥ 60° | 65.1° (ff_hot) | 68.7, 69.8, 65.1 | met, extracted |
-| model_agreement | model.agree_pct | ≤ 5 % | none | | open: no model yet |
-| nedt | model.nedt_mk | ≤ 72 mK | none | | stretch, no model yet |
+| model_agreement | model.agree_pct | ≤ 5 % | 18.9 % (ff_hot) | 2.44, 2.16, 18.9 | open: met at tt and ss_cold, missed at ff_hot (model against extracted) |
+| nedt | model.nedt_mk | ≤ 72 mK | 802 mK (ss_cold) | 584, 802, 496 | stretch, missed (model) |
 | logic_bench | logic.failures | 0 | 0 | RTL and gate level, two seeds each | met |
 | logic_bench_checks | logic.checks | ≥ 100 | 1 540 534 | as above | met |
 | logic_reset | logic.unknown_after_reset | 0 | 0 | sum over both views | met |
@@ -111,6 +111,23 @@ models give (0.2 to 3 fA), a calibration keeps the trim row through any
 substrate drift that the temperature range allows. The trim bench's codes
 sit at least 2766 codes from either end of the offset DAC's range at every
 corner (`offset_margin_codes`).
+
+The model (lethe/model.py, run by the `model` bench at every corner) takes
+C_int, the common gate's series resistance, the offset load's
+transconductance, both DAC steps and the electronics noise from block runs
+at the corner, and predicts the integrator's step for a pixel 10 mK warmer
+with the pixel's self-heating in the row: −10.29, −3.30 and −28.50 mV at tt,
+ss_cold and ff_hot, against −10.04, −3.23 and −23.96 mV from the whole
+channel with its sequencer co-simulated (extracted leaves, same kind of run,
+commit 2899841). At ff_hot the channel's own row-to-row drift (27 fC of the
+nominal pixel's charge from the row after blanking to the third row, against
+52 fC for the pixel) is not yet separated from the pixel (signoff/pending).
+Its NEdT by the NEP relation (f/1.8, 17 um pitch, 80 % absorption, 90 %
+optics transmission, dM/dT 2.632 W/(m² K) over 8 to 14 um by Planck's law) is
+584 mK at tt against the 72 mK published at 4.25 V: one 8.3 us sample with
+1 V across the bolometer gives about a quarter of the published responsivity,
+and the offset load's three bolometers in parallel add a Johnson charge of
+1.02 fC to the detector's 0.83 fC and the electronics' 0.45 fC (tt).
 
 ## Design notes in brief
 

@@ -15,7 +15,9 @@ SIGNOFF PASS), below called *the CI run*. Its figures are those of the
 results table in README.md. Each figure says whether it comes from the
 schematic, from the extracted layout of the drawn leaves (input stage and
 integrator stage, extracted by Magic, inside the schematic of the rest) or
-from a model. No figure here comes from a model yet.
+from a model. The model's figures (model_agreement, nedt) come from the
+clean-clone `.ci/run` of commit 2899841 on 2026-12-20, which ran the model
+bench (lethe/model.py) at every corner.
 
 ## Design: the published column at 3.3 V
 
@@ -188,8 +190,8 @@ are the worst of 20 fixed-seed samples at tt.
 | power_on | power.on_mw | ≤ 2.4 mW at tt | analog part 1.982 mW in the read slot plus the logic's estimate 0.038 mW | tt | as above | open, as above |
 | stability_integrator | stability.int_pm_deg | ≥ 60° | 69.8, 70.9, 69.4° | ff_hot | extracted | met |
 | stability_buffer | stability.buf_pm_deg | ≥ 60° | 68.7, 69.8, 65.1° | ff_hot | buffer schematic, on the extracted integrator | met |
-| model_agreement | model.agree_pct | ≤ 5 % | not measured yet | | model | open: the model is not written yet; this row will be filled in later |
-| nedt | model.nedt_mk | ≤ 72 mK (stretch) | not measured yet | | model | stretch, not measured: comes with the model, filled in later |
+| model_agreement | model.agree_pct | ≤ 5 % | 18.9 % (ff_hot); 2.44 at tt, 2.16 at ss_cold | ff_hot | model against extracted | open: met at tt and ss_cold; at ff_hot the channel's row-to-row drift is not yet separated from the 10 mK step |
+| nedt | model.nedt_mk | ≤ 72 mK (stretch) | 802 mK (ss_cold); 584 at tt, 496 at ff_hot | ss_cold | model | stretch, missed: one 8.3 µs sample at 1 V bias, and the load bolometers' Johnson noise counted |
 | logic_bench | logic.failures | 0 | 0 | RTL and gate level, two seeds each | Icarus | met |
 | logic_bench_checks | logic.checks | ≥ 100 | 1 540 534 | as above | Icarus | met |
 | logic_reset | logic.unknown_after_reset | 0 | 0 | both views | Icarus | met |
@@ -210,8 +212,8 @@ not sign-off figures.
 Outside the specification's corners, `make crossed` (doc/crossed_corners.md)
 found the bus buffer's phase margin at 59.3° at the crossing of the fast
 process, 85 °C and 3.0 V, under the 60° of stability_buffer. It is listed in
-signoff/pending and not mended yet. Five of the seven noise crossings have
-not been run.
+signoff/pending and not mended yet. The noise row held at all seven
+crossings, 0.7106 at worst (ss, −20 °C, bcs passives; schematic).
 
 ## Noise
 
@@ -256,10 +258,11 @@ themselves. The detector's own Johnson noise is the reference. The three
 load bolometers are not in the row either, and in parallel their Johnson
 current is 4kT/(R_b/3), three times the detector's, where the published
 series load gives a third (its section 2, "Offset Load Circuit"). This is a
-hand estimate from the resistor relation, not a simulated figure. The
-degenerated MN1 passes most of that current to the integrator, so it belongs
-in any NEdT estimate of the array; the model that will compute NEdT must
-carry it. The DAC top plates' kT/C is sampled once a frame and is a column
+estimate from the resistor relation. The degenerated MN1 passes most of that current to the integrator, so it belongs
+in any NEdT estimate of the array. The model bench carries it: with gm_offset R_b/3 of 0.71 at tt, the load
+passes a Johnson charge of 1.02 fC over the window, against 0.83 fC of the
+detector's and 0.45 fC of electronics (model bench, extracted leaves, CI run
+of commit 2899841). The DAC top plates' kT/C is sampled once a frame and is a column
 offset that changes from frame to frame (7 to 9 fC at 85 °C, printed by the
 noise bench as `dac_frame_fc`).
 
@@ -360,11 +363,13 @@ own placed and routed block is doc/sequencer_layout.png (157 µm square).
 
 ## Not measured yet
 
-- model_agreement and nedt have no figure. The Python model that takes its
-  parameters from the CI block runs is not written yet; both rows will be
-  filled in when it is.
+- model_agreement is met at tt and ss_cold and missed at ff_hot (18.9 %),
+  where the channel's row-to-row drift is not yet separated from the pixel;
+  nedt (a stretch row) is 584 to 802 mK against the 72 mK published at
+  4.25 V. The records through the model (the DACs' whole transfer, the noise
+  spectrum, the trim range over temperature) are not built yet.
 - power_off and power_on are open until the logic's power comes from a
   transient; the figures above are the analog part and an estimate.
-- The load bolometers' Johnson noise is a hand estimate (above).
-- Five of the seven noise crossings, and the buffer's margin at the fast,
-  85 °C, 3.0 V crossing (59.3°), are open in signoff/pending.
+- The buffer's margin at the fast, 85 °C, 3.0 V crossing (59.3°) is open in
+  signoff/pending; noise met at all seven crossings (0.7106 worst,
+  doc/crossed_corners.md).
