@@ -32,7 +32,7 @@ the column line to the detector input during the row.
 
 ## Results
 
-Every figure below is from `bash .ci/run` on a clean clone of commit 956706e
+Every figure below is from `bash .ci/run` on a clean clone of commit 38c328c
 on 2026-12-20 (`signoff run signoff/channel.toml`, SIGNOFF OPEN;
 `signoff run signoff/core.toml`, SIGNOFF PASS), at the corners of
 `signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V −20 °C, ff_hot
@@ -46,8 +46,8 @@ in `signoff/pending` with their reasons.
 
 | row | figure | limit | worst | per corner (tt, ss_cold, ff_hot) | status |
 |---|---|---|---|---|---|
-| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.950 | tt 0.950 | met, extracted |
-| function | channel.gain_ratio | 0.8 to 1.2 | 0.846 (ss_cold) | 0.950, 0.846, 1.042 | met, extracted |
+| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.948 | tt 0.948 | met, extracted |
+| function | channel.gain_ratio | 0.8 to 1.2 | 0.850 (ss_cold) | 0.948, 0.850, 1.031 | met, extracted |
 | noise | noise.ratio | ≤ 0.75 | 0.733 (ss_cold) | 0.5425, 0.733, 0.633 | met, extracted |
 | noise_stretch | noise.ratio | ≤ 0.6 | 0.733 (ss_cold) | as above | stretch, missed at ss_cold and ff_hot |
 | trim | trim.residual_mv | ≤ 50 mV | 10.9 mV (ff_hot) | 1.72, 0.41, 10.9 | met, extracted |
@@ -118,8 +118,7 @@ transconductance, both DAC steps and the electronics noise from block runs
 at the corner, and predicts the integrator's step for a pixel 10 mK warmer
 with the pixel's self-heating in the row: −10.29, −3.30 and −28.50 mV at tt,
 ss_cold and ff_hot, against −10.04, −3.23 and −23.96 mV from the whole
-channel with its sequencer co-simulated (extracted leaves, same kind of run,
-commit 2899841). At ff_hot the channel's own row-to-row drift (27 fC of the
+channel with its sequencer co-simulated (extracted leaves, same run). At ff_hot the channel's own row-to-row drift (27 fC of the
 nominal pixel's charge from the row after blanking to the third row, against
 52 fC for the pixel) is not yet separated from the pixel (signoff/pending).
 Its NEdT by the NEP relation (f/1.8, 17 um pitch, 80 % absorption, 90 %
@@ -240,7 +239,12 @@ bottom resistor at half its length, and dac_offset_overlap rises from 0.787
 to 1.52 (tt, ss_cold, ff_hot alike, against 0.9); `tests/faults/buffer_cc_half.patch`
 halves the bus buffer's compensation capacitor, and stability_buffer falls
 from 65.1° to 45.9° at ff_hot (50.4° at tt, 53.0° at ss_cold, against 60°)
-(signoff sim on patched copies, schematic, 2026-12-20).
+(signoff sim on patched copies, schematic, 2026-12-20). The first also moves
+the model's figures: the model bench prints the offset DAC's LSB at MN1's
+gate as 24.28 uV with the fault against 47.00 uV without it, and one offset
+LSB's step of int as 2.11 against 4.09 mV (`signoff sim signoff/channel.toml
+model --corner tt` on a patched copy and on the tree of commit 38c328c,
+leaves extracted, 2026-12-20).
 
 ## Sign-off
 
@@ -262,11 +266,13 @@ On a fresh machine two commands do all the set-up:
 | `make test` | the same installs and build and the drawn core (`make layout`), then the unit tests, `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` whole, and the open items |
 
 `.ci/run` runs `make test` after installing whatever a machine lacks. On
-8 cores it took 24.3 minutes (1455 s) on a clean clone of commit 956706e on
-2026-12-20. The channel's sign-off took 23.4 minutes of it, with the core's
-beside it; its longest runs were trim at ff_hot (19 minutes), the power
-bench (7, started last), the whole channel (12 minutes a corner) and trim at
-tt and ss_cold (14 to 15). The noise bench took 1 to 3 minutes a corner.
+8 cores it took 26.0 minutes (1562 s) on a clean clone of commit 38c328c on
+2026-12-20. The channel's sign-off took 23.3 minutes for its rows (the
+core's beside it) and 2.3 for its three planted faults; its longest runs
+were trim at ff_hot (19 minutes), the model bench (about 9 minutes a corner,
+started last), trim at tt and ss_cold (15 to 16), the whole channel (8 to 9
+minutes a corner) and the power bench (5). The noise bench took 1 to 3
+minutes a corner.
 
 Records too long for CI are make targets: `make crossed` (each block's
 shortest bench at the crossed corners, written to doc/crossed_corners.md),

@@ -16,7 +16,7 @@ results table in README.md. Each figure says whether it comes from the
 schematic, from the extracted layout of the drawn leaves (input stage and
 integrator stage, extracted by Magic, inside the schematic of the rest) or
 from a model. The model's figures (model_agreement, nedt) come from the
-clean-clone `.ci/run` of commit 2899841 on 2026-12-20, which ran the model
+clean-clone `.ci/run` of commit 2899841 on 2026-12-20 (the same figures in that of 38c328c), which ran the model
 bench (lethe/model.py) at every corner.
 
 ## Design: the published column at 3.3 V
