@@ -770,3 +770,19 @@ int's row offset is −12.2 mV. The warm row against the row after it gives
 settling after blanking, and ngspice prints each row's charge to six digits,
 1 fC at ff_hot. Not fixed yet: the planned fix is a fourth row, with the warm
 pixel between two rows that both follow a row.
+
+**The row drift at ff_hot is steady over four rows.** The model bench run
+once with blanking and four rows (nominal, nominal, 10 mK warmer, nominal;
+a scratch copy of benches/model.py at ff_hot, extracted leaves, signoff sim,
+2026-12-20) gave int steps of −49.2, −41.4, −61.2 and −30.7 mV: the nominal
+rows move by about 9 mV a row, and the detector's charge falls by about
+10 to 20 fC a row (303.49, 303.47, then 303.45 pC over the nominal rows),
+about 50 uV a row on the bias plate. That is a steady drift, not a settling
+after blanking: with the warm row against the mean of its neighbours the
+model still misses by 13.4 % (−28.50 against −25.14 mV). Not found yet.
+Suspects: charge moved onto the floating bias plate at each row's switching
+of MP1 and the column switch (0.85 fC a row on its 17 pF), or ngspice's
+charge error on floating nodes at those edges. Whether it settles or keeps
+on over a frame's rows is not known; the trim bench's last row of the frame
+takes the plates' leakage as its droop, not this (signoff/pending, row_drift).
+
