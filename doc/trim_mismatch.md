@@ -25,6 +25,7 @@ any code from either end of the range).
 | date | command | samples run | worst residual (mV) | smallest margin (codes) |
 |---|---|---|---|---|
 | 2026-12-20 | `make trim-mc RECORD_JOBS=3` | 5 of 5 | 2.201 (sample 1) | 4572 (sample 4) |
+| 2026-12-21 | `make trim-mc RECORD_JOBS=3` | 5 of 5 | 1.881 (sample 5) | 5150 (sample 1) |
 
 Schematic netlists of commit ffe7292 (the bus buffer before its 12.8 pF
 compensation, which the trim bench's integrator and S/H do not reach
@@ -42,3 +43,20 @@ Across the samples the bias code moved by 25 codes (5451 to 5476) and the
 −10 % pixel's first offset code by 48 (8207 to 8255), so the mismatch of
 MN1, MP1, the OTA and the DAC units uses about 0.4 % of the offset DAC's
 range; the codes stay more than 4500 steps from either end.
+
+The second record ran on the schematic netlists of commit a6870ef, with
+MN1's park switch and the offset plate's reset level at 0.20 vdda. Every
+sample met the specification's 50 mV.
+
+| sample | residual_mv | offset_margin_codes | drift_mv_per_k |
+|---|---|---|---|
+| 1 | 1.690 | 5150 | 0.0012 |
+| 2 | 1.702 | 5157 | 0.0012 |
+| 3 | 1.796 | 5169 | 0.0002 |
+| 4 | 1.054 | 5176 | 0.0008 |
+| 5 | 1.881 | 5171 | 0.0010 |
+
+The bias code moved by 34 codes (6199 to 6233) and the −10 % pixel's first
+offset code by 26 (7006 to 7032) across the samples; the codes stay more
+than 5000 steps from either end of the range.
+
