@@ -44,7 +44,7 @@ Across the samples the bias code moved by 25 codes (5451 to 5476) and the
 MN1, MP1, the OTA and the DAC units uses about 0.4 % of the offset DAC's
 range; the codes stay more than 4500 steps from either end.
 
-The second record ran on the schematic netlists of commit a6870ef, with
+The second record ran on the schematic netlists of commit 4d0dd88, with
 MN1's park switch and the offset plate's reset level at 0.20 vdda. Every
 sample met the specification's 50 mV.
 
