@@ -38,12 +38,7 @@ PUBLISHED_NEDT_MK = 72.0
 def block_runs(header, netlist, folder):
     """Figures of the noise decks and the front deck, and the noise charges (C) from the noise
     bench's accounting."""
-    front = bench.run(noise_bench.deck("noise_front", header, netlist), folder, "noise_front")
-    bench.run(noise_bench.deck("noise_int", header, netlist, noise_bench.handed(front)), folder, "noise_int")
-    bench.run(noise_bench.deck("noise_probe", header, netlist), folder, "noise_probe")
-    with open(os.path.join(folder, "run.log"), "w") as out:
-        for name in ("noise_front", "noise_int", "noise_probe"):
-            out.write(open(os.path.join(folder, f"{name}.log")).read())
+    front = noise_bench.run_decks(header, netlist, folder)
     shares, johnson, _, _, _ = noise_post.budget(folder)
     pins = model.parameters(front, ("pin_p", "pin_n"))
     series = bench.run(noise_bench.deck("model_front", header, netlist, pins), folder, "model_front")

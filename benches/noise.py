@@ -37,15 +37,20 @@ def handed(front):
     return {key: front[name] for key, name in HANDED.items()}
 
 
-def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = os.environ["SIGNOFF_DIR"]
+def run_decks(header, netlist, folder):
+    """The three decks in folder, their logs joined in run.log for the accounting; returns the
+    front deck's figures."""
     front = bench.run(deck("noise_front", header, netlist), folder, "noise_front")
     bench.run(deck("noise_int", header, netlist, handed(front)), folder, "noise_int")
     bench.run(deck("noise_probe", header, netlist), folder, "noise_probe")
     with open(os.path.join(folder, "run.log"), "w") as out:
         for name in ("noise_front", "noise_int", "noise_probe"):
             out.write(open(os.path.join(folder, f"{name}.log")).read())
+    return front
+
+
+def main():
+    run_decks(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
     return noise_post.main()
 
 
