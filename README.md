@@ -106,9 +106,11 @@ The noise ratio splits into shares of the Johnson power (0.38 fC at −20 °C,
 The load switch and MN1's park switch add under 1e-4 each. Of the frozen
 share at ss_cold, 0.098 is the PSP model's induced gate noise of MN1 and MP1,
 far above their f_T; it is counted. The trim bench prints a drift of
-0.027 mV/K at ff_hot (0.004 at tt): at the plate leakage that the kit's
-models give (0.2 to 3 fA), a calibration keeps the trim row through any
-substrate drift that the temperature range allows. The trim bench's codes
+0.027 mV/K at ff_hot (0.004 at tt; same run, extracted): at the plate
+leakage that the kit's models give (0.2 to 3 fA), a calibration keeps the
+trim row through any substrate drift that the temperature range allows. A
+drift of the channel from row to row at ff_hot, which the trim bench does
+not model, is open (signoff/pending, row_drift). The trim bench's codes
 sit at least 2766 codes from either end of the offset DAC's range at every
 corner (`offset_margin_codes`).
 
@@ -147,7 +149,7 @@ the Miller node, so the slew needs no more quiescent current).
 
 The pixel select switch belongs to the array, not to the channel. The noise
 bench puts a 24/0.4 um hv PMOS there and prints its share apart
-(`share_pixel_switch_not_counted`, 0.026 at ff_hot in the clean-clone run,
+(`share_pixel_switch_not_counted`, 0.026 at ff_hot in the clean-clone run of 38c328c, extracted,
 where its flicker is largest); an array must use a switch at least that large, since the flicker
 share grows about as W⁻³ (2/0.4 um gave 29.9 in a standalone schematic
 probe of the front end at ff_hot, 2026-12-20). The channel's own column

@@ -308,7 +308,12 @@ that this figure covers the droop only: the bench holds the bolometers at
 the calibration temperature, so how well the load bolometers track the
 detector over substrate temperature is not in it, and the recalibration
 interval of an array must be set by that tracking, which no bench here has
-measured.
+measured. Nor does it cover a drift of the channel from row to row: at
+ff_hot a scratch run of the model bench with four rows after blanking found
+int's step moving by about 9 mV a row (extracted, 2026-12-20). Its cause,
+and whether it settles within a frame, are open (signoff/pending,
+row_drift), so the trim residual of the frame's last row at ff_hot is not
+yet shown with it.
 
 ## DAC steps
 
