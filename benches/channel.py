@@ -142,7 +142,7 @@ def sequencer_deck(header, netlist, bias, offset):
     offset_word = timing.code_word(0, 0, *trim.split(offset)) >> 14
     slot = " ".join(f"slot_{bit}" for bit in range(7))
     codes = " ".join(f"bias_code_{bit}" for bit in range(14)) + " " + " ".join(f"offset_code_{bit}" for bit in range(14))
-    outputs = [f"code_{bit}" for bit in range(28)] + ["dac_load", "row_en", "rst", "smp", "buf_en", "dac_rst"]
+    outputs = [f"code_{bit}" for bit in range(28)] + ["dac_load", "row_en", "rst", "smp_a", "smp_b", "sel", "buf_en", "dac_rst"]
     lines = ["* sequencer alone", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{bench.ROOT}/build/sequencer/sequencer.spice"',
              f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',

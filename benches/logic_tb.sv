@@ -14,9 +14,14 @@
 //   - after rst_n no pixel row (row_en, dac_load) before dac_rst has fallen, which it does
 //     only in the last cycle of the first blanking row;
 //   - with both on one bus in slots three or more cycles apart, never buf_en on both;
-//   - buf_en never with smp, and each read starts after exactly one more pixel sample than
-//     there were reads before it: an early slot reads the previous pixel row's sample before
-//     smp tracks again.
+//   - ping-pong S/H: both sample switches high only in the reset state before the first
+//     blanking row; a pixel row's own side is the one sel did not select at its start, its
+//     sample switch rises at the row's cycle 0 (with dac_load) and falls at cycle 93 with the
+//     other side's open throughout; sel never moves in a cycle with buf_en high or low-to-high;
+//   - each read starts after exactly one more pixel sample than there were reads before it,
+//     and it reads, on the side sel selects, the sample of the row being read, with that
+//     side's sample switch open: an early slot reads the previous pixel row's sample, a late
+//     slot the row's own.
 // Inputs change at the falling edge and are sampled at the rising one.
 //
 // The reset test comes first: from power-up with every flop unknown, rst_n low, then high,
@@ -38,7 +43,9 @@ module sequencer_model (
     output logic        dac_load,
     output logic        row_en,
     output logic        rst,
-    output logic        smp,
+    output logic        smp_a,
+    output logic        smp_b,
+    output logic        sel,
     output logic        buf_en,
     output logic        dac_rst
 );
@@ -46,6 +53,7 @@ module sequencer_model (
     localparam int ROW = 100;
     localparam int READ = 3;               // buf_en cycles of a read
     localparam int NONE = -1;
+    localparam int SELECT = 84;            // sel moves to a pixel row's own side at this cycle
 
     typedef enum {IDLE, BLANK, PIXEL} kind_t;
 
@@ -56,6 +64,9 @@ module sequencer_model (
     int      owed;          // early slot owed to the next row, or NONE
     longint  now;           // rising edges since rst_n
     longint  read_first[$]; // first cycles of the reads to come
+    bit      next_on_a;     // the S/H side that the next pixel row integrates on (1: A)
+    bit      row_on_a;      // the side of the pixel row in progress, or of the last one
+    bit      selected_a;    // the side the buffer reads (1: A)
     // for the bench's stimulus, kept across rst_n
     int      left = 0;      // cycles left in the row in progress after this one
     int      rows_started = 0;
@@ -77,7 +88,11 @@ module sequencer_model (
         bit waiting = !primed && kind == IDLE;
         row_en  = kind == PIXEL && in_span(pos, 1, 94);
         rst     = !(kind == PIXEL && in_span(pos, 10, 93));
-        smp     = waiting || (kind == PIXEL && in_span(pos, 83, 92));
+        // the pixel row's own side tracks int from cycle 0 to 92; from cycle 84 on it is the side read
+        smp_a   = waiting || (kind == PIXEL && row_on_a && in_span(pos, 0, 92));
+        smp_b   = waiting || (kind == PIXEL && !row_on_a && in_span(pos, 0, 92));
+        if (kind == PIXEL && pos >= SELECT) selected_a = row_on_a;
+        sel     = selected_a;
         dac_rst = waiting || (kind == BLANK && in_span(pos, 0, 98));
         left    = kind == IDLE ? 0 : ROW - 1 - pos;
         buf_en  = 1'b0;
@@ -88,6 +103,7 @@ module sequencer_model (
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             kind = IDLE; pos = 0; primed = 0; row_slot = 0; owed = NONE; now = 0;
+            next_on_a = 1; row_on_a = 0; selected_a = 0;
             read_first.delete();
             code = '0; dac_load = 1'b0;
             drive();
@@ -120,6 +136,8 @@ module sequencer_model (
                 end else begin
                     kind = PIXEL;
                     pixel_rows++;
+                    row_on_a = next_on_a;
+                    next_on_a = !next_on_a;
                     code = {offset_code, bias_code};
                     dac_load = 1'b1;
                     row_slot = legal_slot(slot);
@@ -147,25 +165,27 @@ module logic_tb;
     logic [13:0] bias_a = 14'h1234, offset_a = 14'h2345, bias_b = 14'h0abc, offset_b = 14'h3def;
 
     logic [27:0] code_a, code_b, m_code_a, m_code_b;
-    logic        load_a, row_a, rst_a, smp_a, buf_a, drst_a;
-    logic        load_b, row_b, rst_b, smp_b, buf_b, drst_b;
-    logic        m_load_a, m_row_a, m_rst_a, m_smp_a, m_buf_a, m_drst_a;
-    logic        m_load_b, m_row_b, m_rst_b, m_smp_b, m_buf_b, m_drst_b;
+    logic        load_a, row_a, rst_a, sa_a, sb_a, sel_a, buf_a, drst_a;
+    logic        load_b, row_b, rst_b, sa_b, sb_b, sel_b, buf_b, drst_b;
+    logic        m_load_a, m_row_a, m_rst_a, m_sa_a, m_sb_a, m_sel_a, m_buf_a, m_drst_a;
+    logic        m_load_b, m_row_b, m_rst_b, m_sa_b, m_sb_b, m_sel_b, m_buf_b, m_drst_b;
 
     sequencer dut_a (.clk(clk), .rst_n(rst_n), .fsync(fsync), .lsync(lsync), .slot(slot_a),
         .bias_code(bias_a), .offset_code(offset_a), .code(code_a), .dac_load(load_a),
-        .row_en(row_a), .rst(rst_a), .smp(smp_a), .buf_en(buf_a), .dac_rst(drst_a));
+        .row_en(row_a), .rst(rst_a), .smp_a(sa_a), .smp_b(sb_a), .sel(sel_a), .buf_en(buf_a),
+        .dac_rst(drst_a));
     sequencer dut_b (.clk(clk), .rst_n(rst_n), .fsync(fsync), .lsync(lsync), .slot(slot_b),
         .bias_code(bias_b), .offset_code(offset_b), .code(code_b), .dac_load(load_b),
-        .row_en(row_b), .rst(rst_b), .smp(smp_b), .buf_en(buf_b), .dac_rst(drst_b));
+        .row_en(row_b), .rst(rst_b), .smp_a(sa_b), .smp_b(sb_b), .sel(sel_b), .buf_en(buf_b),
+        .dac_rst(drst_b));
     sequencer_model model_a (.clk(clk), .rst_n(rst_n), .fsync(fsync), .lsync(lsync),
         .slot(slot_a), .bias_code(bias_a), .offset_code(offset_a), .code(m_code_a),
-        .dac_load(m_load_a), .row_en(m_row_a), .rst(m_rst_a), .smp(m_smp_a), .buf_en(m_buf_a),
-        .dac_rst(m_drst_a));
+        .dac_load(m_load_a), .row_en(m_row_a), .rst(m_rst_a), .smp_a(m_sa_a), .smp_b(m_sb_a),
+        .sel(m_sel_a), .buf_en(m_buf_a), .dac_rst(m_drst_a));
     sequencer_model model_b (.clk(clk), .rst_n(rst_n), .fsync(fsync), .lsync(lsync),
         .slot(slot_b), .bias_code(bias_b), .offset_code(offset_b), .code(m_code_b),
-        .dac_load(m_load_b), .row_en(m_row_b), .rst(m_rst_b), .smp(m_smp_b), .buf_en(m_buf_b),
-        .dac_rst(m_drst_b));
+        .dac_load(m_load_b), .row_en(m_row_b), .rst(m_rst_b), .smp_a(m_sa_b), .smp_b(m_sb_b),
+        .sel(m_sel_b), .buf_en(m_buf_b), .dac_rst(m_drst_b));
 
     always #(HALF) clk = !clk;
 
@@ -193,10 +213,10 @@ module logic_tb;
     endtask
 
     function automatic int unknown_bits();
-        logic [67:0] all = {code_a, load_a, row_a, rst_a, smp_a, buf_a, drst_a,
-                            code_b, load_b, row_b, rst_b, smp_b, buf_b, drst_b};
+        logic [71:0] all = {code_a, load_a, row_a, rst_a, sa_a, sb_a, sel_a, buf_a, drst_a,
+                            code_b, load_b, row_b, rst_b, sa_b, sb_b, sel_b, buf_b, drst_b};
         int n = 0;
-        for (int i = 0; i < 68; i++) n += $isunknown(all[i]);
+        for (int i = 0; i < 72; i++) n += $isunknown(all[i]);
         return n;
     endfunction
 
@@ -205,26 +225,38 @@ module logic_tb;
         bit drst_was;     // dac_rst in the cycle before
         bit released;     // dac_rst has fallen since rst_n
         bit buf_was;
-        bit smp_was;
+        bit sa_was;       // smp_a, smp_b, sel and row_en in the cycle before
+        bit sb_was;
+        bit sel_was;
         bit row_was;
+        bit own_a;        // the pixel row in progress integrates on A
+        int pos;          // its cycle, counted from dac_load; -1 outside a pixel row
         int samples;      // pixel samples ended since rst_n
         int reads;        // reads started since rst_n
+        int held_a;       // the sample that A holds (its number), 0 while it tracks or is cleared
+        int held_b;
     } watch_t;
     watch_t wa, wb;
 
-    // after rst_n: dac_rst and smp high, no row, no samples and no reads yet
-    localparam watch_t FRESH = {1'b1, 1'b0, 1'b0, 1'b1, 1'b0, 32'd0, 32'd0};
+    // after rst_n: dac_rst and both sample switches high, sel low, no row, no samples and no reads
+    function automatic watch_t fresh();
+        watch_t w = '0;
+        w.drst_was = 1; w.sa_was = 1; w.sb_was = 1; w.pos = -1;
+        return w;
+    endfunction
 
-    task automatic compare(input string name, input logic [33:0] got, input logic [33:0] want);
+    task automatic compare(input string name, input logic [35:0] got, input logic [35:0] want);
         checks++;
         if (got !== want)
-            fail($sformatf("%s outputs %h %b, model %h %b (code; dac_load row_en rst smp buf_en dac_rst)",
-                 name, got[33:6], got[5:0], want[33:6], want[5:0]));
+            fail($sformatf("%s outputs %h %b, model %h %b (code; dac_load row_en rst smp_a smp_b sel buf_en dac_rst)",
+                 name, got[35:8], got[7:0], want[35:8], want[7:0]));
     endtask
 
     task automatic rules(input string name, inout watch_t w, input logic [27:0] code,
-                         input logic load, input logic row, input logic smp, input logic read,
-                         input logic drst);
+                         input logic load, input logic row, input logic rst, input logic sa,
+                         input logic sb, input logic sel, input logic read, input logic drst);
+        bit own, other;
+        int held;
         // code 0 on both arrays during all of dac_rst
         checks++;
         if (drst !== 1'b0 && code !== '0) fail($sformatf("%s code %h during dac_rst", name, code));
@@ -239,19 +271,69 @@ module logic_tb;
         if (!w.released && (row !== 1'b0 || load !== 1'b0))
             fail($sformatf("%s pixel row before a blanking row after rst_n", name));
         if (w.drst_was && drst === 1'b0) w.released = 1;
-        // a pixel sample ends where smp falls inside a pixel row
-        if (w.smp_was && smp === 1'b0 && w.row_was) w.samples++;
-        // a read holds the sample: never with smp, and after exactly one more sample
+
+        // both sample switches closed only in the reset state before the first blanking row
         checks++;
-        if (read !== 1'b0 && smp !== 1'b0) fail($sformatf("%s buf_en with smp tracking", name));
+        if (sa !== 1'b0 && sb !== 1'b0 && (w.released || drst !== 1'b1 || row !== 1'b0))
+            fail($sformatf("%s both sample switches high outside the reset state", name));
+        // a pixel row starts (dac_load) with its own side's switch rising, on the side sel does
+        // not select, the other side's open
+        if (load === 1'b1) begin
+            checks++;
+            if (sa === sb || $isunknown({sa, sb}) || w.sa_was || w.sb_was)
+                fail($sformatf("%s row start with sample switches %b %b after %b %b", name, sa, sb,
+                               w.sa_was, w.sb_was));
+            checks++;
+            if (sel !== !sa) fail($sformatf("%s row starts on the selected side (sel %b, smp_a %b)", name, sel, sa));
+            w.own_a = sa === 1'b1;
+            w.pos = 0;
+        end else if (w.pos >= 0) begin
+            w.pos = w.pos < 99 ? w.pos + 1 : -1;
+        end
+        // the own side's switch closed over cycles 0 to 92, open from the sample instant at 93;
+        // the other side's open; sel on the other side until cycle 83, on the own from 84
+        if (w.pos >= 0) begin
+            own = w.own_a ? sa === 1'b1 : sb === 1'b1;
+            other = w.own_a ? sb !== 1'b0 : sa !== 1'b0;
+            checks++;
+            if (other || (w.pos <= 93 && own != (w.pos <= 92)))
+                fail($sformatf("%s row cycle %0d: own sample switch %b, the other %b", name, w.pos, own, other));
+            checks++;
+            if (sel !== (w.pos >= 84 ? w.own_a : !w.own_a))
+                fail($sformatf("%s row cycle %0d: sel %b with the own side %s", name, w.pos, sel, w.own_a ? "A" : "B"));
+        end
+
+        // what each side holds: a pixel sample ends where a sample switch falls inside a pixel
+        // row; a side that tracks, or is cleared (rst, not selected, its switch open), holds none
+        if (w.sa_was && sa === 1'b0 && w.row_was) begin w.samples++; w.held_a = w.samples; end
+        if (w.sb_was && sb === 1'b0 && w.row_was) begin w.samples++; w.held_b = w.samples; end
+        if (sa !== 1'b0 || (rst !== 1'b0 && sel !== 1'b1)) w.held_a = 0;
+        if (sb !== 1'b0 || (rst !== 1'b0 && sel !== 1'b0)) w.held_b = 0;
+
+        // sel never moves in a cycle of a read, nor as one starts or ends
+        checks++;
+        if ((read !== 1'b0 || w.buf_was) && sel !== w.sel_was)
+            fail($sformatf("%s sel moved to %b during a read", name, sel));
+        // a read starts after exactly one more sample than reads before it
         if (!w.buf_was && read === 1'b1) begin
             checks++;
             if (w.samples != w.reads + 1)
                 fail($sformatf("%s read after %0d samples and %0d reads", name, w.samples, w.reads));
             w.reads++;
         end
+        // and reads, on the selected side, that sample, with the side's switch open
+        if (read !== 1'b0) begin
+            held = sel === 1'b1 ? w.held_a : w.held_b;
+            checks++;
+            if ((sel === 1'b1 ? sa : sb) !== 1'b0)
+                fail($sformatf("%s buf_en with the read side %s tracking", name, sel === 1'b1 ? "A" : "B"));
+            checks++;
+            if (held != w.reads)
+                fail($sformatf("%s read %0d finds sample %0d on side %s", name, w.reads, held, sel === 1'b1 ? "A" : "B"));
+        end
         w.drst_was = drst === 1'b1; w.buf_was = read === 1'b1;
-        w.smp_was = smp === 1'b1; w.row_was = row === 1'b1;
+        w.sa_was = sa === 1'b1; w.sb_was = sb === 1'b1; w.sel_was = sel === 1'b1;
+        w.row_was = row === 1'b1;
     endtask
 
     always @(negedge clk) begin
@@ -261,12 +343,12 @@ module logic_tb;
             finish_run();
         end
         if (comparing) begin
-            compare("a", {code_a, load_a, row_a, rst_a, smp_a, buf_a, drst_a},
-                    {m_code_a, m_load_a, m_row_a, m_rst_a, m_smp_a, m_buf_a, m_drst_a});
-            compare("b", {code_b, load_b, row_b, rst_b, smp_b, buf_b, drst_b},
-                    {m_code_b, m_load_b, m_row_b, m_rst_b, m_smp_b, m_buf_b, m_drst_b});
-            rules("a", wa, code_a, load_a, row_a, smp_a, buf_a, drst_a);
-            rules("b", wb, code_b, load_b, row_b, smp_b, buf_b, drst_b);
+            compare("a", {code_a, load_a, row_a, rst_a, sa_a, sb_a, sel_a, buf_a, drst_a},
+                    {m_code_a, m_load_a, m_row_a, m_rst_a, m_sa_a, m_sb_a, m_sel_a, m_buf_a, m_drst_a});
+            compare("b", {code_b, load_b, row_b, rst_b, sa_b, sb_b, sel_b, buf_b, drst_b},
+                    {m_code_b, m_load_b, m_row_b, m_rst_b, m_sa_b, m_sb_b, m_sel_b, m_buf_b, m_drst_b});
+            rules("a", wa, code_a, load_a, row_a, rst_a, sa_a, sb_a, sel_a, buf_a, drst_a);
+            rules("b", wb, code_b, load_b, row_b, rst_b, sa_b, sb_b, sel_b, buf_b, drst_b);
             // one bus: from the second row after the slots changed, every read is in them
             if (bus_legal && model_a.rows_started >= bus_since + 2) begin
                 checks++;
@@ -285,8 +367,8 @@ module logic_tb;
 
     task automatic reset_pulse();
         rst_n = 1'b0;
-        wa = FRESH;
-        wb = FRESH;
+        wa = fresh();
+        wb = fresh();
         tick();
         rst_n = 1'b1;
     endtask

@@ -56,19 +56,28 @@ XBi topi pi bolometer r25=100k shunt=1
 XRSi coli 0 pi vdda sg13_hv_pmos w=24u l=0.4u ng=2
 Ccoli coli 0 0.5p
 
-* copy I: the integrator closed, the S/H and the buffer onto 5 pF
+* copy I: the integrator closed, the ping-pong S/H and the buffer onto 5 pF. The row's own side is
+* A; sel, both sample switches, rst and en are set per state in the run
 Rcmi vcmx vcmi 1k
 XBIASI vcmi vdda 0 iboi ibbi bias
 XFI vdda 0 vcmi coli deti sumi gpi gni rowi rowbi drsti ki0 ki1 ki2 ki3 ki4 ki5 ki6 ki7 ki8 ki9 ki10 ki11 ki12 ki13 ki14 ki15 ki16 ki17 ki18 ki19 ki20 ki21 ki22 ki23 ki24 ki25 ki26 ki27 front_end
 * reset closed at first; the run opens it to integrate
 Vrst rstl 0 {vddd}
-Vsmp smpl 0 {vddd}
-Ven enl 0 {vddd}
+Vsmpa smpal 0 {vddd}
+Vsmpb smpbl 0 0
+Vsel sell 0 {vddd}
+Ven enl 0 0
 XLRST rstl irst irstb vddd vdda 0 level_shifter
-XLSMP smpl smp smpb vddd vdda 0 level_shifter
+XLSMPA smpal smpa smpab vddd vdda 0 level_shifter
+XLSMPB smpbl smpb smpbb vddd vdda 0 level_shifter
+XLSEL sell sel selb vddd vdda 0 level_shifter
 XLEN enl en enb vddd vdda 0 level_shifter
 XINTI sumi inti vcmi irst irstb iboi vdda 0 integrator
-XSHI inti busi smp smpb en enb ibbi vdda 0 sh_buffer
+XSHI inti busi vcmi smpa smpab smpb smpbb sel selb irst en enb ibbi vdda 0 sh_buffer
+* a held side's DC path to the level it sampled, when its switch is open: 1 Gohm, noiseless
+* (corner 16 Hz on 10 pF); B's clear path holds it to vcm in the reset when it is not selected
+Rholdai xshi.hold_a inti 1e9 noisy=0
+Rholdbi xshi.hold_b inti 1e9 noisy=0
 Cintw inti 0 0.2p
 Cbus busi 0 5p
 * DC path across C_int: 1e12 H, noiseless, closes the loop at DC only (corner 0.1 Hz, 1 % of
@@ -85,18 +94,19 @@ Eqi q qs inti 0 -1
 Vac vac 0 dc 0 ac 1
 Rac vac 0 1k noisy=0
 
-* 1 Tohm from every node: the hold node floats while smp is open, and so do the
+* 1 Tohm from every node: a hold node floats while its sample switch is open, and so do the
 * parked buffer's sources; 4kT/1e12 is far below any source counted here
 .options rshunt=1e12
 
 * start of the operating point: up to 400 direct Newton steps before gmin stepping, and node sets
-* of the copy's analog nodes and its level shifters' latches. The shifters of rst, smp and en
+* of the copy's analog nodes and its level shifters' latches. The shifters of rst, smp_a, smp_b,
+* sel and en
 * change state during the run and are left out
 .options itl1=400
 .nodeset v(iboi)={vdd-0.93} v(ibbi)={vdd-0.75} v(xinti.xst.tail)={vdd/2+0.65} v(xinti.xst.x1)={vdd-0.43} v(xinti.xst.x2)={vdd-0.43} v(xinti.xst.pb)={vdd-1.22}
 + v(xinti.xst.pc)={vdd-1.45} v(xinti.xst.fold1)=0.49 v(xinti.xst.fold2)=0.49 v(xinti.xst.nb)=0.49 v(xinti.xst.vbn)=1.0 v(xinti.xst.vcn)=1.29
 + v(pi)={vdd-1} v(coli)={vdd-1.005} v(deti)={vdd-1.01} v(xfi.xin.drain)={vdd/2} v(xfi.src)=0.3 v(sumi)={vdd/2}
-+ v(inti)={vdd/2} v(xinti.xst.load)={vdd/2} v(xshi.hold)={vdd/2} v(busi)={vdd/2} v(xshi.xbuf.d1)={vdd-0.76} v(xshi.xbuf.n1)={vdd-0.76}
++ v(inti)={vdd/2} v(xinti.xst.load)={vdd/2} v(xshi.hold_a)={vdd/2} v(xshi.hold_b)={vdd/2} v(xshi.bin)={vdd/2} v(busi)={vdd/2} v(xshi.xbuf.d1)={vdd-0.76} v(xshi.xbuf.n1)={vdd-0.76}
 + v(xshi.xbuf.d6)={vdd/2} v(xshi.xbuf.d7)={vdd/2} v(xshi.xbuf.tail)={vdd/2-0.85} v(xshi.xbuf.tn)={vdd/2-0.85} v(xshi.xbuf.vbn)=0.78 v(xlsi0.inb)={vddd}
 + v(xlsi0.x)={vdd} v(xlsi0.y)=0 v(xlsi0.yb)={vdd} v(xlsi0.xb)=0 v(ki0)=0 v(kbi0)={vdd}
 + v(xlsi1.inb)={vddd} v(xlsi1.x)={vdd} v(xlsi1.y)=0 v(xlsi1.yb)={vdd} v(xlsi1.xb)=0 v(ki1)=0
@@ -139,37 +149,45 @@ Rac vac 0 1k noisy=0
 .control
 set wr_vecnames
 set wr_singlescale
-* copy I integrating, smp closed and the buffer in its slot
+* copy I integrating up to the sample instant (cycles 84 to 92): its own C_sh (A) on int through
+* A's sample switch, the buffer's input on it through A's select switch, the buffer parked
 alter vrst dc = 0
 op
 let int_offset_mv = 1000 * (v(inti) - v(vcmi))
-let c_sh = @c.xshi.xcs.c1[capacitance]
+let c_sh = @c.xshi.xcsa.c1[capacitance]
 print int_offset_mv c_sh
 let vh = v(vddd)
 set vh = "$&vh"
 
-* C_int as the loop sees it: a current into sum over the voltage it leaves on hold
+* C_int as the loop sees it: a current into sum over the voltage it leaves on A's hold node
 alter iloop acmag = 1
 ac lin 1 1k 1k
-let c_int_loop = 1 / (6283.1853 * abs(v(xshi.hold)))
+let c_int_loop = 1 / (6283.1853 * abs(v(xshi.hold_a)))
 print c_int_loop
 alter iloop acmag = 0
 
-* the front end over the window and the integrator at the sample, on hold; the buffer on the bus
-noise v(xshi.hold) vac dec 10 1 1g 1
+* the front end over the window and the integrator at the sample, on A's hold node
+noise v(xshi.hold_a) vac dec 10 1 1g 1
 setplot previous
 wrdata noise_int.txt all
+
+* the late read slot (cycles 95 to 97): the buffer reads the held A through A's select switch onto
+* the bus, both sample switches open, rst closed, B cleared to vcm
+alter vrst dc = $vh
+alter vsmpa dc = 0
+alter ven dc = $vh
 noise v(busi) vac dec 10 1 1g 1
 setplot previous
 wrdata noise_bus.txt all
 
-* copy I in reset, smp open: the charge frozen on sum when rst opens
+* copy I in reset with the row's own C_sh joined (cycles 0 to 9: A's sample switch closed, the
+* buffer parked on B, which holds the previous row's sample): the charge frozen on sum when rst opens
 let gain_sum = (c_int_front + c_sum_front) * 1e12
 let gain_int = -c_int_front * 1e12
 alter eqs gain = $&gain_sum
 alter eqi gain = $&gain_int
-alter vrst dc = $vh
-alter vsmp dc = 0
+alter vsmpa dc = $vh
+alter vsel dc = 0
 alter ven dc = 0
 noise v(q) vac dec 10 1 1g 1
 setplot previous

@@ -28,8 +28,11 @@ FRONT = [
     ("front_other", re.compile(r"(^|\.)xfi\.", re.I)),
 ]
 PIXEL = re.compile(r"(^|\.)xrs[fi]\.", re.I)
-SAMPLE_SWITCH = re.compile(r"(^|\.)xshi\.xs[np]\.", re.I)
-BUFFER = re.compile(r"(^|\.)xshi\.xbuf\.", re.I)
+# the S/H's devices (both sides' sample, clear and select switches, the buffer): the sample's own
+# noise is its kT/C, counted from C_sh; on the bus, the buffer and the select switch through which it
+# reads the held side
+SAMPLE_HOLD = re.compile(r"(^|\.)xshi\.", re.I)
+BUFFER = re.compile(r"(^|\.)xshi\.(xbuf|xr[np][ab])\.", re.I)
 INTEGRATOR = re.compile(r"(^|\.)x(inti|biasi)\.|^rcmi$", re.I)
 OTA_FOLLOWER = re.compile(r"(^|\.)x(ota|bias)f\.|^rcmf$", re.I)
 PROBES = {"pmos": "xprp", "nmos": "xprn", "rppd": "xprr", "rhigh": "xprh"}
@@ -169,7 +172,7 @@ def budget(folder):
     for device, (total, flicker) in devices.items():
         group = front_group(device, roles)
         if group is None:
-            if SAMPLE_SWITCH.search(device) or BUFFER.search(device):
+            if SAMPLE_HOLD.search(device):
                 continue
             # the integrator at the sample: white part, flat below 1/T, where its rise is the
             # current driven through the front end's conductance (copy F's window); flicker is copy F's

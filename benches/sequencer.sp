@@ -76,7 +76,7 @@ Xseq clk rst_n fsync lsync slot_0 slot_1 slot_2 slot_3 slot_4 slot_5 slot_6
 + offset_code_7 offset_code_8 offset_code_9 offset_code_10 offset_code_11 offset_code_12 offset_code_13
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 code_13
 + code_14 code_15 code_16 code_17 code_18 code_19 code_20 code_21 code_22 code_23 code_24 code_25 code_26 code_27
-+ dac_load row_en rst smp buf_en dac_rst vddd 0 sequencer
++ dac_load row_en rst smp_a smp_b sel buf_en dac_rst vddd 0 sequencer
 
 * one level shifter per strobe, 100 fF of switch gates on each output
 .subckt shifted in out vddd vdda
@@ -88,7 +88,9 @@ C2 outb 0 100f
 Xhv_dac_load dac_load hv_dac_load vddd vdda shifted
 Xhv_row_en row_en hv_row_en vddd vdda shifted
 Xhv_rst rst hv_rst vddd vdda shifted
-Xhv_smp smp hv_smp vddd vdda shifted
+Xhv_smp_a smp_a hv_smp_a vddd vdda shifted
+Xhv_smp_b smp_b hv_smp_b vddd vdda shifted
+Xhv_sel sel hv_sel vddd vdda shifted
 Xhv_buf_en buf_en hv_buf_en vddd vdda shifted
 Xhv_dac_rst dac_rst hv_dac_rst vddd vdda shifted
 Xhv_code_0 code_0 hv_code_0 vddd vdda shifted
@@ -122,7 +124,7 @@ Xhv_code_27 code_27 hv_code_27 vddd vdda shifted
 
 * one sample a cycle, 50 ns after its edge, from linearize
 .tran 100n 30.6u
-.save v(vdda) v(vddd) v(clk) v(hv_dac_load) v(hv_row_en) v(hv_rst) v(hv_smp) v(hv_buf_en) v(hv_dac_rst)
+.save v(vdda) v(vddd) v(clk) v(hv_dac_load) v(hv_row_en) v(hv_rst) v(hv_smp_a) v(hv_smp_b) v(hv_sel) v(hv_buf_en) v(hv_dac_rst)
 + v(hv_code_0) v(hv_code_1) v(hv_code_2) v(hv_code_3) v(hv_code_4) v(hv_code_5) v(hv_code_6)
 + v(hv_code_7) v(hv_code_8) v(hv_code_9) v(hv_code_10) v(hv_code_11) v(hv_code_12) v(hv_code_13)
 + v(hv_code_14) v(hv_code_15) v(hv_code_16) v(hv_code_17) v(hv_code_18) v(hv_code_19) v(hv_code_20)
@@ -159,25 +161,29 @@ let at_b1 = c - blank1
 let e_dac_load = (c eq pixel1) or (c eq pixel2)
 let e_row_en = (in_p1 and (at_p1 ge 1) and (at_p1 le 94)) or (in_p2 and (at_p2 ge 1) and (at_p2 le 94))
 let e_rst = not ((in_p1 and (at_p1 ge 10) and (at_p1 le 93)) or (in_p2 and (at_p2 ge 10) and (at_p2 le 93)))
-* from reset until the first blanking row, rst, smp and dac_rst are high
+* from reset until the first blanking row, rst, both sample switches and dac_rst are high, sel low
 let waiting = c lt blank1
-let e_smp = waiting or (in_p1 and (at_p1 ge 83) and (at_p1 le 92)) or (in_p2 and (at_p2 ge 83) and (at_p2 le 92))
+* ping-pong S/H: the first pixel row samples on A, the second on B, each over its cycles 0 to 92;
+* sel (high: A) flips to the row's own side at its cycle 84 and holds there
+let e_smp_a = waiting or (in_p1 and (at_p1 le 92))
+let e_smp_b = waiting or (in_p2 and (at_p2 le 92))
+let e_sel = (c ge pixel1 + 84) and (c lt pixel2 + 84)
 let e_buf_en = ((at_p2 ge 10) and (at_p2 le 12)) or ((at_p2 ge 97) and (at_p2 le 99))
 let e_dac_rst = waiting or ((at_b1 ge 0) and (at_b1 le 98))
 
 * expected code bits: {offset, bias} of the first set in row 103, inverted from row 203
 compose code_a values 0 0 1 1 1 0 1 0 0 1 0 1 0 1 1 1 0 0 0 1 0 1 1 0 1 0 1 0
 let code_b = 1 - code_a
-let hold_a = (c ge pixel1) and (c lt pixel2)
-let hold_b = c ge pixel2
+let held_a = (c ge pixel1) and (c lt pixel2)
+let held_b = c ge pixel2
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27
-  let e_code_$bit = code_a[$bit] * hold_a + code_b[$bit] * hold_b
+  let e_code_$bit = code_a[$bit] * held_a + code_b[$bit] * held_b
 end
 
 * a wrong edge is a cycle where the output's change differs from the expected one
 let seq_errors = 0
 let seq_edges_checked = 0
-foreach name dac_load row_en rst smp buf_en dac_rst code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 code_13 code_14 code_15 code_16 code_17 code_18 code_19 code_20 code_21 code_22 code_23 code_24 code_25 code_26 code_27
+foreach name dac_load row_en rst smp_a smp_b sel buf_en dac_rst code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 code_8 code_9 code_10 code_11 code_12 code_13 code_14 code_15 code_16 code_17 code_18 code_19 code_20 code_21 code_22 code_23 code_24 code_25 code_26 code_27
   let got = v(hv_$name) gt half
   let want = e_$name
   let got_step = got[1,$&last] - got[0,$&before_last]

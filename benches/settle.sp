@@ -12,10 +12,15 @@ Xbias vcm vdda 0 ibo ibb bias
 Rint vcm int 1k
 
 * strobes at 1.2 V, 1 ns edges through 1 kohm, each through a level shifter
-* smp tracks until 1 us; buf_en rises at 1.5 us; the bus driver lets go then
+* the late read slot of the ping-pong S/H: side A tracks until 1 us, sel reads A, B is open and
+* cleared to vcm (rst high); buf_en rises at 1.5 us; the bus driver lets go then
 Vsmpi smpr 0 pwl(0 {vddd} 1u {vddd} 1.001u 0)
 Rsmpi smpr smpi 1k
-Xlsmp smpi smp smpb vddd vdda 0 level_shifter
+Xlsmp smpi smpa smpab vddd vdda 0 level_shifter
+Xlsmpb 0 smpb smpbb vddd vdda 0 level_shifter
+Vseli seli 0 {vddd}
+Xlsel seli sel selb vddd vdda 0 level_shifter
+Xlrst seli rst rstb vddd vdda 0 level_shifter
 Veni enr 0 pwl(0 0 1.5u 0 1.501u {vddd})
 Reni enr eni 1k
 Xlen eni en enb vddd vdda 0 level_shifter
@@ -26,7 +31,7 @@ Xlpre prei pre preb vddd vdda 0 level_shifter
 * device under test
 * own supply, to read the buffer's current parked and on
 Vddb vddb 0 {vdd}
-Xsh int bus smp smpb en enb ibb vddb 0 sh_buffer
+Xsh int bus vcm smpa smpab smpb smpbb sel selb rst en enb ibb vddb 0 sh_buffer
 
 * bus: 5 pF wire (estimated), held 1 V off through 1 kohm and an hv T-gate
 Cbus bus 0 5p
@@ -47,7 +52,9 @@ Cfol fout 0 5p
 * level shifter latches start in the state of their inputs, both buffers near their levels
 * (parked, and on as a follower); without this the op fell back to a transient at ss_cold
 .nodeset v(xlsmp.x)=0 v(xlsmp.y)={vdd} v(xlpre.x)=0 v(xlpre.y)={vdd} v(xlen.x)={vdd} v(xlen.y)=0
-+ v(xlfol.x)=0 v(xlfol.y)={vdd} v(ibb)={vdd-0.8} v(ibb3)={vdd-0.8} v(xsh.hold)={vdd/2}
++ v(xlfol.x)=0 v(xlfol.y)={vdd} v(ibb)={vdd-0.8} v(ibb3)={vdd-0.8} v(xsh.hold_a)={vdd/2}
++ v(xsh.hold_b)={vdd/2} v(xsh.bin)={vdd/2} v(xlsmpb.x)={vdd} v(xlsmpb.y)=0 v(xlsel.x)=0 v(xlsel.y)={vdd}
++ v(xlrst.x)=0 v(xlrst.y)={vdd}
 + v(xsh.xbuf.d1)={vdd-0.03} v(xsh.xbuf.n1)={vdd-0.8} v(xsh.xbuf.tail)=1.14 v(xsh.xbuf.d6)={vdd}
 + v(xsh.xbuf.d7)=0 v(xsh.xbuf.tn)=0 v(xsh.xbuf.vbn)=0.8
 + v(xfol.d1)={vdd-0.8} v(xfol.n1)={vdd-0.8} v(xfol.d6)={vdd/2} v(xfol.d7)={vdd/2} v(xfol.tail)=0.63

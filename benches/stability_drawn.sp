@@ -1,4 +1,4 @@
-* Stability of the drawn integrator stage: loop cut at fb, three states, Middlebrook double injection
+* Stability of the drawn integrator stage: loop cut at fb, the five states of the row timing, Middlebrook double injection
 * The method of benches/stability.sp (same loads, same cut, same margin); the device under test is
 * the integrator_stage leaf, its extracted netlist on a drawn run.
 .include ../cells/bolometer.spice
@@ -34,10 +34,15 @@ Iinj 0 fb dc 0 ac 0
 Vrst rst 0 0
 Vrstb rstb 0 {vdd}
 
-* S/H and parked bus buffer as the integrator's output load
-Xsh int bus smp smpb ben benb ibb vdda 0 sh_buffer
-Vsmp smp 0 0
-Vsmpb smpb 0 {vdd}
+* ping-pong S/H and parked bus buffer as the integrator's output load; the operating point
+* is taken integrating on A, the buffer on B
+Xsh int bus vcm smpa smpab smpb smpbb sel selb rst ben benb ibb vdda 0 sh_buffer
+Vsmpa smpa 0 {vdd}
+Vsmpab smpab 0 0
+Vsmpb smpb 0 0
+Vsmpbb smpbb 0 {vdd}
+Vsel sel 0 0
+Vselb selb 0 {vdd}
 Vben ben 0 0
 Vbenb benb 0 {vdd}
 * bus wire 5 pF, estimated
@@ -47,9 +52,10 @@ Cbus bus 0 5p
 * OTA's loop at DC only; the MN1 gate is trimmed below so it carries no current
 Lfb int sum 1e12
 
-* operating point: C_sh holds its sample behind an open T-gate; 1 Gohm noiseless
-* to int gives it the sampled level
-Rhold xsh.hold int 1e9 noisy=0
+* operating point: a C_sh holds its sample behind an open T-gate; 1 Gohm noiseless
+* to int gives each the sampled level
+Rholda xsh.hold_a int 1e9 noisy=0
+Rholdb xsh.hold_b int 1e9 noisy=0
 
 * the simulator options of the channel's configuration, where benches/stability.sp runs
 .options method=gear reltol=1e-4
@@ -87,13 +93,14 @@ while $&go
 end
 let imbalance_na = 1e9*i(lfb)
 let mn1_gate_v = $vg1
-let hold_v = v(xsh.hold)
+let hold_a_v = v(xsh.hold_a)
+let hold_b_v = v(xsh.hold_b)
 let int_v = v(int)
-print imbalance_na mn1_gate_v hold_v int_v
+print imbalance_na mn1_gate_v hold_a_v hold_b_v int_v
 
 * op check: a railed OTA would give the margins of another loop
 let off_int = abs(v(int) - v(vcm))
-let off_hold = abs(v(xsh.hold) - v(vcm))
+let off_hold = max(abs(v(xsh.hold_a) - v(vcm)), abs(v(xsh.hold_b) - v(vcm)))
 let bad = off_int gt 0.05 or off_hold gt 0.05 or abs(imbalance_na) gt 10
 if $&bad
   echo Error: the operating point is not the working loop's (int, hold or imbalance off)
@@ -102,10 +109,17 @@ end
 
 * each state: series voltage then shunt current injected at the cut;
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(return)/v(forward), Ti = i(return)/i(forward)
+* the states of the ping-pong timing, with A as the row's own side (B's are the same)
 
-* state 1: reset closed, sample open
+* state 1, reset state before the first blanking row: rst closed, both C_sh on int
 alter vrst dc = $&vdd_c
 alter vrstb dc = 0
+alter vsmpa dc = $&vdd_c
+alter vsmpab dc = 0
+alter vsmpb dc = $&vdd_c
+alter vsmpbb dc = 0
+alter vsel dc = 0
+alter vselb dc = $&vdd_c
 alter vinj acmag = 1
 alter iinj acmag = 0
 ac dec 20 1 1g
@@ -121,16 +135,22 @@ let tl = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
 meas ac ota_gain_db find tdb at = 1
-meas ac int_rst_ugf_hz when tdb = 0
-meas ac int_rst_phase find tph at = $&int_rst_ugf_hz
-let int_rst_pm_deg = 180 + int_rst_phase
-print int_rst_pm_deg
-set pm_rst = "$&int_rst_pm_deg"
+meas ac int_wait_ugf_hz when tdb = 0
+meas ac int_wait_phase find tph at = $&int_wait_ugf_hz
+let int_wait_pm_deg = 180 + int_wait_phase
+print int_wait_pm_deg
+set pm_wait = "$&int_wait_pm_deg"
 alter iinj acmag = 0
 
-* state 2: integrating, sample open
-alter vrst dc = 0
-alter vrstb dc = $&vdd_c
+* state 2, reset, cycles 0 to 9: rst closed, the row's own C_sh (A) on int, the buffer on B
+alter vrst dc = $&vdd_c
+alter vrstb dc = 0
+alter vsmpa dc = $&vdd_c
+alter vsmpab dc = 0
+alter vsmpb dc = 0
+alter vsmpbb dc = $&vdd_c
+alter vsel dc = 0
+alter vselb dc = $&vdd_c
 alter vinj acmag = 1
 alter iinj acmag = 0
 ac dec 20 1 1g
@@ -145,16 +165,52 @@ let tv = $first$tvsuffix
 let tl = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)
-meas ac int_hold_ugf_hz when tdb = 0
-meas ac int_hold_phase find tph at = $&int_hold_ugf_hz
-let int_hold_pm_deg = 180 + int_hold_phase
-print int_hold_pm_deg
-set pm_hold = "$&int_hold_pm_deg"
+meas ac int_rst_ugf_hz when tdb = 0
+meas ac int_rst_phase find tph at = $&int_rst_ugf_hz
+let int_rst_pm_deg = 180 + int_rst_phase
+print int_rst_pm_deg
+set pm_rst = "$&int_rst_pm_deg"
 alter iinj acmag = 0
 
-* state 3: integrating, sample closed into C_sh
-alter vsmp dc = $&vdd_c
+* state 3, reset, cycles 94 to 99: rst closed, both sample switches open, the buffer on A, B cleared
+alter vrst dc = $&vdd_c
+alter vrstb dc = 0
+alter vsmpa dc = 0
+alter vsmpab dc = $&vdd_c
 alter vsmpb dc = 0
+alter vsmpbb dc = $&vdd_c
+alter vsel dc = $&vdd_c
+alter vselb dc = 0
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 1g
+let tv = -v(sum)/v(fb)
+set first = "$curplot"
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+let iy = i(vinj)
+let ti = iy/(1 - iy)
+let tv = $first$tvsuffix
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac int_rst_open_ugf_hz when tdb = 0
+meas ac int_rst_open_phase find tph at = $&int_rst_open_ugf_hz
+let int_rst_open_pm_deg = 180 + int_rst_open_phase
+print int_rst_open_pm_deg
+set pm_rst_open = "$&int_rst_open_pm_deg"
+alter iinj acmag = 0
+
+* state 4, integrating, cycles 10 to 83: own C_sh (A) on int, the buffer on B
+alter vrst dc = 0
+alter vrstb dc = $&vdd_c
+alter vsmpa dc = $&vdd_c
+alter vsmpab dc = 0
+alter vsmpb dc = 0
+alter vsmpbb dc = $&vdd_c
+alter vsel dc = 0
+alter vselb dc = $&vdd_c
 alter vinj acmag = 1
 alter iinj acmag = 0
 ac dec 20 1 1g
@@ -176,13 +232,49 @@ print int_track_pm_deg
 set pm_track = "$&int_track_pm_deg"
 alter iinj acmag = 0
 
+* state 5, integrating, cycles 84 to 92: own C_sh (A) on int and the buffer's input on it through A's select
+alter vrst dc = 0
+alter vrstb dc = $&vdd_c
+alter vsmpa dc = $&vdd_c
+alter vsmpab dc = 0
+alter vsmpb dc = 0
+alter vsmpbb dc = $&vdd_c
+alter vsel dc = $&vdd_c
+alter vselb dc = 0
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 1g
+let tv = -v(sum)/v(fb)
+set first = "$curplot"
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+let iy = i(vinj)
+let ti = iy/(1 - iy)
+let tv = $first$tvsuffix
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac int_track_sel_ugf_hz when tdb = 0
+meas ac int_track_sel_phase find tph at = $&int_track_sel_ugf_hz
+let int_track_sel_pm_deg = 180 + int_track_sel_phase
+print int_track_sel_pm_deg
+set pm_track_sel = "$&int_track_sel_pm_deg"
+alter iinj acmag = 0
+
 * worst integrator state
-let int_pm_deg = $pm_rst
-if $pm_hold < int_pm_deg
-  let int_pm_deg = $pm_hold
+let int_pm_deg = $pm_wait
+if $pm_rst < int_pm_deg
+  let int_pm_deg = $pm_rst
+end
+if $pm_rst_open < int_pm_deg
+  let int_pm_deg = $pm_rst_open
 end
 if $pm_track < int_pm_deg
   let int_pm_deg = $pm_track
+end
+if $pm_track_sel < int_pm_deg
+  let int_pm_deg = $pm_track_sel
 end
 print int_pm_deg
 .endc

@@ -157,10 +157,11 @@ def main():
             text = "\n".join([f"* top-plate leakage, code word {code}", bench.includes(head, netlist),
                               bench.fixture({}, rows)])
             text = trim.hold(text, (timing.starts(rows)[0] + HOLD_CYCLE) * timing.PERIOD)
-            # the S/H tracks here, so that its hold node has a DC path; smp carries nothing to the plates
-            text, replaced = re.subn(r"(?m)^(Vsmp_l smp_ls 0) 0$", r"\1 {vddd}", text)
-            if replaced != 1:
-                raise bench.RunError("no smp source in the leakage deck")
+            # both sides of the S/H track here, so that each hold node has a DC path; the sample
+            # switches carry nothing to the plates
+            text, replaced = re.subn(r"(?m)^(Vsmp_[ab]_l smp_[ab]_ls 0) 0$", r"\1 {vddd}", text)
+            if replaced != 2:
+                raise bench.RunError("no sample switch sources in the leakage deck")
             lines = [text]
             level = plate_level(code)
             lines += [f"Vpin_{name} {node} 0 {level[name]:.9g}" for name, node in PLATES.items()]

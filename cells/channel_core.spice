@@ -1,5 +1,5 @@
-* Column channel, analog part: front end, integrator, S/H buffer and the 33 level shifters
-.subckt channel_core vdda vddd vss vcm column det bus row_en row_enb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 dac_rst_l row_en_l rst_l smp_l buf_en_l r25=100k
+* Column channel, analog part: front end, integrator, ping-pong S/H with its buffer, and the 35 level shifters
+.subckt channel_core vdda vddd vss vcm column det bus row_en row_enb c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 dac_rst_l row_en_l rst_l smp_a_l smp_b_l sel_l buf_en_l r25=100k
 
 * code bits to 3.3 V
 XLC0 c0 k0 kb0 vddd vdda vss level_shifter
@@ -35,7 +35,9 @@ XLC27 c27 k27 kb27 vddd vdda vss level_shifter
 XLdac_rst dac_rst_l drst drstb vddd vdda vss level_shifter
 XLrow_en row_en_l row_en row_enb vddd vdda vss level_shifter
 XLrst rst_l irst irstb vddd vdda vss level_shifter
-XLsmp smp_l smp smpb vddd vdda vss level_shifter
+XLsmp_a smp_a_l smpa smpab vddd vdda vss level_shifter
+XLsmp_b smp_b_l smpb smpbb vddd vdda vss level_shifter
+XLsel sel_l sel selb vddd vdda vss level_shifter
 XLbuf_en buf_en_l en enb vddd vdda vss level_shifter
 
 * bias currents
@@ -44,9 +46,10 @@ XBIAS vcm vdda vss ibo ibb bias
 * front end into the summing node
 XFE vdda vss vcm column det sum gate_p gate_n row_en row_enb drst k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 k16 k17 k18 k19 k20 k21 k22 k23 k24 k25 k26 k27 front_end r25={r25}
 
-* reset integrator and sample-and-hold onto the bus
+* reset integrator and the ping-pong sample-and-hold onto the bus; its clear path takes the
+* integrator's reset strobe
 XINT sum int vcm irst irstb ibo vdda vss integrator
-XSH int bus smp smpb en enb ibb vdda vss sh_buffer
+XSH int bus vcm smpa smpab smpb smpbb sel selb irst en enb ibb vdda vss sh_buffer
 
 * int wiring to the S/H
 Cint_wire int vss 0.2p

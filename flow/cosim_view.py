@@ -16,9 +16,9 @@ CTL = ["clk", "rst_n", "fsync", "lsync"] + [f"slot_{bit}" for bit in range(6, -1
     + [f"bias_code_{bit}" for bit in range(13, -1, -1)]
 OFFSET = [f"offset_code_{bit}" for bit in range(13, -1, -1)]
 CODE = [f"code_{bit}" for bit in range(27, -1, -1)]
-STROBE = ["dac_load", "row_en", "rst", "smp", "buf_en", "dac_rst"]
+STROBE = ["dac_load", "row_en", "rst", "smp_a", "smp_b", "sel", "buf_en", "dac_rst"]
 # high in the reset state: the wrapper sends them inverted, an inverting bridge restores them
-INVERTED = {"rst", "smp", "dac_rst"}
+INVERTED = {"rst", "smp_a", "smp_b", "dac_rst"}
 
 # sg13g2_dfrbpq_1 at typ: rise transition 3.8 ns/pF, a 10-90 % edge of 2.2 RC
 DRIVE_OHM = 1.7e3
@@ -89,12 +89,12 @@ def view(loads, compiled):
               f"Ain [{' '.join(inputs)}] [{' '.join('d_' + name for name in inputs)}] sequencer_in",
               f".model sequencer_in adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} "
               f"rise_delay={BRIDGE_DELAY:.3g} fall_delay={BRIDGE_DELAY:.3g}",
-              "* ports ctl[24:0], offset[13:0], code[27:0], strobe[5:0]; delay is the flops' clock to Q",
+              "* ports ctl[24:0], offset[13:0], code[27:0], strobe[7:0]; delay is the flops' clock to Q",
               f"Aseq [{' '.join('d_' + name for name in inputs)}] [{' '.join('q_' + name for name in outputs)}] "
               "null sequencer_vvp",
               f'.model sequencer_vvp d_cosim simulation="ivlng" sim_args=["{compiled}"] delay={CLOCK_TO_Q:.3g}',
               "* outputs to the 0 V node, which the channel's vss is tied to; d_cosim's outputs are 0",
-              "* at the operating point, and the inverted three make it the sequencer's reset state",
+              "* at the operating point, and the inverted four make it the sequencer's reset state",
               f"Aout [{' '.join('q_' + name for name in outputs if name not in INVERTED)}] "
               f"[{' '.join('o_' + name for name in outputs if name not in INVERTED)}] sequencer_out",
               f"Aout_b [{' '.join('q_' + name for name in outputs if name in INVERTED)}] "

@@ -6,15 +6,17 @@ module sequencer_cosim (
     input  wire [24:0] ctl,     // clk rst_n fsync lsync slot[6:0] bias_code[13:0]
     input  wire [13:0] offset,  // offset_code[13:0]
     output wire [27:0] code,
-    output wire [5:0]  strobe   // dac_load row_en rst_b smp_b buf_en dac_rst_b
+    output wire [7:0]  strobe   // dac_load row_en rst_n smp_a_n smp_b_n sel buf_en dac_rst_n
 );
 
     // d_cosim's outputs are 0 until Icarus first runs, which is after the
-    // operating point; rst, smp and dac_rst leave inverted (and the bridge
-    // inverts them back), so that the operating point sees the reset state
-    wire rst, smp, dac_rst;
-    assign strobe[3] = !rst;
-    assign strobe[2] = !smp;
+    // operating point; rst, smp_a, smp_b and dac_rst leave inverted (and the
+    // bridge inverts them back), so that the operating point sees the reset
+    // state (sel is low there and leaves as it is)
+    wire rst, smp_a, smp_b, dac_rst;
+    assign strobe[5] = !rst;
+    assign strobe[4] = !smp_a;
+    assign strobe[3] = !smp_b;
     assign strobe[0] = !dac_rst;
 
     sequencer logic_netlist (
@@ -26,10 +28,12 @@ module sequencer_cosim (
         .bias_code(ctl[13:0]),
         .offset_code(offset),
         .code(code),
-        .dac_load(strobe[5]),
-        .row_en(strobe[4]),
+        .dac_load(strobe[7]),
+        .row_en(strobe[6]),
         .rst(rst),
-        .smp(smp),
+        .smp_a(smp_a),
+        .smp_b(smp_b),
+        .sel(strobe[2]),
         .buf_en(strobe[1]),
         .dac_rst(dac_rst)
     );

@@ -80,7 +80,7 @@ def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
         "Vddd vddd 0 {vddd}",
         "Vcmx vcmx 0 {vdd/2}",
         "Rcm vcmx vcm 1k",
-        f"Xcore vdda vddd 0 vcm column det bus row_en row_enb {codes} dac_rst_l row_en_l rst_l smp_l buf_en_l channel_core",
+        f"Xcore vdda vddd 0 vcm column det bus row_en row_enb {codes} dac_rst_l row_en_l rst_l smp_a_l smp_b_l sel_l buf_en_l channel_core",
         f"Cbus bus 0 {bus_pf}p",
         *COLUMN,
     ]
@@ -106,9 +106,12 @@ LOGIC_OPTIONS = (".options cshunt=1e-14 rshunt=1e12",)
 # channel_core's level shifters by input pin: (instance, true output, complement output)
 SHIFTERS = {**{f"c{bit}": (f"xlc{bit}", f"k{bit}", f"kb{bit}") for bit in range(28)},
             "dac_rst_l": ("xldac_rst", "drst", "drstb"), "row_en_l": ("xlrow_en", "row_en", "row_enb"),
-            "rst_l": ("xlrst", "irst", "irstb"), "smp_l": ("xlsmp", "smp", "smpb"), "buf_en_l": ("xlbuf_en", "en", "enb")}
-# inputs high in the sequencer's reset state, where every run starts: codes 0, rst, smp and dac_rst high
-RESET_HIGH = ("dac_rst_l", "rst_l", "smp_l")
+            "rst_l": ("xlrst", "irst", "irstb"), "smp_a_l": ("xlsmp_a", "smpa", "smpab"),
+            "smp_b_l": ("xlsmp_b", "smpb", "smpbb"), "sel_l": ("xlsel", "sel", "selb"),
+            "buf_en_l": ("xlbuf_en", "en", "enb")}
+# inputs high in the sequencer's reset state, where every run starts: codes 0, rst, both sample
+# switches and dac_rst high, sel low (B)
+RESET_HIGH = ("dac_rst_l", "rst_l", "smp_a_l", "smp_b_l")
 
 
 def shifter_nodeset(core, high=RESET_HIGH, outer=("row_en", "row_enb")):
@@ -128,12 +131,14 @@ def shifter_nodeset(core, high=RESET_HIGH, outer=("row_en", "row_enb")):
 
 
 def analog_nodeset(core):
-    """A .nodeset of channel_core's analog nodes in the reset state (rst and smp closed, row_en and
-    buf_en low, top plates at their taps), from operating points at ss_cold, tt and ff_hot (trim
+    """A .nodeset of channel_core's analog nodes in the reset state (rst and both sample switches
+    closed, so both hold nodes and the buffer's input, through B's select switch, sit on int; row_en
+    and buf_en low, top plates at their taps), from operating points at ss_cold, tt and ff_hot (trim
     bench, 2026-12-20) written against vdd (start_lines)."""
     ota, buf = f"{core}.xint.xst", f"{core}.xsh.xbuf"
     levels = {f"{core}.sum": "{vdd/2}", f"{core}.int": "{vdd/2}", f"{core}.xint.xst.load": "{vdd/2}",
-              f"{core}.xsh.hold": "{vdd/2}", f"{core}.ibo": "{vdd-0.9}", f"{core}.ibb": "{vdd-0.7}",
+              f"{core}.xsh.hold_a": "{vdd/2}", f"{core}.xsh.hold_b": "{vdd/2}", f"{core}.xsh.bin": "{vdd/2}",
+              f"{core}.ibo": "{vdd-0.9}", f"{core}.ibb": "{vdd-0.7}",
               f"{core}.xbias.so": "{vdd/2-0.87}", f"{core}.xbias.sb": "{vdd/2-0.87}",
               f"{ota}.tail": "{vdd/2+0.6}", f"{ota}.x1": "{vdd-0.36}", f"{ota}.x2": "{vdd-0.36}",
               f"{ota}.pb": "{vdd-1.18}", f"{ota}.pc": "{vdd-1.37}", f"{ota}.fold1": "0.51", f"{ota}.fold2": "0.51",

@@ -4,8 +4,14 @@
 // Every strobe and the 28-bit code register are flip-flop outputs computed from
 // the next cycle's state, so the level shifters and analog switches see no
 // glitches. Pixel rows are refused after reset until one blanking row is done;
-// until that row starts, the top plates stay in reset and the S/H tracks, so no
-// analog node is left floating from power-up.
+// until that row starts, the top plates stay in reset and both sample capacitors
+// track, so no analog node is left floating from power-up.
+// The S/H is a ping-pong of two sample capacitors, A and B. A pixel row integrates
+// on its own side, the one that sel does not select at the row's start: its sample
+// switch (smp_a or smp_b) is closed over cycles 0 to 92 and opens at 93, the sample
+// instant. sel (high: the buffer reads A) flips to the row's own side at cycle 84,
+// after the early read slots (which end by cycle 83), and keeps that side through
+// blanking rows and idle time, so that no read ever sees sel move.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -18,7 +24,9 @@ module sequencer (
     output logic        dac_load,
     output logic        row_en,
     output logic        rst,
-    output logic        smp,
+    output logic        smp_a,
+    output logic        smp_b,
+    output logic        sel,
     output logic        buf_en,
     output logic        dac_rst
 );
@@ -28,8 +36,8 @@ module sequencer (
     localparam logic [6:0] ROW_ON_LAST     = 7'd94;
     localparam logic [6:0] INTEGRATE_FIRST = 7'd10;
     localparam logic [6:0] INTEGRATE_LAST  = 7'd93;
-    localparam logic [6:0] SAMPLE_FIRST    = 7'd83;
     localparam logic [6:0] SAMPLE_LAST     = 7'd92;
+    localparam logic [6:0] SELECT_FIRST    = 7'd84;
     localparam logic [6:0] DAC_RESET_LAST  = 7'd98;
     localparam logic [6:0] EARLY_SLOT_LAST = 7'd80;
     localparam logic [6:0] LATE_SLOT_FIRST = 7'd95;
@@ -40,6 +48,7 @@ module sequencer (
     logic       active;
     logic       blanking;
     logic       primed;
+    logic       side;      // the side of the last pixel row begun (1: A); B after reset
 
     // read slot bookkeeping
     logic [6:0] row_slot;
@@ -50,7 +59,8 @@ module sequencer (
 
     // inverted strobes, so that every flop resets to 0 and these start high
     logic rst_inactive;
-    logic smp_inactive;
+    logic smp_a_inactive;
+    logic smp_b_inactive;
     logic dac_rst_inactive;
     logic waiting;
 
@@ -63,6 +73,9 @@ module sequencer (
     logic       next_active;
     logic       next_blanking;
     logic       next_pixel;
+    logic       next_side;
+    logic       own_a;
+    logic       own_b;
     logic       next_pending;
     logic [6:0] next_pending_slot;
     logic       read_early;
@@ -99,6 +112,10 @@ module sequencer (
         end
         next_pixel = next_active && !next_blanking;
         waiting    = !primed_now && !next_active;
+        // a pixel row takes the side that the last one did not
+        next_side  = (start && !fsync) ? !side : side;
+        own_a      = next_pixel && next_side && next_cycle <= SAMPLE_LAST;
+        own_b      = next_pixel && !next_side && next_cycle <= SAMPLE_LAST;
     end
 
     // read slot: this row's late slot, or the previous pixel row's early slot
@@ -121,6 +138,7 @@ module sequencer (
             active       <= 1'b0;
             blanking     <= 1'b0;
             primed       <= 1'b0;
+            side         <= 1'b0;
             row_slot     <= '0;
             owed         <= 1'b0;
             pending      <= 1'b0;
@@ -130,7 +148,9 @@ module sequencer (
             dac_load     <= 1'b0;
             row_en       <= 1'b0;
             rst_inactive     <= 1'b0;
-            smp_inactive     <= 1'b0;
+            smp_a_inactive   <= 1'b0;
+            smp_b_inactive   <= 1'b0;
+            sel              <= 1'b0;
             buf_en           <= 1'b0;
             dac_rst_inactive <= 1'b0;
         end else begin
@@ -138,6 +158,7 @@ module sequencer (
             active       <= next_active;
             blanking     <= next_blanking;
             primed       <= primed_now;
+            side         <= next_side;
             owed         <= owed_now && !start;
             pending      <= next_pending && !read_early;
             pending_slot <= next_pending_slot;
@@ -151,14 +172,18 @@ module sequencer (
             dac_load     <= start && !fsync;
             row_en       <= next_pixel && next_cycle >= ROW_ON_FIRST && next_cycle <= ROW_ON_LAST;
             rst_inactive <= next_pixel && next_cycle >= INTEGRATE_FIRST && next_cycle <= INTEGRATE_LAST;
-            smp_inactive <= !(waiting || next_pixel && next_cycle >= SAMPLE_FIRST && next_cycle <= SAMPLE_LAST);
+            smp_a_inactive <= !(waiting || own_a);
+            smp_b_inactive <= !(waiting || own_b);
+            // the previous pixel row's side until cycle 84 of a pixel row, the row's own from then on
+            sel          <= (next_pixel && next_cycle < SELECT_FIRST) ? !next_side : next_side;
             buf_en       <= next_read_left != 2'd0;
             dac_rst_inactive <= !(waiting || next_active && next_blanking && next_cycle <= DAC_RESET_LAST);
         end
     end
 
     assign rst     = !rst_inactive;
-    assign smp     = !smp_inactive;
+    assign smp_a   = !smp_a_inactive;
+    assign smp_b   = !smp_b_inactive;
     assign dac_rst = !dac_rst_inactive;
 
 endmodule

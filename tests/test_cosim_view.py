@@ -49,7 +49,12 @@ def test_view_orders_msb_first_and_inverts_the_reset_high_strobes():
     assert inputs[:5] == ["d_clk", "d_rst_n", "d_fsync", "d_lsync", "d_slot_6"]
     assert inputs[24] == "d_bias_code_0" and inputs[25] == "d_offset_code_13" and len(inputs) == 39
     inverted = re.search(r"^Aout_b \[([^]]*)\]", text, re.M).group(1).split()
-    assert inverted == ["q_rst", "q_smp", "q_dac_rst"]
+    assert inverted == ["q_rst", "q_smp_a", "q_smp_b", "q_dac_rst"]
+    outputs = re.search(r"^Aseq \[[^]]*\] \[([^]]*)\]", text, re.M).group(1).split()
+    # strobe[7:0] of flow/sequencer_cosim.v after code[27:0], MSB first
+    assert outputs[28:] == ["q_dac_load", "q_row_en", "q_rst", "q_smp_a", "q_smp_b", "q_sel", "q_buf_en", "q_dac_rst"]
+    plain = re.search(r"^Aout \[([^]]*)\]", text, re.M).group(1).split()
+    assert "q_sel" in plain
     assert re.search(r"sequencer_out_b dac_bridge out_low=\{vddd\} out_high=0 ", text)
     assert "in_low={vddd/2} in_high={vddd/2}" in text
     assert "Cin_clk" not in text and "Cin_rst_n" in text

@@ -76,7 +76,8 @@ def test_known_case_gives_known_shares():
                    + flicker_window(case.K_OTA_FRONT) + case.W_OTA_FRONT ** 2 * T / 2)
     frozen = 1e-24 * (case.E_RESET_SWITCH ** 2 + case.E_RESET_MN1 ** 2) * BAND
     ktc = case.K * case.KELVIN / 1e-11 * case.C_INT ** 2
-    buffer = case.C_INT ** 2 * case.E_BUFFER ** 2 * BAND
+    # the buffer and the select switch through which it reads; the other S/H devices are left out
+    buffer = case.C_INT ** 2 * (case.E_BUFFER ** 2 + case.E_SELECT ** 2) * BAND
     expected = {
         "mn1_degenerated": 0.25, "mn1_above_corner": above / QJ2, "mn1_flicker": flicker_window(case.K_MN1) / QJ2,
         "mp1": 0.10, "column_switch": 0.01, "ota_sample": ota_sample / QJ2, "ota_flicker": ota_flicker / QJ2,
@@ -189,7 +190,7 @@ def test_missing_spectrum_fails(tmp_path, name):
 
 def test_spectrum_without_the_buffer_fails(tmp_path):
     folder = copied(tmp_path)
-    text = (folder / "noise_bus.txt").read_text().replace("xshi.xbuf", "xshi.xother")
+    text = (folder / "noise_bus.txt").read_text().replace("xshi.xbuf", "xshi.xother").replace("xshi.xrpa", "xshi.xrest")
     (folder / "noise_bus.txt").write_text(text)
     code, values, error = run(folder)
     assert code != 0 and "ratio" not in values and "xbuf" in error

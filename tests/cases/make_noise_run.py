@@ -37,6 +37,7 @@ E_RESET_MN1 = 1e-9
 K_RESET_MN1 = 1e-12
 # bus
 E_BUFFER = 5e-9
+E_SELECT = 1e-9                    # the select switch through which the buffer reads a held side
 E_PROBE = math.sqrt(K * KELVIN / 10e-12 / (F[-1] - F[0]))
 
 
@@ -98,7 +99,9 @@ def main():
         "n.xfi.xin.x3.nsg13_hv_pmos": (on_hold(np.full_like(F, S_COLUMN)), None),
         "n.xrsi.nsg13_hv_pmos": (on_hold(np.full_like(F, S_PIXEL)), None),
         "n.xinti.xst.xm1.nsg13_hv_pmos": (np.sqrt(ota_white + K_OTA_HOLD / F), np.sqrt(K_OTA_HOLD / F)),
-        "n.xshi.xsn.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
+        "n.xshi.xsna.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
+        "n.xshi.xrna.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
+        "n.xshi.xca1.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
         "n.xshi.xbuf.xm1.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
     })
     write("noise_front.txt", {
@@ -117,6 +120,8 @@ def main():
     })
     write("noise_bus.txt", {
         "n.xshi.xbuf.xm1.nsg13_hv_nmos": (np.full_like(F, E_BUFFER), None),
+        "n.xshi.xrpa.nsg13_hv_pmos": (np.full_like(F, E_SELECT), None),
+        "n.xshi.xcb1.nsg13_hv_nmos": (np.full_like(F, 1e-6), None),
         "n.xinti.xst.xm1.nsg13_hv_pmos": (np.full_like(F, 1e-6), None),
     })
     write("noise_probe.txt", {
