@@ -5,7 +5,8 @@
 * analysis solves on ngspice's SPARSE solver, not KLU, so every equation that it carries costs.
 * Method of the three decks. ngspice has no periodic noise analysis and its devices are silent in transient, so each
 * term is a .noise estimate at the instant or over the window where it acts, counted once:
-* - window: copy I integrating with smp closed; a front-end generator's noise on hold times
+* - window: copy I integrating with its own C_sh (A) on int, as the ping-pong S/H has it from cycle
+*   0 to the sample; a front-end generator's noise on A's hold node times
 *   2 pi f C_int is the current it puts on C_int through the loop and the S/H, integrated with
 *   |sin(pi f T)/(pi f)|^2 from 1 Hz. What rises above its flat low-frequency level is counted
 *   at both ends of the window there, so half of it is kept: the end at rst's fall is the reset
@@ -15,9 +16,11 @@
 *   current it drives through the front end's conductance, counted in copy F's window.
 * - OTA flicker: copy F, a follower that holds the front end: once on its output times C_int^2,
 *   and through the front end over the window.
-* - reset: copy I in reset, smp open; the white part of Q = (C_int + C_sum) v(sum) - C_int v(int),
+* - reset: copy I in reset with its own C_sh joined (cycles 0 to 9), the buffer parked on the other
+*   side; the white part of Q = (C_int + C_sum) v(sum) - C_int v(int),
 *   frozen when rst opens. It holds the reset switch's kT/C; flicker is left to the window.
-* - S/H kT/C from the netlist's C_sh; the buffer's own generators on the bus in its slot.
+* - S/H kT/C from the netlist's C_sh; on the bus in the late slot, the buffer's own generators and
+*   those of the select switch through which it reads the held side.
 * Probes check that a fully-on hv switch and the kit's poly resistors give kT/C on 10 pF.
 * Bolometers are shunted and noiseless; top plates are pinned by noiseless paths of over 1 Tohm
 * at gate voltages searched so that the op shows 1.000 V across the detector and the load current
@@ -143,14 +146,14 @@ XOTAC sumc innc outc vcmc rstc rstbc iboc vdda 0 integrator_stage
 Btemp tb 0 v = temper + 273.15
 Rtemp tb 0 1meg noisy=0
 
-* 1 Tohm from every node: the hold node floats while smp is open, and so do the
+* 1 Tohm from every node: a hold node floats while its sample switch is open, and so do the
 * parked buffer's sources; 4kT/1e12 is far below any source counted here
 .options rshunt=1e12
 
 * start of the operating point, with up to 400 direct Newton steps before gmin stepping. Without
 * it every op takes dynamic gmin stepping, about a minute; with the shifters' outputs and inner
 * nodes left out, or 100 steps, it still did at ss_cold and ff_hot (noise bench, 2026-12-20). The
-* shifters of rst, smp and en change state during the run and are left out
+* shifters of rst, the sample switches, sel and en change state during the run and are left out
 .options itl1=400
 .nodeset v(ibof)={vdd-0.93} v(iboc)={vdd-0.93} v(xotaf.tail)={vdd/2+0.65} v(xotaf.x1)={vdd-0.43} v(xotaf.x2)={vdd-0.43} v(xotaf.pb)={vdd-1.22}
 + v(xotaf.pc)={vdd-1.45} v(xotaf.fold1)=0.49 v(xotaf.fold2)=0.49 v(xotaf.nb)=0.49 v(xotaf.vbn)=1.0 v(xotaf.vcn)=1.29

@@ -47,7 +47,7 @@ doc/design_notes.md and doc/design_review.rst.
 | DAC top plates reset in frame blanking only, and codes searched at the pixel's place in the frame | the plates float for a frame, and what droops there must be trimmed with the code (review cases R5, S5) | trim row (first and last row of the frame, both orders) |
 | MN1's park switch to vdda between rows (new) | MN1 stopped between rows and formed its channel again out of sum at each row_en; the reset did not settle and the gain row failed at ff_hot on the extraction (1.257) | function rows on the extraction (1.042 at ff_hot in the CI run) |
 | Own S/H and bus buffer per channel, read in a programmable slot | the array shares one 5 pF bus among channels instead of the published multiplexing of amplifier groups | settle row; logic bench (two channels on one bus) |
-| Strobes from a 1.2 V sequencer through 33 level shifters | the logic runs on the kit's 1.2 V standard cells | function rows with the sequencer co-simulated; logic and flow rows |
+| Strobes from a 1.2 V sequencer through 35 level shifters | the logic runs on the kit's 1.2 V standard cells | function rows with the sequencer co-simulated; logic and flow rows |
 
 The published column's reference channel (four shunted bolometers in
 parallel, subtracted off the array against supply noise) is not part of this
@@ -126,8 +126,9 @@ edge that starts it. Every strobe is a flip-flop output of rtl/sequencer.sv.
 | 0 | dac_load, code | codes latched; bottom plates switch to the row's code |
 | 1 to 94 | row_en | column switch and MN1's drain switch closed, park switch open; pixel biased 9.4 µs |
 | 0 to 9, 94 to 99 | rst | integrator held in reset (also whenever row_en is low) |
-| 10 to 92 | (integrate) | 83 cycles = 8.3 µs from rst falling to smp falling |
-| 83 to 92 | smp | S/H tracks int; its fall at the start of cycle 93 is the sample instant |
+| 10 to 92 | (integrate) | 83 cycles = 8.3 µs from rst falling to the own side's sample switch falling |
+| 0 to 92 | smp_a or smp_b | the row's own C_sh (the side sel does not select at the row's start; A and B in turn) tracks int from the reset on; its fall at the start of cycle 93 is the sample instant; the other side's switch stays open |
+| from 84 | sel | the buffer's input moves to the row's own side (high: A) and stays there through blanking and idle time; early read slots (0 to 80) read the previous pixel row's side |
 | slot to slot + 2 | buf_en | the buffer drives the bus for 3 cycles (300 ns) |
 | 0 to 98 of a blanking row | dac_rst | both DAC top plates reset, code register forced to 0; released one cycle before the next row's code |
 
