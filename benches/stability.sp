@@ -1,4 +1,4 @@
-* Stability: integrator loop in the five states of the row timing and the bus buffer, Middlebrook double injection
+* Stability: integrator loop in the six states of the row timing and the bus buffer, Middlebrook double injection
 .include ../cells/integrator.spice
 .include ../cells/sh_buffer.spice
 
@@ -266,6 +266,36 @@ print int_track_sel_pm_deg
 set pm_track_sel = "$&int_track_sel_pm_deg"
 alter iinj acmag = 0
 
+* state 6, cycle 93: rst still open after the sample instant, both sample switches open, the buffer on A
+alter vrst dc = 0
+alter vrstb dc = $&vdd_c
+alter vsmpa dc = 0
+alter vsmpab dc = $&vdd_c
+alter vsmpb dc = 0
+alter vsmpbb dc = $&vdd_c
+alter vsel dc = $&vdd_c
+alter vselb dc = 0
+alter vinj acmag = 1
+alter iinj acmag = 0
+ac dec 20 1 1g
+let tv = -v(sum)/v(fb)
+set first = "$curplot"
+alter vinj acmag = 0
+alter iinj acmag = 1
+ac dec 20 1 1g
+let iy = i(vinj)
+let ti = iy/(1 - iy)
+let tv = $first$tvsuffix
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac int_open_ugf_hz when tdb = 0
+meas ac int_open_phase find tph at = $&int_open_ugf_hz
+let int_open_pm_deg = 180 + int_open_phase
+print int_open_pm_deg
+set pm_open = "$&int_open_pm_deg"
+alter iinj acmag = 0
+
 * worst integrator state
 let int_pm_deg = $pm_wait
 if $pm_rst < int_pm_deg
@@ -279,6 +309,9 @@ if $pm_track < int_pm_deg
 end
 if $pm_track_sel < int_pm_deg
   let int_pm_deg = $pm_track_sel
+end
+if $pm_open < int_pm_deg
+  let int_pm_deg = $pm_open
 end
 print int_pm_deg
 
