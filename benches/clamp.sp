@@ -78,7 +78,8 @@ let dt = 10n
 let r1 = v(sum)[102,930] - $&vcm_c
 let r2 = v(sum)[1032,1860] - $&vcm_c
 let sum_dev_mv = 1e3*max(vecmax(abs(r1)), vecmax(abs(r2)))
-* once clamped: the row's last 3 us
+* once clamped: the row's last 3 us (printed beside the row's largest departure, which also
+* holds the OTA's slew before int reaches the trip)
 let h1 = v(sum)[630,930] - $&vcm_c
 let h2 = v(sum)[1560,1860] - $&vcm_c
 let sum_hold_mv = 1e3*max(vecmax(abs(h1)), vecmax(abs(h2)))

@@ -66,8 +66,9 @@ XGL1 vcl ql gl vss sg13_hv_nmos w=0.5u l=0.45u
 XGL2 gl qbl vss vss sg13_hv_nmos w=0.5u l=0.45u
 * clamp: 10/1 um, drain on sum, source on int through 10 kohm; holds int at vcl - Vgs - I*10k.
 * Off inside the swing: Vgs = -int. Without the 10 kohm its gm (about 120 uS at 6 uA) with sum's
-* 3 pF and int's 12 pF made a second loop around the OTA that rang at about 3 MHz, sum +-60 mV
-* (ss_cold); 10 kohm cuts the gm to a third and the loop settles. It also drops 60 mV at 6 uA
+* 3 pF and int's 12 pF made a second loop around the OTA that kept ringing, sum +-60 mV and the
+* clamp's current 3 to 8 uA at ss_cold (a run of the clamp bench without it); 10 kohm halves
+* the gm and the loop settles. It also drops 60 mV at 6 uA
 XCLL sum gl cls vss sg13_hv_nmos w=10u l=1u
 XRDL cls int vss rhigh w=0.5u l=3.75u b=0
 * booster: 3 uA out of int (a copy of XRBN) while set
