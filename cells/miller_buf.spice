@@ -46,9 +46,14 @@ XS7 out en d7 vss sg13_hv_nmos w=80u l=0.45u ng=8
 
 * compensation: 12.8 pF cmim, nulling resistor near 1/gm of the output stage.
 * A larger one puts a left-half-plane zero under the second pole and widens
-* the closed-loop noise bandwidth; a smaller one leaves peaking (1 um: 0.9 dB)
+* the closed-loop noise bandwidth; a smaller one leaves peaking (1 um: 0.9 dB).
+* 2/2.4 um, about 315 ohm with the fast passives at 85 C: at 2/2 um (267 ohm there)
+* the output stage's current falls with the supply (1/gm about 310 ohm at ff, 85 C,
+* 3.0 V), the resistor sat under 1/gm and the margin was 59.3 deg at that crossing;
+* 2.4 um buys it back and keeps the slow doublet that a longer one leaves under the
+* settle row's limit (2.5 um: 90.3 ns at ss_cold, -20 C)
 XCC cc n1 cap_cmim w=92.4u l=92.4u
-XRZ out cc vss rppd w=2u l=2u b=0
+XRZ out cc vss rppd w=2u l=2.4u b=0
 
 * Miller node parked on ibias, its operating level
 XSP n1 en ibias vdda sg13_hv_pmos w=2u l=0.45u
