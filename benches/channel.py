@@ -98,7 +98,7 @@ def channel_deck(header, netlist, bias, offset, celsius, folder, rows=2, view="c
              *(sequencer or sequencer_lines(view, folder)),
              "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vddd}", "Vcmx vcmx 0 {vdd/2}", "Rcm vcmx vcm 1k",
              f"Xdut vdda vddd 0 clk rst_n fsync lsync {slot} {codes} vcm column det bus row_en row_enb channel",
-             "Cbus bus 0 5p", *bench.COLUMN, *bench.start_lines("xdut.xcore"), *CLOCK]
+             "Cbus bus 0 5p", *bench.column(celsius, len(steps)), *bench.start_lines("xdut.xcore"), *CLOCK]
     lines += logic_source("rst_n", [(0.32e-6, 1)])
     lines += logic_source("fsync", [(FIRST_EDGE - 50e-9, 1), (FIRST_EDGE + 50e-9, 0)])
     lines += logic_source("lsync", sorted([(start - 50e-9, 1) for start in (FIRST_EDGE, *starts)]

@@ -14,6 +14,11 @@ Vrowb row_enb 0 0
 Vdet vdda topd dc 0 ac 1
 XBD topd pixel bolometer r25=100k shunt=1
 XRS column 0 pixel vdda sg13_hv_pmos w=24u l=0.4u ng=2
+* the column's other 127 pixels, unselected and lumped as in lethe/bench.py: their bolometers in
+* parallel (100k/127, shunted at the substrate's temperature as the read pixel's) behind their select
+* switches held off (gate at vdda, m = 127); Ccolumn is the column line's wire
+XBU vdda punsel bolometer r25=787.4 shunt=1
+XRU column vdda punsel vdda sg13_hv_pmos w=24u l=0.4u ng=2 m=127
 Ccolumn column 0 0.5p
 XIN column det gate_p sum row_en row_enb gate_n src vdda 0 input_stage
 XB1 src 0 bolometer r25=100k shunt=1

@@ -112,6 +112,11 @@ Bpinnf gnf pinn i = v(gnf, pinn) * 1e-12
 Vdetf vdda topf 0
 XBf topf pf bolometer r25=100k shunt=1
 XRSf colf 0 pf vdda sg13_hv_pmos w=24u l=0.4u ng=2
+* the column's other 127 pixels, unselected and lumped as in lethe/bench.py: their bolometers in
+* parallel (100k/127, shunted at the substrate's temperature as the read pixel's) behind their select
+* switches held off (gate at vdda, m = 127); Ccolf is the column line's wire
+XBUf vdda puf bolometer r25=787.4 shunt=1
+XRUf colf vdda puf vdda sg13_hv_pmos w=24u l=0.4u ng=2 m=127
 Ccolf colf 0 0.5p
 
 * copy F: the integrator stage as a follower, its output, fb and sum on one node that holds the

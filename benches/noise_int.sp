@@ -54,6 +54,11 @@ Bpinni gni pinn i = v(gni, pinn) * 1e-12
 Vdeti vdda topi 0
 XBi topi pi bolometer r25=100k shunt=1
 XRSi coli 0 pi vdda sg13_hv_pmos w=24u l=0.4u ng=2
+* the column's other 127 pixels, unselected and lumped as in lethe/bench.py: their bolometers in
+* parallel (100k/127, shunted at the substrate's temperature as the read pixel's) behind their select
+* switches held off (gate at vdda, m = 127); Ccoli is the column line's wire
+XBUi vdda pui bolometer r25=787.4 shunt=1
+XRUi coli vdda pui vdda sg13_hv_pmos w=24u l=0.4u ng=2 m=127
 Ccoli coli 0 0.5p
 
 * copy I: the integrator closed, the S/H and the buffer onto 5 pF

@@ -28,6 +28,9 @@ FRONT = [
     ("front_other", re.compile(r"(^|\.)xfi\.", re.I)),
 ]
 PIXEL = re.compile(r"(^|\.)xrs[fi]\.", re.I)
+# the column's unselected pixels (lumped): the select switches that they leak through, held off.
+# Their noise reaches det as the column's does, every row, so it is counted
+UNSELECTED = re.compile(r"(^|\.)xru[fi]\.", re.I)
 SAMPLE_SWITCH = re.compile(r"(^|\.)xshi\.xs[np]\.", re.I)
 BUFFER = re.compile(r"(^|\.)xshi\.xbuf\.", re.I)
 INTEGRATOR = re.compile(r"(^|\.)x(inti|biasi)\.|^rcmi$", re.I)
@@ -122,6 +125,8 @@ def stage_roles(folder):
 def front_group(device, roles):
     if PIXEL.search(device):
         return "pixel_switch"
+    if UNSELECTED.search(device):
+        return "unselected_pixels"
     found = re.search(rf"(^|\.){re.escape(FRONT_STAGE)}\.([^.]+)\.", device, re.I)
     if found:
         return roles.get(found.group(2).lower(), "front_other")
@@ -160,7 +165,7 @@ def budget(folder):
         raise noise.NoiseInputError(f"noise probes off kT/C: {listed}")
 
     shares = dict.fromkeys(("mn1_degenerated", "mn1_above_corner", "mn1_flicker", "mp1", "column_switch",
-                            "load_switch", "park_switch", "references", "front_other"), 0.0)
+                            "load_switch", "park_switch", "unselected_pixels", "references", "front_other"), 0.0)
     apart = {"pixel_switch": 0.0}
 
     # window: front-end generators on hold of the closed integrator, back to the current on C_int

@@ -68,6 +68,14 @@ def search_measures(name, rows, row):
             f".meas tran {name}_early find v(xcore.int) at={at:.9g}"]
 
 
+def column_measures(name, rows, row):
+    """The unselected pixels' mean current into the column over the row's window (rst's release to
+    the sample instant)."""
+    start = timing.starts(rows, bench.SHORT_BLANK)[row] * timing.PERIOD
+    return [f".meas tran {name}_column avg i(vunsel) from={start + bench.RELEASE * timing.PERIOD:.9g} "
+            f"to={start + bench.SAMPLE * timing.PERIOD:.9g}"]
+
+
 def offset_value(code):
     offset = code >> 14
     return (offset >> 7) * trim.MSB_STEP + (offset & 127)
@@ -116,6 +124,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder, celsius = os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_TEMP"])
     count, levels, lock, printing = [0], {}, threading.Lock(), threading.Lock()
+    column_leak = {}
     leaks_of = plate_leaks(netlist)
 
     def say(line):
@@ -127,12 +136,12 @@ def main():
             count[0] += 1
             return f"run{count[0]:02d}"
 
-    def one(rows, pixels, measures, judged=False, loose=False):
+    def one(rows, pixels, measures, judged=False, loose=False, warmer=0.0):
         measures = list(measures) + plate_measures(rows)
-        options = (f".save {' '.join(f'v({node})' for node in PLATES.values())}",) + (LOOSE_OPTIONS if loose else ())
+        options = (f".save {' '.join(f'v({node})' for node in PLATES.values())} i(vunsel)",) + (LOOSE_OPTIONS if loose else ())
         stop = trim.last_instant(measures) + 50e-9
         text = bench.core_deck(header, netlist, rows, pixels, measures, bench.SHORT_BLANK, 100e-9,
-                               "trim judged run" if judged else "trim search run", stop, options)
+                               "trim judged run" if judged else "trim search run", stop, options, warmer)
         got = bench.run(text, folder, run_name())
         for row, (kind, code) in enumerate(rows):
             if kind == "pixel":
@@ -155,7 +164,7 @@ def main():
         for code in codes:
             rows = [("pixel", code)]
             text = "\n".join([f"* top-plate leakage, code word {code}", bench.includes(head, netlist),
-                              bench.fixture({}, rows)])
+                              bench.fixture({}, rows, celsius=bench.header_celsius(head))])
             text = trim.hold(text, (timing.starts(rows)[0] + HOLD_CYCLE) * timing.PERIOD)
             # the S/H tracks here, so that its hold node has a DC path; smp carries nothing to the plates
             text, replaced = re.subn(r"(?m)^(Vsmp_l smp_ls 0) 0$", r"\1 {vddd}", text)
@@ -172,17 +181,21 @@ def main():
             found[code] = {name: got[f"leak_{name}"] for name in leaks_of}
         return found
 
-    def pair(order, codes, charges=None):
-        """Blanking and two pixel rows; returns {label: residual}."""
+    def pair(order, codes, charges=None, warmer=0.0):
+        """Blanking and two pixel rows, the column's unselected pixels warmer kelvin above the run's
+        temperature; returns {label: residual}, and keeps each row's column current in column_leak."""
         rows = [("blank", 0)] + [("pixel", word(bias, codes[label])) for label in order]
         pixels, measures = {}, []
         for row, label in enumerate(order, start=1):
             pixels[row] = bench.pixel(NOMINAL * SCALES[label], celsius)
             measures += bench.residual_measures(f"{label}_{row}", rows, row, bench.SHORT_BLANK)
+            measures += column_measures(f"{label}_{row}", rows, row)
         if charges is not None:
             measures += droop_sources(rows, {row: {name: charges[rows[row][1]][name] * FRAME for name in PLATES}
                                              for row in (1, 2)})
-        got = one(rows, pixels, measures, judged=True)
+        got = one(rows, pixels, measures, judged=True, warmer=warmer)
+        with lock:
+            column_leak.setdefault(warmer, []).extend(got[f"{label}_{row}_column"] for row, label in enumerate(order, 1))
         return {label: got[f"{label}_{row}_end"] - got[f"{label}_{row}_reset"] for row, label in enumerate(order, 1)}
 
     def search(label, first):
@@ -269,13 +282,18 @@ def main():
     every = [code for pair_codes in codes.values() for code in pair_codes.values()]
     print(f"offset_margin_codes = {min(min(code, trim.LAST - code) for code in every)}")
 
-    # drift: the last place's worst order again, with the leakage of a substrate 5 K warmer
+    # drift: the last place's worst order again, with the leakage of a substrate 5 K warmer: the top
+    # plates' (their devices' current at the warm header, as droop)
     worst_order = max(ORDERS, key=lambda order: max(abs(value) for value in residuals["last", order].values()))
     last = codes["last", worst_order]
     warm = leakage({word(bias, code) for code in last.values()}, warm_header(header, folder))
-    after = pair(worst_order, last, warm)
+    # and the column's unselected pixels (their switches' and bolometers' substrate) as much warmer
+    after = pair(worst_order, last, warm, WARMER)
     _, change = trim.drift(residuals["last", worst_order], after, WARMER)
     print(f"drift_mv_per_k = {abs(change) * 1e3:.4g}")
+    # the unselected pixels' current into the column over the windows of the judged runs
+    for warmer, name in ((0.0, "column_leak_na"), (WARMER, "column_leak_warm_na")):
+        print(f"{name} = {max(column_leak[warmer], key=abs) * 1e9:.4g}")
     print(f"runs = {count[0]}")
     return 0
 

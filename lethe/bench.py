@@ -45,30 +45,95 @@ def includes(header, netlist):
     return "\n".join(lines)
 
 
-COLUMN = [
-    "* bus termination at the readout's input",
-    "Rbus bus vcmx 100meg",
-    "* column line to the pixels, with its leakage; the channel's column switch joins it to det",
-    "Ccolumn column 0 0.5p",
-    "Rcolumn column vdda 10g",
-    "Rdet det vdda 10g",
-]
+# The array's column that every fixture carries: ROWS pixels on one line, each behind its row
+# select switch (hv PMOS, SELECT_W_UM/SELECT_L_UM in SELECT_NG fingers, the size the datasheet
+# requires of the array), and the line's wire, COLUMN_WIRE_PF (estimated: 128 pixels at 17 um pitch,
+# 2.2 mm of metal). The fixture's own pixels are drawn one by one (pixel_lines); the column's other
+# pixels are unselected and stand as one lumped branch (unselected_pixels).
+ROWS = 128
+SELECT_W_UM = 24.0
+SELECT_L_UM = 0.4
+SELECT_NG = 2
+COLUMN_WIRE_PF = 0.5
+NOMINAL_R25 = 100e3
+
+
+def frame_mean_rise(r25, celsius, volts=1.0):
+    """Rise of a pixel above the substrate averaged over its frame: its mean power over the leg
+    conductance, volts^2 / R * (bias time / frame) / G."""
+    kelvin = celsius + 273.15
+    return volts ** 2 / resistance(r25, kelvin) * BIAS_TIME / FRAME / CONDUCTANCE
+
+
+def select_switch(drain, gate, source, count=1, warmer=0.0):
+    """A row select switch of the array (count of them in parallel, warmer kelvin above the
+    substrate), as the instance text after its name."""
+    text = f"{drain} {gate} {source} vdda sg13_hv_pmos w={SELECT_W_UM:g}u l={SELECT_L_UM:g}u ng={SELECT_NG}"
+    if count != 1:
+        text += f" m={count}"
+    if warmer:
+        text += f" trise={warmer:g}"
+    return text
+
+
+def unselected_pixels(celsius, count, warmer=0.0, r25=NOMINAL_R25):
+    """The column's count unselected pixels, lumped: their bolometers in parallel (one of r25/count,
+    shunted at the substrate's temperature plus their frame-mean rise) behind their select switches
+    held off (gate at vdda, m=count). warmer: kelvin by which these pixels' substrate (switches and
+    bolometers) sits above the run's temperature. The current that they leak into the column passes
+    Vunsel, from the pixels into the column."""
+    if not 0 <= count < ROWS + 1 or int(count) != count:
+        raise ValueError(f"{count} unselected pixels on a column of {ROWS}")
+    if count == 0:
+        return []
+    rise = frame_mean_rise(r25, celsius + warmer)
+    return [f"* the column's {count} unselected pixels, lumped: bolometers in parallel behind their select"
+            " switches, held off",
+            f"XBunsel vdda punsel bolometer r25={r25 / count:.6g} shunt=1 dt={warmer:.6g} t0={rise:.6g}",
+            f"XRunsel {select_switch('xunsel', 'vdda', 'punsel', count, warmer)}",
+            "Vunsel xunsel column 0"]
+
+
+def column(celsius, drawn, warmer=0.0):
+    """The array's column: the bus termination, the line's wire and its DC paths, and the column's
+    ROWS - drawn unselected pixels lumped (drawn: the fixture's own pixels on the column, pixel_lines)."""
+    return ["* bus termination at the readout's input",
+            "Rbus bus vcmx 100meg",
+            f"* column line of {ROWS} pixels: its wire, and 1 Tohm to vdda for the operating point (1 pA at",
+            "* 1 V, 8 aC in a window); the channel's column switch joins it to det",
+            f"Ccolumn column 0 {COLUMN_WIRE_PF:g}p",
+            "Rcolumn column vdda 1t",
+            "Rdet det vdda 10g",
+            *unselected_pixels(celsius, ROWS - drawn, warmer)]
+
+
+def header_celsius(header):
+    """The temperature of a run's header (its .temp line)."""
+    try:
+        text = open(header).read()
+    except OSError as error:
+        raise RunError(f"no header: {error}") from None
+    found = re.findall(r"(?mi)^\.temp\s+([-+0-9.eE]+)\s*$", text)
+    if len(found) != 1:
+        raise RunError(f"{header} holds {len(found)} .temp lines, not one")
+    return float(found[0])
 
 
 def pixel_lines(name, select, r25, dt, t0):
     """One pixel: its bolometer from vdda through a current sense, and its row select (active low, 1 kohm).
 
-    The select switch is the size the datasheet requires of the array, 24/0.4 um hv PMOS
-    (the noise bench prints its share apart: 0.026 at ff_hot)."""
+    The select switch is the size the datasheet requires of the array (select_switch; the noise
+    bench prints its share apart: 0.026 at ff_hot)."""
     return [f"Vsel{name} sels{name} 0 pwl({select})",
             f"Rsel{name} sels{name} selb{name} 1k",
             f"Vs{name} vdda top{name} 0",
             f"XB{name} top{name} p{name} bolometer r25={r25:.6g} dt={dt:.6g} t0={t0:.6g}",
-            f"XR{name} column selb{name} p{name} vdda sg13_hv_pmos w=24u l=0.4u ng=2"]
+            f"XR{name} {select_switch('column', f'selb{name}', f'p{name}')}"]
 
 
-def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
-    """Supplies, VCM through 1 kohm, the core, its bench strobes, and one pixel per row that has one.
+def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0, *, celsius, warmer=0.0):
+    """Supplies, VCM through 1 kohm, the core, its bench strobes, one pixel per row that has one, and
+    the rest of the array's column (column: celsius, the run's temperature; warmer, as there).
 
     pixels: {row index: (r25, dt, t0)}; rows: [(kind, code)].
     """
@@ -82,7 +147,7 @@ def fixture(pixels, rows, blank_cycles=timing.ROW, bus_pf=5.0):
         "Rcm vcmx vcm 1k",
         f"Xcore vdda vddd 0 vcm column det bus row_en row_enb {codes} dac_rst_l row_en_l rst_l smp_l buf_en_l channel_core",
         f"Cbus bus 0 {bus_pf}p",
-        *COLUMN,
+        *column(celsius, len(pixels), warmer),
     ]
     for name in [*timing.STROBES, *(f"c{bit}" for bit in range(28))]:
         pin = name if name.startswith("c") else f"{name}_l"
@@ -161,10 +226,12 @@ MIDROW = 50
 
 
 def core_deck(header, netlist, rows, pixels, measures, blank_cycles=SHORT_BLANK, max_step=100e-9, title="core run",
-              stop=None, options=()):
-    """A transient deck of channel_core over the rows, ending one cycle after the last unless told."""
+              stop=None, options=(), warmer=0.0):
+    """A transient deck of channel_core over the rows, ending one cycle after the last unless told;
+    the column's unselected pixels at the header's temperature plus warmer."""
     stop = stop or (timing.starts(rows, blank_cycles)[-1] + 1) * timing.PERIOD
-    lines = [f"* {title}", includes(header, netlist), fixture(pixels, rows, blank_cycles), *start_lines("xcore"),
+    lines = [f"* {title}", includes(header, netlist),
+             fixture(pixels, rows, blank_cycles, celsius=header_celsius(header), warmer=warmer), *start_lines("xcore"),
              *options]
     lines.append(".save v(xcore.int) v(vdda) v(bus) " + " ".join(f"v(p{row})" for row in pixels))
     lines += measures

@@ -283,3 +283,19 @@ def test_a_netlist_that_does_not_give_the_roles_fails(tmp_path, change):
         path.write_text(path.read_text().replace("X2 drain gate_n src vss sg13_hv_nmos w=80u l=8u\n", ""))
     code, values, error = run(folder)
     assert code != 0 and "ratio" not in values and ("input_stage" in error or "netlist" in error)
+
+
+def test_the_columns_unselected_pixels_are_counted_in_their_own_share(tmp_path):
+    # a flat current of the lumped unselected switches on C_int (share 0.03): in its own share and
+    # the ratio, not in the integrator's at the sample nor apart with the read pixel's switch
+    folder = copied(tmp_path)
+    add_generator(folder / "noise_int.txt", "n.xrui.nsg13_hv_pmos",
+                  case.on_hold(np.full_like(case.F, 0.06 * QJ2 / T)))
+    code, values, error = run(folder)
+    assert code == 0, error
+    _, base, _ = run(CASE)
+    assert values["share_unselected_pixels"] == pytest.approx(0.03, rel=0.02, abs=0)
+    assert base["share_unselected_pixels"] == 0
+    assert values["share_ota_sample"] == pytest.approx(base["share_ota_sample"], rel=1e-3)
+    assert values["share_pixel_switch_not_counted"] == pytest.approx(base["share_pixel_switch_not_counted"], rel=1e-3)
+    assert values["ratio"] ** 2 - base["ratio"] ** 2 == pytest.approx(0.03, rel=0.02, abs=0)
