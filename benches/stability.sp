@@ -2,6 +2,11 @@
 .include ../cells/integrator.spice
 .include ../cells/sh_buffer.spice
 
+* up to 400 direct Newton steps in each operating point before gmin stepping: with 100, at the
+* crossing sf the MN1 gate search's second op failed gmin and source stepping, fell back to a
+* transient op and left int railed (crossed stability at sf, schematic, 2026-12-21)
+.options itl1=400
+
 * supplies, VCM through 1 kohm
 Vdda vdda 0 {vdd}
 Vcmr vcmr 0 dc {vdd/2} ac 0
