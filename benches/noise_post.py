@@ -28,6 +28,9 @@ FRONT = [
     ("front_other", re.compile(r"(^|\.)xfi\.", re.I)),
 ]
 PIXEL = re.compile(r"(^|\.)xrs[fi]\.", re.I)
+# the column's unselected pixels (lumped): the select switches that they leak through, held off.
+# Their noise reaches det as the column's does, every row, so it is counted
+UNSELECTED = re.compile(r"(^|\.)xru[fi]\.", re.I)
 # the S/H's devices (both sides' sample, clear and select switches, the buffer): the sample's own
 # noise is its kT/C, counted from C_sh; on the bus, the buffer and the select switch through which it
 # reads the held side
@@ -125,6 +128,8 @@ def stage_roles(folder):
 def front_group(device, roles):
     if PIXEL.search(device):
         return "pixel_switch"
+    if UNSELECTED.search(device):
+        return "unselected_pixels"
     found = re.search(rf"(^|\.){re.escape(FRONT_STAGE)}\.([^.]+)\.", device, re.I)
     if found:
         return roles.get(found.group(2).lower(), "front_other")
@@ -163,7 +168,7 @@ def budget(folder):
         raise noise.NoiseInputError(f"noise probes off kT/C: {listed}")
 
     shares = dict.fromkeys(("mn1_degenerated", "mn1_above_corner", "mn1_flicker", "mp1", "column_switch",
-                            "load_switch", "park_switch", "references", "front_other"), 0.0)
+                            "load_switch", "park_switch", "unselected_pixels", "references", "front_other"), 0.0)
     apart = {"pixel_switch": 0.0}
 
     # window: front-end generators on hold of the closed integrator, back to the current on C_int
