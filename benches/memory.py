@@ -1,18 +1,25 @@
 """Memory bench: what one row leaves in the next rows, at both rails.
 
 The nominal pixel's codes are searched first, as the channel bench does (bias for 1.000 V across
-the pixel, offset for int back at mid-scale). Four runs of the analog part with the bench strobes
+the pixel, offset for int back at mid-scale). Five runs of the analog part with the bench strobes
 then go at once, each blanking and three pixel rows at those codes:
   ref     nominal, nominal, nominal
   low     a -10 % pixel (more current: int saturates towards its low rail), nominal, nominal
   high    a +10 % pixel (int saturates towards its high rail), nominal, nominal
   xtalk   the nominal pixel warmer by as much as puts its row about XTALK_V from mid-scale, nominal,
           nominal
+  null    the reference run with a circuit of its own, joined to nothing, switched in during the
+          first row only: it moves ngspice's time points there, as a saturated row does, and
+          nothing else
 Each row is read on the bus at the end of its read slot. A row's error is its bus reading less the
 same row's reading in the reference run; it is given in percent of the first row's held sample's
 distance from mid-scale (int at the sample instant less int at the release of rst, in that run).
-first_pct and second_pct are the worse of the two rails; the crosstalk of two rows within the swing
-is printed, and gates nothing.
+The null run's difference is the method's floor: the floating DAC plates drift by a few mV a row
+in ngspice at ff_hot, by an amount that depends on the time points (design notes, "Row memory"), so
+two runs that differ in their first row's time points alone read up to about 1.7 mV apart two
+rows later. first_pct and second_pct are the worse rail's error plus that floor, a bound on the
+circuit's own memory; the errors and the floor are printed apart. The crosstalk of two rows within
+the swing is printed, and gates nothing.
 """
 
 import math
@@ -62,28 +69,52 @@ def measures(rows):
     return lines
 
 
+LABELS = ((2, "first"), (3, "second"))
+
+
 def figures(runs):
-    """{name: value} from the four runs' measures ({run: {measure: volts}}).
+    """{name: value} from the five runs' measures ({run: {measure: volts}}).
 
     Missing runs or measures raise KeyError; a first row with no distance from mid-scale raises
     ValueError, since no error can be taken in its units."""
-    ref = runs["ref"]
+    ref, null = runs["ref"], runs["null"]
     out = {}
+    floor = {}
+    for row, label in LABELS:
+        floor[label] = abs(null[f"r{row}_bus"] - ref[f"r{row}_bus"])
+        out[f"floor_{label}_mv"] = floor[label] * 1e3
     for name in (*RAILS, "xtalk"):
         got = runs[name]
         held = got["r1_end"] - got["r1_reset"]
         if held == 0:
             raise ValueError(f"the {name} run's first row sits at mid-scale")
         out[f"held_{name}_v"] = held
-        for row, label in ((2, "first"), (3, "second")):
+        for row, label in LABELS:
             error = got[f"r{row}_bus"] - ref[f"r{row}_bus"]
             out[f"{label}_error_{name}_mv"] = error * 1e3
-            out[f"{label}_pct_{name}"] = 100 * abs(error) / abs(held)
-    for label in ("first", "second"):
+            out[f"{label}_error_pct_{name}"] = 100 * abs(error) / abs(held)
+            out[f"{label}_pct_{name}"] = 100 * (abs(error) + floor[label]) / abs(held)
+    for _, label in LABELS:
         out[f"{label}_pct"] = max(out[f"{label}_pct_{rail}"] for rail in RAILS)
-    out["crosstalk_pct"] = out.pop("first_pct_xtalk")
-    out["crosstalk_second_pct"] = out.pop("second_pct_xtalk")
+        out[f"{label}_error_pct"] = max(out[f"{label}_error_pct_{rail}"] for rail in RAILS)
+        out[f"floor_{label}_pct"] = max(100 * floor[label] / abs(out[f"held_{rail}_v"]) for rail in RAILS)
+    out["crosstalk_pct"] = out.pop("first_error_pct_xtalk")
+    out["crosstalk_second_pct"] = out.pop("second_error_pct_xtalk")
+    del out["first_pct_xtalk"], out["second_pct_xtalk"]
     return out
+
+
+def null_lines(rows):
+    """A circuit joined to nothing, switched in during the first pixel row only: a 3.7 MHz sine
+    through a switch onto 1 pF. It moves the time points of that row and changes no node of the
+    channel."""
+    starts = timing.starts(rows, bench.SHORT_BLANK)
+    first, second = starts[1] * timing.PERIOD, starts[2] * timing.PERIOD - 100e-9
+    return ["* null run: a circuit of its own during the first row, joined to nothing",
+            f"Vnull nulls 0 sin(0 1 3.7e6 {first:.9g} 0 0)",
+            f"Vnullgate nullg 0 pwl(0 0 {first:.9g} 0 {first + 1e-9:.9g} 1 {second:.9g} 1 {second + 1e-9:.9g} 0)",
+            "Snull nulls nullc nullg 0 nullswitch", ".model nullswitch sw vt=0.5 ron=1k roff=1e12",
+            "Cnull nullc 0 1p"]
 
 
 def main():
@@ -110,13 +141,15 @@ def main():
     warm = xtalk_kelvin(celsius)
     print(f"xtalk_warming_mk = {warm * 1e3:.4g}")
     firsts = {"ref": nominal, "low": bench.pixel(NOMINAL * RAILS["low"], celsius),
-              "high": bench.pixel(NOMINAL * RAILS["high"], celsius), "xtalk": bench.pixel(NOMINAL, celsius, warm)}
+              "high": bench.pixel(NOMINAL * RAILS["high"], celsius), "null": nominal,
+              "xtalk": bench.pixel(NOMINAL, celsius, warm)}
     measured = measures(rows)
 
     def memory_run(name):
         pixels = {1: firsts[name], **{row: nominal for row in range(2, ROWS + 1)}}
         deck = bench.core_deck(header, netlist, rows, pixels, measured, title=f"memory run {name}",
-                               stop=(timing.starts(rows, bench.SHORT_BLANK)[-1] + 0.5) * timing.PERIOD)
+                               stop=(timing.starts(rows, bench.SHORT_BLANK)[-1] + 0.5) * timing.PERIOD,
+                               options=null_lines(rows) if name == "null" else ())
         return name, bench.run(deck, folder, f"memory_{name}")
 
     with ThreadPoolExecutor(max_workers=len(firsts)) as pool:
