@@ -786,3 +786,66 @@ charge error on floating nodes at those edges. Whether it settles or keeps
 on over a frame's rows is not known; the trim bench's last row of the frame
 takes the plates' leakage as its droop, not this (signoff/pending, row_drift).
 
+
+## Row memory: the ping-pong S/H, the overload clamp and the memory bench
+
+**A row's sample and its overload reached the next rows.** The memory bench
+(benches/memory.py) on the landed single-S/H design (commit fb56caf with the
+bench added; `signoff sim signoff/channel.toml memory --corner ff_hot`,
+extracted leaves, 2026-12-21): the first nominal row after a row saturated at
+the low rail read −165.6 mV off an all-nominal run (11.4 % of the saturated
+row's 1.450 V), at the high rail +176.0 mV (12.9 % of 1.368 V); the second
+row 0.21 % and 0.53 %; a row within the swing (0.333 V from mid-scale) left
+2.7 % in the next. Cause: the single C_sh closed onto int at cycle 83 still
+holding the previous row's sample, and the OTA, slewing at about ±15 µA into
+12 pF, left part of the kick in the row. Fix: two C_sh in ping-pong
+(cells/sh_buffer.spice). The row's own C_sh joins int at cycle 0, in the
+reset, and rides the ramp; sel moves the buffer to it at cycle 84, after the
+early reads; the C_sh that the next row will use is cleared to vcm while rst
+is high (rst · not selected · sample switch open, three series switches), so
+it joins int already at the reset level. With the ping-pong alone (same
+bench and corner, before the clamp): first row 0.0088 % (low rail) and
+0.255 % (high rail), second row 0.057 % and 0.050 %, crosstalk 0.11 %. The
+high rail's first-row error (4.6 mV) came with int at the supply (held
+1.80 V above mid-scale) and sum far from vcm: the overload clamp's part.
+
+**The integrator's worst phase margin moved to cycle 93.** With the
+ping-pong states (waiting, reset with and without the own C_sh, integrating
+on it with sel on either side) the worst margin read 88.4° at tt; cycle 93,
+where rst is still open after the own sample switch falls, leaves the OTA
+with only its own 2 pF, the old "sample open" load. Fix: the stability
+benches (benches/stability.sp, benches/stability_drawn.sp) take that state
+too, and it sets the worst figure (69.80° at tt, signoff sim, extracted).
+
+**The noise accounting would have counted the S/H as the integrator.** The
+window's pattern matched only the old sample switch, so the new clear and
+select switches would have entered the OTA's share. Fix: the window leaves
+out every S/H device (their charge is the sample's kT/C from C_sh); the
+buffer's share on the bus includes the select switch through which it reads
+(0.0825 of the Johnson power at ss_cold against 0.073 before; noise.ratio
+0.7272 at ss_cold with the frozen share down from 0.254 to 0.237, since the
+own C_sh now sits on int through the reset; signoff sim, extracted, before
+the array's column was added).
+
+**The planted logic fault no longer applied.** Its context named the old
+SAMPLE_FIRST; it was written again for the new RTL as the same slip (dac_rst
+released with the row code); the logic bench gives 3620 failures on it.
+
+**ngspice's floor under the memory figures.** Two runs of three nominal
+rows that differ only by a circuit joined to nothing (a 3.7 MHz sine through
+a switch onto 1 pF, switched in during the first row, which moves ngspice's
+time points there and nothing else) read apart at ff_hot by 0.34, 0.53 and
+0.46 mV in rows 1 to 3 at the benches' 100 ns largest step, 0.96, 1.75 and
+1.72 mV at 20 ns, −0.07, −0.18 and −0.19 mV at 10 ns, and 0.00, 0.07 and
+0.22 mV at 5 ns (scratch bench through `signoff sim`, ping-pong S/H,
+extracted leaves, 2026-12-21); with the sine on through all three rows,
+0.36, 0.96 and 1.77 mV. The nominal rows' own step drifts by about +4 to +5
+mV a row at 100 ns and by +3.2 and +2.1 mV at 5 ns: a drift that moves with
+the time step is the simulator's (known-traps: floating cap_cmim plates).
+vntol 1e-10 and method=trap did not remove it (0.44 to 1.82 mV, 0.38 to
+1.89 mV with the sine through all rows). The floor is as large as the memory
+rows' limits at ff_hot (0.1 % and 0.05 % of a held sample about 1 V from
+mid-scale), and it does not fall steadily with the step. Fix: the memory
+bench runs a null run beside its pairs and its rows judge the error plus
+that floor, so that a figure under the limit bounds the circuit's own memory
+and is not a lucky draw; the floor is printed.
