@@ -3,8 +3,9 @@ Design review of the channel plan
 
 The plan was reviewed before any circuit existed, by working concrete cases
 through it at the worst corner (R1 to R11). Cases C1 to C5 were found while
-the first cut was built, and a second round (S1 to S7) read the revised plan
-with the first cut's schematic figures in hand. Each finding is listed with its failing case, its
+the first cut was built, a second round (S1 to S7) read the revised plan
+with the first cut's schematic figures in hand, and a third (V1 to V8) the
+drawn core with its logic and model. Each finding is listed with its failing case, its
 severity, the fix taken and the bench or run that covers it. Severity is
 *blocks* (a binding row fails without the fix) or *margin* (a row passes with
 little room).
@@ -252,6 +253,95 @@ Held on the revised plan with the first cut's schematic figures in hand.
        the charge out of sum, which the reset did not settle before rst
        opened; MN1's park switch keeps it conducting between rows
        (``doc/design_notes.md``), and ``channel`` and ``trim`` cover it
+
+Third round
+-----------
+
+Read with the clean-clone run of the drawn core, the logic and the model
+(28 of 31 rows met), with runs of the analog part over 12 rows at ff_hot and
+tt, and with the sequencer alone at transistor level. V1 and V8 are built
+here; V2 to V5 are the next step and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A row's sample and its overload reach the next rows. At ff_hot a
+       row saturated by a −10 % pixel (int 0.35 V, sum 2.62 V) made the next
+       nominal row read −198 mV against −20.7 mV: the single C_sh closed
+       onto int at cycle 83 still holding the previous sample. The memory
+       bench on that design: the first nominal row 11.4 % (low rail) and
+       12.9 % (high rail) of the held sample, the second 0.21 % and 0.53 %.
+     - blocks an image artefact (a hot object smears down its column)
+     - Two C_sh in ping-pong: the row's own joins int at cycle 0 in the
+       reset, sel moves the buffer to it at cycle 84, and the next row's is
+       cleared to vcm while rst is high (35 level shifters). An overload
+       clamp across C_int in both polarities (``cells/int_clamp.spice``):
+       switched by level, latched until rst, referenced to replicas of the
+       OTA's cascode biases, fully off inside the swing.
+     - ``memory`` bench and its rows ``memory_first`` (0.1 %) and
+       ``memory_second`` (0.05 %), both rails, every corner, with the
+       floor of a null run added; ``clamp`` bench (``clamp_leakage``,
+       ``clamp_sum``); ``linearity`` sampled through the real timing
+   * - V2
+     - Floating plates leak in ngspice: over 12 nominal rows at ff_hot
+       int's step grows about 2.6 mV a row, and the model's 10 mK step
+       carried it (18.9 %). Two runs that differ only in the first row's
+       time points read up to 1.75 mV apart two rows later.
+     - blocks model_agreement; margin for the memory rows
+     - Open: the step as the difference of two runs with a null pair, the
+       multi-row record of the plates. The memory bench already adds a null
+       run's floor to its errors.
+     - ``model`` bench (open); ``memory`` bench's ``floor_first_mv`` and
+       ``floor_second_mv``
+   * - V3
+     - The bench pixel cools from time zero, not from its own row (about
+       −1.1 fC a row at ff_hot, by calculation).
+     - margin (model row)
+     - Open: the frame-periodic rise at the start of the pixel's own row.
+     - ``model`` and ``channel`` benches (open)
+   * - V4
+     - The logic's transient stopped because steps crossed clock edges, and
+       10 fF of shunt on every node doubles its current.
+     - blocks power rows
+     - Open: breakpoints before each clock edge, gear maxord 2, the smallest
+       shunt that converges, the row in pieces.
+     - ``power`` bench (open; ``signoff/pending``)
+   * - V5
+     - The top plates' reset noise is a column offset that changes every
+       frame (offset plate 6.1 fC at ff_hot).
+     - margin (not a locked row)
+     - Open: both plates printed; blind rows in the datasheet.
+     - ``noise`` bench (open)
+   * - V6
+     - The main figure had 2.3 % of margin at −20 °C (0.733).
+     - margin
+     - None required; the ping-pong's own C_sh on int through the reset
+       lowers the frozen share, the column raises MP1's.
+     - ``noise`` bench, every share printed
+   * - V7
+     - The repairs push CI past 30 minutes.
+     - margin (CI time)
+     - See the README's CI time from the clean-clone run.
+     - README
+   * - V8
+     - The benches' column was one pixel on 0.5 pF; an array's has 127 more
+       (about 3 pF of off switches, and 35.6 nA of leakage at ff_hot, about
+       295 fC a window).
+     - margin (noise at −20 °C); blocks the drift figure
+     - Every fixture carries the array's column: the read pixels and the
+       column's other pixels lumped (24/0.4 µm select switches held off at
+       m = 127, their bolometers at the substrate's temperature with their
+       frame-mean rise, 0.5 pF of wire). The trim bench warms the lumped
+       pixels with the substrate for its drift.
+     - every channel row on that fixture; ``trim`` bench's
+       ``drift_mv_per_k`` and ``column_leak_na``
 
 Crossed corners
 ---------------
