@@ -370,10 +370,13 @@ the specification's ranges allow (``make crossed``, corners in
        gain falls to 71 dB, linearity still 0.0015 %.
      - ``settle`` and ``linearity`` benches at that crossing
    * - ff, 85 °C, 3.0 V
-     - The bus buffer's phase margin is 59.3°, under the 60° of
-       stability_buffer (65.1° at ff_hot).
-     - not mended yet; listed in ``signoff/pending``
-       (``crossed_buffer_ff_hot_3v0``)
+     - The bus buffer's phase margin was 59.3°, under the 60° of
+       stability_buffer (65.1° at ff_hot): its 2/2 µm nulling resistor is
+       about 267 Ω with the fast passives at 85 °C, under the output
+       stage's 1/gm (about 310 Ω, its current lower at 3.0 V).
+     - Nulling resistor 2/2.4 µm (about 315 Ω there): 64.87° at the
+       crossing, 71.67° at ff_hot; settle at ss_cold 88.96 ns (−20 °C);
+       ``stability`` bench at that crossing (``make crossed``)
    * - all seven
      - Noise, the binding figure, at every crossing: 0.7106 worst (ss,
        −20 °C, bcs passives), under 0.75; 0.54 to 0.69 elsewhere
