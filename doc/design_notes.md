@@ -849,3 +849,59 @@ mid-scale), and it does not fall steadily with the step. Fix: the memory
 bench runs a null run beside its pairs and its rows judge the error plus
 that floor, so that a figure under the limit bounds the circuit's own memory
 and is not a lucky draw; the floor is printed.
+
+**A clamp from int, or a bare knee, could not serve.** A passive clamp with
+its source on int needs about 0.39 V between the swing edge and its 4 µA
+knee at 85 °C (4.2 decades at about 92 mV a decade) and about 0.27 V at
+−20 °C, while at ss_cold the room between the swing edge (1.0 V) and the
+OTA's low limit is about 0.3 V. Fix: the clamp (cells/int_clamp.spice) is
+switched by level: per side a detector with its source on int trips a latch
+that rst resets; the latch closes a switch from the clamp device's drain to
+sum. Inside the swing no channel current leaves sum; the leakage is that of
+the open switch, 2e-6 to 3e-5 nA (clamp bench, every corner, against
+0.24 nA). The gate levels come from replicas of the OTA's cascode biases fed
+from its ibias pin, so the trip follows the OTA's headroom.
+
+**The first clamp rang and could not carry the overload at ss_cold.** Its
+gm (about 120 µS at 6 µA) with sum's 3 pF and int's 12 pF made a second loop
+around the OTA that rang at about 3 MHz (sum ±60 mV, ss_cold); 10 kΩ in its
+source settles it. The OTA's output carries only ±5.8 µA at ss_cold
+(±8.0 at tt, ±10.8 at ff_hot, DC probe of the extracted stage), so a 6 µA
+booster on int, switched by the same latch, carries most of the excess.
+
+**A row that only just saturated read inside the swing.** With 0.3 µA of
+excess the first clamp held int at 1.973 V at tt, 177 mV inside the edge:
+its level spread about 0.24 V from 0.15 to 6 µA. Fix: the detector and the
+clamp share one gate level, and a fixed 1.5 µA runs through the clamp
+device while engaged, so the held level moves little with the excess; a
+saturated row now reads 94, 66 and 139 mV past the edge at tt, ss_cold and
+ff_hot at 0.3 µA and 6 µA alike (clamp bench, `clamp_held_past_edge`).
+
+**The clamp's trip stopped ngspice.** In the memory bench's first code
+search at ff_hot, "timestep too small, trouble with node vcm" at 3.22 µs:
+the latch stepped the clamp's gate. Fix: 200 kΩ and 0.1 pF between the
+latch and the switches (τ about 20 ns), and the drain nodes held on int
+while the clamp is off so that they float nowhere. Operating points then
+still went through gmin stepping in the channel's decks (trim at tt failed;
+noise took 12 minutes a corner): node sets in the cell for its replica
+levels and its latches' reset state.
+
+**An operating point with rst low found the latch set.** The noise bench's
+integrating state (rst low, int at mid-scale) came up with the low latch
+set at tt: the clamp's 1.5 µA bias then ran into sum and ota_sample read
+0.141 of the Johnson power against 0.010. A latch reset by rst has two
+states whenever rst is low, and node sets did not hold it. Tried: a
+detector with hysteresis in place of the latch (one state inside the
+swing); its operating point converged in the noise deck in 15 s, but the
+clamp and linearity decks' operating points failed at tt ("trouble with
+node vcm"), so it was put back. Fix: the noise deck builds the integrator
+from the drawn stage and the clamp with the clamp's latches held reset, the
+state in which every row leaves them while int stays inside the swing.
+
+**sum still leaves vcm before the clamp trips.** In a 6 µA row int must move
+at I_x / C_int with about 22 pF on it (the row's own C_sh included), and the
+OTA slews: sum follows the excess towards the front end's compliance
+(1.56, 1.43 and 0.98 V off at tt, ss_cold and ff_hot) before int reaches the
+swing edge where any clamp may act. Not mended (signoff/pending,
+clamp_sum): a clamp past the edge can't act sooner; once engaged, sum comes
+back within 10 to 90 mV.
