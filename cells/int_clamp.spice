@@ -22,9 +22,8 @@
 * ---- replica of the OTA's NMOS cascode bias, 3 uA, and the low clamp's gate level vcl
 * same devices as XMB1, XRN, XMBC, XMBN: vcnr and vbnr sit at the OTA's vcn and vbn
 XRB1 vcl ibias vdda vdda sg13_hv_pmos w=6u l=2u
-* 120 kohm above vcnr: vcl = vcn + 0.36 V, so that int, held a clamp Vgs below vcl, keeps the
-* OTA's NMOS cascode a saturation voltage and a margin above its folding node (0.65 V held at
-* 6 uA, ss_cold; clamp bench)
+* 120 kohm above vcnr: vcl = vcn + 0.36 V; the low detector trips, and the low clamp holds int,
+* a Vgs below vcl, past the swing edge and above the OTA's folding node
 XRX vcl vcnr vss rhigh w=0.5u l=45u b=0
 XRRN vcnr vbnr vss rhigh w=0.5u l=30u b=0
 XRBC vbnr vcnr nbr vss sg13_hv_nmos w=16u l=1u ng=2
@@ -36,17 +35,13 @@ XRBN nbr vbnr vss vss sg13_hv_nmos w=4u l=10u
 XRP3 x1r pbr vdda vdda sg13_hv_pmos w=4u l=4u
 XRP5 pbr pcr x1r vdda sg13_hv_pmos w=10u l=1u
 XRRP pbr pcr vss rhigh w=0.5u l=15u b=0
-* 27 kohm below pcr: the high detector's gate vdh = pc - 0.1 V; 160 kohm more: the high clamp's
-* gate vch = pc - 0.7 V, the mirror image of vcl (int held at 2.14 V at 6 uA, ss_cold, where the
-* OTA's PMOS cascode keeps room to drive sum back; clamp bench)
-XRXH pcr vdh vss rhigh w=0.5u l=10u b=0
-XRXE vdh vch vss rhigh w=0.5u l=60u b=0
+* 61 kohm below pcr: vch = pc - 0.23 V, the gate of the high detector and of the high clamp
+XRXH pcr vch vss rhigh w=0.5u l=23u b=0
 XRS vch vbnr vss vss sg13_hv_nmos w=5u l=10u
 
 * ---- low side: int below its trip level
 * detector: 4/1 um, gate at vcl, source on int; trips when it sinks more than the pull-up's
-* 0.1 uA (1/10 um at ibias): int at 0.87 V at ss_cold, 0.95 V at ff_hot, 0.13 and 0.35 V past
-* the swing edge (clamp bench). Its current flows into int only
+* 0.1 uA (1/10 um at ibias). Its current flows into int only
 XPUL dl ibias vdda vdda sg13_hv_pmos w=1u l=10u
 XDL dl vcl int vss sg13_hv_nmos w=4u l=1u
 * sharpening inverter: sl high when tripped
@@ -61,27 +56,33 @@ XNL5 nl2 sl vdda vdda sg13_hv_pmos w=1u l=0.4u
 XNL6 qbl ql nl2 vdda sg13_hv_pmos w=1u l=0.4u
 XNL7 qbl sl vss vss sg13_hv_nmos w=0.5u l=0.45u
 XNL8 qbl ql vss vss sg13_hv_nmos w=0.5u l=0.45u
-* clamp gate: vcl through an NMOS pass when set (ql at vdda, vcl about 1.5 V), vss otherwise
-XGL1 vcl ql gl vss sg13_hv_nmos w=0.5u l=0.45u
-XGL2 gl qbl vss vss sg13_hv_nmos w=0.5u l=0.45u
-* clamp: 10/1 um, drain on sum, source on int through 10 kohm; holds int at vcl - Vgs - I*10k.
-* Off inside the swing: Vgs = -int. Without the 10 kohm its gm (about 120 uS at 6 uA) with sum's
-* 3 pF and int's 12 pF made a second loop around the OTA that kept ringing, sum +-60 mV and the
-* clamp's current 3 to 8 uA at ss_cold (a run of the clamp bench without it); 10 kohm halves
-* the gm and the loop settles. It also drops 60 mV at 6 uA
-XCLL sum gl cls vss sg13_hv_nmos w=10u l=1u
+* the latch's outputs reach the switches through 200 kohm and 0.1 pF (tau 20 ns), so that the
+* clamp engages over some tens of ns and not in a step
+XFL1 ql el vss rhigh w=0.5u l=75u b=0
+XCFL1 el vss cap_cmim w=8u l=8u
+XFL2 qbl elb vss rhigh w=0.5u l=75u b=0
+XCFL2 elb vss cap_cmim w=8u l=8u
+* clamp: NMOS 20/1 um, gate at vcl always, from xl to int through 10 kohm; the detector's twin
+* at a higher current density, so it holds int just past the trip level. It carries the
+* excess and the 1.5 uA bias that the latch sends into xl, so its Vgs, and int's held level,
+* move little with the excess
+XCLL xl vcl cls vss sg13_hv_nmos w=40u l=1u ng=2
 XRDL cls int vss rhigh w=0.5u l=3.75u b=0
-* booster: 3 uA out of int (a copy of XRBN) while set
-XBL1 int ql bl vss sg13_hv_nmos w=1u l=0.45u
-XBL2 bl vbnr vss vss sg13_hv_nmos w=4u l=10u
+* bias into xl while set: 1.5 uA (half of XRB1's copy), through a switch on qbl
+XSL1 xl elb sbl vdda sg13_hv_pmos w=1u l=0.4u
+XSL2 sbl ibias vdda vdda sg13_hv_pmos w=3u l=2u
+* switch from sum to xl, closed while set; open, it leaves only its off leakage on sum
+XTL xl el sum vss sg13_hv_nmos w=2u l=0.45u
+* booster: 4.5 uA out of int while set (the clamp's bias, and 3 uA of the excess)
+XBL1 int el bl vss sg13_hv_nmos w=1u l=0.45u
+XBL2 bl vbnr vss vss sg13_hv_nmos w=8u l=10u
 
 * ---- high side: int above its trip level, the mirror image
-* detector: PMOS 8/1 um, gate at vdh, source and well on int (no body effect, so its threshold
+* detector: PMOS 8/1 um, gate at vch, source and well on int (no body effect, so its threshold
 * and not the supply sets the trip); trips when it passes more than the pull-down's 0.15 uA
-* (0.5/20 um at vbn): int at 2.21 V at ss_cold, 2.58 V at ff_hot, 0.21 and 0.28 V past the swing
-* edge (clamp bench). Its current flows out of int only
+* (0.5/20 um at vbn). Its current flows out of int only
 XPDH dh vbnr vss vss sg13_hv_nmos w=0.5u l=20u
-XDH dh vdh int int sg13_hv_pmos w=8u l=1u
+XDH dh vch int int sg13_hv_pmos w=8u l=1u
 * sharpening inverter: sbh low when tripped
 XIH1 sbh dh vdda vdda sg13_hv_pmos w=1u l=0.4u
 XIH2 sbh dh vss vss sg13_hv_nmos w=0.5u l=0.45u
@@ -95,14 +96,21 @@ XNH5 qbh rstb vdda vdda sg13_hv_pmos w=1u l=0.4u
 XNH6 qbh qh vdda vdda sg13_hv_pmos w=1u l=0.4u
 XNH7 qbh rstb nh2 vss sg13_hv_nmos w=0.5u l=0.45u
 XNH8 nh2 qh vss vss sg13_hv_nmos w=0.5u l=0.45u
-* clamp gate: vch through an NMOS pass when set, vdda otherwise
-XGH1 vch qh gh vss sg13_hv_nmos w=0.5u l=0.45u
-XGH2 gh qh vdda vdda sg13_hv_pmos w=1u l=0.4u
-* clamp: PMOS 20/1 um (the NMOS's strength), drain on sum, source on int through 10 kohm (as the
-* low side); holds int at vch + Vsg + I*10k
-XCLH sum gh chs vdda sg13_hv_pmos w=20u l=1u
+* the outputs reach the switches through 200 kohm and 0.1 pF, as on the low side
+XFH1 qh eh vss rhigh w=0.5u l=75u b=0
+XCFH1 eh vss cap_cmim w=8u l=8u
+XFH2 qbh ehb vss rhigh w=0.5u l=75u b=0
+XCFH2 ehb vss cap_cmim w=8u l=8u
+* clamp: PMOS 20/1 um, gate at vch always, well on int as the detector's, from int through
+* 10 kohm to xh; carries the excess and the 1.5 uA that the latch draws from xh
+XCLH xh vch chs chs sg13_hv_pmos w=120u l=1u ng=6
 XRDH int chs vss rhigh w=0.5u l=3.75u b=0
-* booster: 3 uA into int (a copy of XMB1) while set
-XBH1 int qbh bh vdda sg13_hv_pmos w=2u l=0.4u
-XBH2 bh ibias vdda vdda sg13_hv_pmos w=6u l=2u
+* bias out of xh while set: 1.5 uA (half of XRBN's copy), through a switch on qh
+XSH1 xh eh sbh2 vss sg13_hv_nmos w=0.5u l=0.45u
+XSH2 sbh2 vbnr vss vss sg13_hv_nmos w=2u l=10u
+* switch from xh to sum, closed while set
+XTH xh eh sum vss sg13_hv_nmos w=2u l=0.45u
+* booster: 4.5 uA into int while set
+XBH1 int ehb bh vdda sg13_hv_pmos w=2u l=0.4u
+XBH2 bh ibias vdda vdda sg13_hv_pmos w=12u l=2u
 .ends int_clamp
