@@ -44,8 +44,13 @@ XRS vch vbnr vss vss sg13_hv_nmos w=5u l=10u
 * 0.1 uA (1/10 um at ibias). Its current flows into int only
 XPUL dl ibias vdda vdda sg13_hv_pmos w=1u l=10u
 XDL dl vcl int vss sg13_hv_nmos w=4u l=1u
-* sharpening inverter: sl high when tripped
-XIL1 sl dl vdda vdda sg13_hv_pmos w=1u l=0.4u
+* sharpening inverter: sl high when tripped. Its pull-up opens once the latch is set (ql high):
+* int then sits near the trip level and dl between the rails, and the inverter would otherwise
+* carry a crowbar current. ql, and not qbl, gates it: rst forces ql low, so a reset always
+* restores the inverter (gated by qbl, sl high held qbl low through the reset, and the latch
+* set again as rst fell)
+XIL3 il ql vdda vdda sg13_hv_pmos w=1u l=0.4u
+XIL1 sl dl il vdda sg13_hv_pmos w=1u l=0.4u
 XIL2 sl dl vss vss sg13_hv_nmos w=0.5u l=0.45u
 * SR latch of two NOR gates, set by sl, reset by rst: ql = NOR(rst, qbl), qbl = NOR(sl, ql)
 XNL1 nl1 rst vdda vdda sg13_hv_pmos w=1u l=0.4u
@@ -83,9 +88,11 @@ XBL2 bl vbnr vss vss sg13_hv_nmos w=8u l=10u
 * (0.5/20 um at vbn). Its current flows out of int only
 XPDH dh vbnr vss vss sg13_hv_nmos w=0.5u l=20u
 XDH dh vch int int sg13_hv_pmos w=8u l=1u
-* sharpening inverter: sbh low when tripped
+* sharpening inverter: sbh low when tripped; its pull-down opens once the latch is set (qbh
+* low, which rstb forces high)
 XIH1 sbh dh vdda vdda sg13_hv_pmos w=1u l=0.4u
-XIH2 sbh dh vss vss sg13_hv_nmos w=0.5u l=0.45u
+XIH2 sbh dh ih vss sg13_hv_nmos w=0.5u l=0.45u
+XIH3 ih qbh vss vss sg13_hv_nmos w=0.5u l=0.45u
 * SR latch of two NAND gates, set by sbh low, reset by rstb low: qh = NAND(sbh, qbh),
 * qbh = NAND(rstb, qh)
 XNH1 qh sbh vdda vdda sg13_hv_pmos w=1u l=0.4u
