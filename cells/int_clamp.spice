@@ -1,22 +1,40 @@
 * Overload clamp across C_int, both polarities, switched by level.
-* Inside the swing each clamp device (drain on sum, source on int) has its gate at its rail, so
-* no channel current leaves sum. A level detector (source on int, a small pull on its drain)
-* sets a latch once int passes its trip level past the swing edge; the latch then releases the
-* clamp's gate from the rail to a replica level, and the clamp holds int there, past the swing
-* edge and inside the OTA's output range, while the OTA carries the excess through it and keeps
-* sum a virtual ground. The latch holds until rst, so the clamp cannot relax-oscillate and a
-* saturated row reads as saturated. A booster, switched by the same latch, gives int 3 uA of the
-* excess, so that the OTA need carry only the rest: its output carries +-5.8 uA at ss_cold,
-* +-8.0 uA at tt, +-10.8 uA at ff_hot (a DC probe of the extracted integrator stage with int held
-* at 0.7 to 2.5 V, 2026-12-21).
-* The replica levels follow the OTA's own cascode biases (copies of XMB1/XRN/XMBC/XMBN and of
-* XMP3/XMP5/XRP of the integrator stage, fed from its ibias pin), so the clamped levels track the
-* OTA's headroom over process, supply and temperature.
-* Detector, booster and latch currents return to int or to the supplies, never to sum.
+* Per side: a level detector (source on int, gate at the clamp's gate level, a small pull on its
+* drain) sets an SR latch once int passes its trip level past the swing edge; rst resets it. The
+* clamp device has its gate at that same level at all times, its source on int through 10 kohm,
+* and its drain on a node x. Inside the swing the switch from x to sum is open, so no channel
+* current leaves sum but the open switch's leakage. Once set, the latch closes that switch, sends
+* a fixed 1.5 uA through the clamp device by x (into x on the low side, out of it on the high
+* side), and turns on a 6 uA booster on int. The clamp device then carries the excess plus the
+* 1.5 uA: at the smallest excess it runs at several times the detector's current density at the
+* trip, so it holds int just past the trip level, and its Vgs moves little with the excess. A
+* saturated row thus reads past the swing edge on the side it saturated at every excess, and the
+* latch holds until rst, so the clamp cannot relax-oscillate.
+* The latch's outputs reach the switches through 200 kohm and 0.1 pF: with the switches driven
+* straight from the latch, the trip was a step that stopped ngspice ("timestep too small",
+* trouble with node vcm) in the whole channel's code search at ff_hot and in the clamp bench at
+* ss_cold.
+* The gate levels follow the OTA's own cascode biases (copies of XMB1/XRN/XMBC/XMBN and of
+* XMP3/XMP5/XRP of the integrator stage, fed from its ibias pin), so the trip and held levels
+* track the OTA's headroom over process, supply and temperature.
+* The booster gives int 6 uA of the clamp's current (its 1.5 uA and 4.5 uA of the excess), so
+* that the OTA need carry only the rest: its output carries +-5.8 uA at ss_cold, +-8.0 uA at tt,
+* +-10.8 uA at ff_hot (a DC probe of the extracted integrator stage with int held at 0.7 to 2.5 V,
+* 2026-12-21). At the smallest excess the OTA sinks the booster's surplus, about 4.2 uA.
+* Detector, booster and bias currents return to int or to the supplies, never to sum.
 * Figures below, unless said otherwise: `signoff sim signoff/channel.toml clamp --corner X`,
-* 2026-12-21, with the extracted integrator and input stage leaves.
-* On sum: the two clamp drains (10/1 um NMOS, 20/1 um PMOS) and their gate overlaps, some tens
-* of fF against sum's 3 pF.
+* 2026-12-21, with the extracted integrator and input stage leaves (the clamp is schematic).
+*                          tt       ss_cold   ff_hot
+*   trip, low / high (V)   0.941 / 2.235   0.874 / 2.050   0.951 / 2.443
+*   past the edge (mV)     209 / 85        126 / 50        349 / 143
+*   int held, 6 uA         0.778 / 2.385   0.684 / 2.233   0.813 / 2.558
+*   int held, 0.3 uA       0.897 / 2.244   0.831 / 2.066   0.909 / 2.439
+*   held_past_edge_mv      94              66              139
+* Supply current: 6.8 uA idle at tt (4.9 at ss_cold, 9.3 at ff_hot), the two replica branches
+* and the detectors' pulls; 11.4 uA with the low latch set and 17.3 uA with the high one set
+* at ff_hot (the 1.5 uA bias and the 6 uA booster).
+* On sum: the two switches' sources (2/0.45 um NMOS) and their gate overlaps, a few fF against
+* sum's 3 pF.
 .subckt int_clamp sum int rst rstb ibias vdda vss
 
 * ---- replica of the OTA's NMOS cascode bias, 3 uA, and the low clamp's gate level vcl
@@ -35,7 +53,9 @@ XRBN nbr vbnr vss vss sg13_hv_nmos w=4u l=10u
 XRP3 x1r pbr vdda vdda sg13_hv_pmos w=4u l=4u
 XRP5 pbr pcr x1r vdda sg13_hv_pmos w=10u l=1u
 XRRP pbr pcr vss rhigh w=0.5u l=15u b=0
-* 61 kohm below pcr: vch = pc - 0.23 V, the gate of the high detector and of the high clamp
+* 61 kohm below pcr: vch = pc - 0.23 V, the gate of the high detector and of the high clamp:
+* the trip sits 50 mV past the swing edge at ss_cold, and int held at 6 uA (2.23 V) stays under
+* the OTA's ceiling there (int stops at 2.30 V while sum is far off, clamp bench, ss_cold)
 XRXH pcr vch vss rhigh w=0.5u l=23u b=0
 XRS vch vbnr vss vss sg13_hv_nmos w=5u l=10u
 
@@ -67,18 +87,20 @@ XFL1 ql el vss rhigh w=0.5u l=75u b=0
 XCFL1 el vss cap_cmim w=8u l=8u
 XFL2 qbl elb vss rhigh w=0.5u l=75u b=0
 XCFL2 elb vss cap_cmim w=8u l=8u
-* clamp: NMOS 20/1 um, gate at vcl always, from xl to int through 10 kohm; the detector's twin
-* at a higher current density, so it holds int just past the trip level. It carries the
-* excess and the 1.5 uA bias that the latch sends into xl, so its Vgs, and int's held level,
-* move little with the excess
+* clamp: NMOS 40/1 um, gate at vcl always, from xl to int through 10 kohm; the detector's twin
+* at a higher current density (1.8 uA in 40 um at the smallest excess against 0.1 uA in 4 um),
+* so it holds int just past the trip level. Wide, to stay near weak inversion: its Vgs then
+* moves little from 1.8 to 7.5 uA. The 10 kohm limits its gm: without it, a clamp's gm (about
+* 120 uS at 6 uA) with sum's 3 pF and int's 12 pF made a second loop around the OTA that kept
+* ringing, sum +-60 mV at ss_cold (the first cut's clamp bench)
 XCLL xl vcl cls vss sg13_hv_nmos w=40u l=1u ng=2
 XRDL cls int vss rhigh w=0.5u l=3.75u b=0
-* bias into xl while set: 1.5 uA (half of XRB1's copy), through a switch on qbl
+* bias into xl while set: 1.5 uA (half of XRB1's copy), through a switch on elb
 XSL1 xl elb sbl vdda sg13_hv_pmos w=1u l=0.4u
 XSL2 sbl ibias vdda vdda sg13_hv_pmos w=3u l=2u
 * switch from sum to xl, closed while set; open, it leaves only its off leakage on sum
 XTL xl el sum vss sg13_hv_nmos w=2u l=0.45u
-* booster: 4.5 uA out of int while set (the clamp's bias, and 3 uA of the excess)
+* booster: 6 uA out of int while set (the clamp's bias, and 4.5 uA of the excess)
 XBL1 int el bl vss sg13_hv_nmos w=1u l=0.45u
 XBL2 bl vbnr vss vss sg13_hv_nmos w=8u l=10u
 
@@ -108,16 +130,19 @@ XFH1 qh eh vss rhigh w=0.5u l=75u b=0
 XCFH1 eh vss cap_cmim w=8u l=8u
 XFH2 qbh ehb vss rhigh w=0.5u l=75u b=0
 XCFH2 ehb vss cap_cmim w=8u l=8u
-* clamp: PMOS 20/1 um, gate at vch always, well on int as the detector's, from int through
-* 10 kohm to xh; carries the excess and the 1.5 uA that the latch draws from xh
+* clamp: PMOS 120/1 um, gate at vch always, from int through 10 kohm to xh; carries the excess
+* and the 1.5 uA that the latch draws from xh. Its well on its source, so no body effect adds
+* to the spread of its Vgs; three times the low clamp's width for the PMOS's lower mobility.
+* At 80 um, int held at 6 uA sat at 2.25 V at ss_cold, so near the OTA's ceiling that sum took
+* 4 us to come back after the trip (clamp bench, 2026-12-21)
 XCLH xh vch chs chs sg13_hv_pmos w=120u l=1u ng=6
 XRDH int chs vss rhigh w=0.5u l=3.75u b=0
-* bias out of xh while set: 1.5 uA (half of XRBN's copy), through a switch on qh
+* bias out of xh while set: 1.5 uA (half of XRBN's copy), through a switch on eh
 XSH1 xh eh sbh2 vss sg13_hv_nmos w=0.5u l=0.45u
 XSH2 sbh2 vbnr vss vss sg13_hv_nmos w=2u l=10u
 * switch from xh to sum, closed while set
 XTH xh eh sum vss sg13_hv_nmos w=2u l=0.45u
-* booster: 4.5 uA into int while set
+* booster: 6 uA into int while set
 XBH1 int ehb bh vdda sg13_hv_pmos w=2u l=0.4u
 XBH2 bh ibias vdda vdda sg13_hv_pmos w=12u l=2u
 .ends int_clamp
