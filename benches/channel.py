@@ -243,10 +243,11 @@ def sta_estimate_mw(folder):
 
 
 def offset_start(celsius):
-    """First two offset codes for the nominal pixel, on lines through the codes found at tt (6303),
-    ss_cold (8962) and ff_hot (3756) on the extraction (clean-clone CI run of commit 282ad90,
-    2026-12-20); they only shorten the search."""
-    guess = 6303 - (59.1 if celsius < 25 else 42.5) * (celsius - 25)
+    """First two offset codes for the nominal pixel, on lines through the codes found at tt (6303)
+    and ss_cold (8962) on the extraction (clean-clone CI run of commit 282ad90, 2026-12-20) and at
+    ff_hot (3916, memory bench with the array's column and the clamp, signoff sim, 2026-12-21);
+    they only shorten the search."""
+    guess = 6303 - (59.1 if celsius < 25 else 39.8) * (celsius - 25)
     guess = int(min(max(round(guess), 0), trim.LAST - 200))
     return guess, guess + 200
 
@@ -257,7 +258,7 @@ def power(one, header, netlist, folder, celsius, vdd, vddd, view):
     'transistor'), which does not finish in CI's time (doc/design_notes.md); the co-simulated run's
     activity gives OpenSTA's estimate of it in every view."""
     # coarse tolerances: a first code within them is kept after one run
-    bias, _, _ = bench.find_bias(one, celsius, tolerance=0.02, settle_first=True)
+    bias, _, _ = bench.find_bias(one, celsius, offset=offset_start(celsius)[0], tolerance=0.02, settle_first=True)
     offset, _, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=offset_start(celsius), tolerance=0.3,
                                      settle_first=True)
     print(f"bias_code = {bias}")
@@ -301,7 +302,7 @@ def main():
         return 0
 
     # the gain needs int well inside its swing, not exactly at mid-scale
-    bias, _, _ = bench.find_bias(one, celsius, tolerance=0.003, settle_first=True)
+    bias, _, _ = bench.find_bias(one, celsius, offset=offset_start(celsius)[0], tolerance=0.003, settle_first=True)
     offset, offset_miss, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=offset_start(celsius), tolerance=0.05,
                                                settle_first=True)
     print(f"bias_code = {bias}")

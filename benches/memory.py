@@ -128,8 +128,10 @@ def main():
                                          stop=channel.search_stop(measured)),
                          folder, f"search{count[0]:02d}")
 
-    # the nominal pixel's codes, as the channel bench searches them
-    bias, _, _ = bench.find_bias(one, celsius, tolerance=0.003, settle_first=True)
+    # the nominal pixel's codes, as the channel bench searches them: the bias at the corner's first
+    # offset code, which keeps int near mid-scale, so that no search row saturates
+    bias, _, _ = bench.find_bias(one, celsius, offset=channel.offset_start(celsius)[0], tolerance=0.003,
+                                 settle_first=True)
     offset, offset_miss, _ = bench.find_offset(one, celsius, bias, NOMINAL, first=channel.offset_start(celsius),
                                                tolerance=0.05, settle_first=True)
     print(f"bias_code = {bias}")

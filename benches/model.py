@@ -64,7 +64,8 @@ def searched_codes(header, netlist, folder, celsius):
         return bench.run(bench.core_deck(header, netlist, rows, pixels, measures, title="code search",
                                          stop=channel.search_stop(measures)), folder, f"search{count[0]:02d}")
 
-    bias, _, _ = bench.find_bias(one, celsius, tolerance=0.003, settle_first=True)
+    bias, _, _ = bench.find_bias(one, celsius, offset=channel.offset_start(celsius)[0], tolerance=0.003,
+                                 settle_first=True)
     offset, _, _ = bench.find_offset(one, celsius, bias, channel.NOMINAL, first=channel.offset_start(celsius),
                                      tolerance=0.05, settle_first=True)
     return bias, offset

@@ -259,11 +259,12 @@ def pixel(r25, celsius, dt=0.0):
 
 
 def bias_start(celsius):
-    """First two bias codes, on lines through the codes found on the extraction at ss_cold (2202),
-    tt (6390) and ff_hot (10102) (channel bench, clean-clone CI run of commit 282ad90,
-    2026-12-20); they only shorten the search."""
+    """First two bias codes, on lines through the codes found on the extraction at ss_cold (2202)
+    and tt (6390) (channel bench, clean-clone CI run of commit 282ad90, 2026-12-20) and at ff_hot
+    (9768, memory bench with the array's column and the clamp, signoff sim, 2026-12-21); they only
+    shorten the search."""
     from . import trim
-    guess = 6390 + (93.1 if celsius < 25 else 61.9) * (celsius - 25)
+    guess = 6390 + (93.1 if celsius < 25 else 56.3) * (celsius - 25)
     guess = int(min(max(round(guess), 0), trim.LAST - 300))
     return guess, guess + 300
 
