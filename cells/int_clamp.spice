@@ -30,9 +30,10 @@
 *   int held, 6 uA         0.778 / 2.385   0.684 / 2.233   0.813 / 2.558
 *   int held, 0.3 uA       0.897 / 2.244   0.831 / 2.066   0.909 / 2.439
 *   held_past_edge_mv      94              66              139
-* Supply current: 6.8 uA idle at tt (4.9 at ss_cold, 9.3 at ff_hot), the two replica branches
-* and the detectors' pulls; 11.4 uA with the low latch set and 17.3 uA with the high one set
-* at ff_hot (the 1.5 uA bias and the 6 uA booster).
+* Supply current from vdda (i_idle_ua, i_set_low_ua, i_set_high_ua): 6.8 uA idle at tt (4.9 at
+* ss_cold, 9.3 at ff_hot), the two replica branches and the detectors' pulls; with the low latch
+* set 8.5 uA at tt (6.0, 11.4), with the high one set 12.8 uA at tt (9.1, 17.3): the 1.5 uA
+* bias, and on the high side the 6 uA booster (the low one draws from int).
 * On sum: the two switches' sources (2/0.45 um NMOS) and their gate overlaps, a few fF against
 * sum's 3 pF.
 .subckt int_clamp sum int rst rstb ibias vdda vss
