@@ -101,6 +101,9 @@ XSL1 xl elb sbl vdda sg13_hv_pmos w=1u l=0.4u
 XSL2 sbl ibias vdda vdda sg13_hv_pmos w=3u l=2u
 * switch from sum to xl, closed while set; open, it leaves only its off leakage on sum
 XTL xl el sum vss sg13_hv_nmos w=2u l=0.45u
+* xl held on int while reset, so that it follows int linearly and couples nothing but a fixed
+* capacitance onto sum through the open switch
+XKL xl elb int vss sg13_hv_nmos w=1u l=0.45u
 * booster: 6 uA out of int while set (the clamp's bias, and 4.5 uA of the excess)
 XBL1 int el bl vss sg13_hv_nmos w=1u l=0.45u
 XBL2 bl vbnr vss vss sg13_hv_nmos w=8u l=10u
@@ -143,6 +146,8 @@ XSH1 xh eh sbh2 vss sg13_hv_nmos w=0.5u l=0.45u
 XSH2 sbh2 vbnr vss vss sg13_hv_nmos w=2u l=10u
 * switch from xh to sum, closed while set
 XTH xh eh sum vss sg13_hv_nmos w=2u l=0.45u
+* xh held on int while reset, as xl
+XKH xh eh int vdda sg13_hv_pmos w=1u l=0.4u
 * booster: 6 uA into int while set
 XBH1 int ehb bh vdda sg13_hv_pmos w=2u l=0.4u
 XBH2 bh ibias vdda vdda sg13_hv_pmos w=12u l=2u
