@@ -2,8 +2,8 @@
 * Per side: a level detector (source on int, gate at the clamp's gate level, a small pull on its
 * drain) sets an SR latch once int passes its trip level past the swing edge; rst resets it. The
 * clamp device has its gate at that same level at all times, its source on int through 10 kohm,
-* and its drain on a node x. Inside the swing the switch from x to sum is open, so no channel
-* current leaves sum but the open switch's leakage. Once set, the latch closes that switch, sends
+* and its drain on a node x. Inside the swing the switch from x to sum is open and x is held on
+* int, so no channel current leaves sum but the open switch's leakage. Once set, the latch closes that switch, sends
 * a fixed 1.5 uA through the clamp device by x (into x on the low side, out of it on the high
 * side), and turns on a 6 uA booster on int. The clamp device then carries the excess plus the
 * 1.5 uA: at the smallest excess it runs at several times the detector's current density at the
@@ -13,7 +13,9 @@
 * The latch's outputs reach the switches through 200 kohm and 0.1 pF: with the switches driven
 * straight from the latch, the trip was a step that stopped ngspice ("timestep too small",
 * trouble with node vcm) in the whole channel's code search at ff_hot and in the clamp bench at
-* ss_cold.
+* ss_cold. With them `signoff sim signoff/channel.toml memory --corner ff_hot` ran to its end
+* (extracted leaves, 2026-12-21, before x was held on int; its first code search deck, run
+* alone since, also ends).
 * The gate levels follow the OTA's own cascode biases (copies of XMB1/XRN/XMBC/XMBN and of
 * XMP3/XMP5/XRP of the integrator stage, fed from its ibias pin), so the trip and held levels
 * track the OTA's headroom over process, supply and temperature.
@@ -24,12 +26,14 @@
 * Detector, booster and bias currents return to int or to the supplies, never to sum.
 * Figures below, unless said otherwise: `signoff sim signoff/channel.toml clamp --corner X`,
 * 2026-12-21, with the extracted integrator and input stage leaves (the clamp is schematic).
-*                          tt       ss_cold   ff_hot
+*                          tt              ss_cold         ff_hot
 *   trip, low / high (V)   0.941 / 2.235   0.874 / 2.050   0.951 / 2.443
 *   past the edge (mV)     209 / 85        126 / 50        349 / 143
-*   int held, 6 uA         0.778 / 2.385   0.684 / 2.233   0.813 / 2.558
+*   int held, 6 uA         0.778 / 2.385   0.685 / 2.233   0.813 / 2.558
 *   int held, 0.3 uA       0.897 / 2.244   0.831 / 2.066   0.909 / 2.439
 *   held_past_edge_mv      94              66              139
+*   leak_na                3.4e-6          1.4e-6          2.6e-5
+*   sum_hold_mv            10              87              24
 * Supply current from vdda (i_idle_ua, i_set_low_ua, i_set_high_ua): 6.8 uA idle at tt (4.9 at
 * ss_cold, 9.3 at ff_hot), the two replica branches and the detectors' pulls; with the low latch
 * set 8.5 uA at tt (6.0, 11.4), with the high one set 12.8 uA at tt (9.1, 17.3): the 1.5 uA
