@@ -31,7 +31,7 @@ Xst sum sum int vcm rst rstb ibo vdda 0 integrator_stage
 Vam sum sumc 0
 * the clamp's supply through the ammeter Vcs
 Vcs vdda vdcl 0
-Xcl sumc int ibo vdcl 0 int_clamp
+Xcl sumc int rst rstb ibo vdcl 0 int_clamp
 * the row's own C_sh (10 pF, as in cells/sh_buffer.spice), on int from the reset on
 XCS int 0 cap_cmim w=81.6u l=81.6u
 
@@ -46,46 +46,40 @@ Vxn xn 0 pwl(0 0 10.3u 0 10.301u 6u 18.6u 6u 18.601u 0 28.9u 0 28.901u 0.3u 37.2
 Bxp 0 sum i = v(xp)*0.5*(1 + tanh((v(vdda) - 1.1 - v(sum))/0.03))
 Bxn sum 0 i = v(xn)*0.5*(1 + tanh((v(sum) - 0.1)/0.03))
 
-* leakage and trip levels: a second clamp with its pins on sources; int swept from mid-scale
-* out to 1.1 V past it on either side, so that each detector meets its trip on the way out, as a
-* row does
+* leakage and trip levels: a second clamp with its pins on sources and rst held high, so its
+* latches stay reset and both clamp gates at their rails, the state that every row is in until a
+* trip; int swept 1.1 V either side of mid-scale
 Vsumd sumd 0 {vdd/2}
 Vintd intd 0 {vdd/2}
-Xcld sumd intd ibo vdda 0 int_clamp
+Vrstd rstd 0 {vdd}
+Vrstbd rstbd 0 0
+Xcld sumd intd rstd rstbd ibo vdda 0 int_clamp
 
-.nodeset v(xlrst.x)=0 v(xlrst.y)={vdd}
+.nodeset v(xlrst.x)=0 v(xlrst.y)={vdd} v(xcl.ql)=0 v(xcl.qbl)={vdd} v(xcl.qh)=0 v(xcl.qbh)={vdd}
++ v(xcl.el)=0 v(xcl.elb)={vdd} v(xcl.eh)=0 v(xcl.ehb)={vdd}
 
 .csparam vcm_c = {vdd/2}
 .csparam vhi_c = {vdd - 0.5}
 .csparam vhalf_c = {vdd/2}
 .control
-save v(int) v(sum) v(xcl.sl) v(xcl.qh) i(vam) i(vcs) i(vsumd) v(intd) v(xcld.dl) v(xcld.dh)
+save v(int) v(sum) v(xcl.ql) v(xcl.qh) i(vam) i(vcs) i(vsumd) v(intd) v(xcld.dl) v(xcld.dh)
 
-* ---- leakage: current out of sum into the clamp, int from mid-scale out over 1.1 V (5 mV
-* steps), downwards and then upwards; within +- 0.5 V of vcm for the leakage
+* ---- leakage: current out of sum into the clamp, int over vcm +- 0.5 V (5 mV steps)
 let vlo = vcm_c - 1.1
 let vhi = vcm_c + 1.1
-dc vintd $&vcm_c $&vlo -0.005
-let sw = v(intd) ge (vcm_c - 0.5 - 1e-6)
-let leak_low_na = 1e9*vecmax(abs(i(vsumd))*sw)
-* trip level: where the detector's output crosses half the supply
+dc vintd $&vlo $&vhi 0.005
+let sw = v(intd) ge (vcm_c - 0.5 - 1e-6) and v(intd) le (vcm_c + 0.5 + 1e-6)
+let leak_na = 1e9*vecmax(abs(i(vsumd))*sw)
+* trip levels: where each detector's output crosses half the supply
 meas dc trip_low_v find v(intd) when v(xcld.dl) = $&vhalf_c cross = 1
-set leak_low = "$&leak_low_na"
-set trip_low = "$&trip_low_v"
-dc vintd $&vcm_c $&vhi 0.005
-let sw = v(intd) le (vcm_c + 0.5 + 1e-6)
-let leak_high_na = 1e9*vecmax(abs(i(vsumd))*sw)
 meas dc trip_high_v find v(intd) when v(xcld.dh) = $&vhalf_c cross = 1
-let leak_low_na = $leak_low
-let trip_low_v = $trip_low
-let leak_na = max(leak_low_na, leak_high_na)
 let trip_low_past_edge_mv = 1e3*((vcm_c - 0.5) - trip_low_v)
 let trip_high_past_edge_mv = 1e3*(trip_high_v - (vcm_c + 0.5))
 print leak_na trip_low_v trip_high_v trip_low_past_edge_mv trip_high_past_edge_mv
 
 * ---- four overloaded rows
 tran 10n 38.2u 0 10n
-linearize v(int) v(sum) v(xcl.sl) v(xcl.qh) i(vcs)
+linearize v(int) v(sum) v(xcl.ql) v(xcl.qh) i(vcs)
 let dt = 10n
 * row 1 (1 to 9.3 us), row 2 (10.3 to 18.6 us), from 20 ns after rst falls
 let r1 = v(sum)[102,930] - $&vcm_c
@@ -101,10 +95,10 @@ let int_low_v = v(int)[929]
 let int_high_v = v(int)[1859]
 let int_low_past_edge_mv = 1e3*(($&vcm_c - 0.5) - int_low_v)
 let int_high_past_edge_mv = 1e3*(int_high_v - ($&vcm_c + 0.5))
-* when each detector engaged (the trip), in the large and the small rows
-meas tran t_trip_low when v(xcl.sl) = $&vhalf_c rise = 1
+* when each latch set (the trip), in the large and the small rows
+meas tran t_trip_low when v(xcl.ql) = $&vhalf_c rise = 1
 meas tran t_trip_high when v(xcl.qh) = $&vhalf_c rise = 1
-meas tran t_trip_low_small when v(xcl.sl) = $&vhalf_c rise = 2
+meas tran t_trip_low_small when v(xcl.ql) = $&vhalf_c rise = 2
 meas tran t_trip_high_small when v(xcl.qh) = $&vhalf_c rise = 2
 let sum_peak1_mv = 1e3*vecmax(r1)
 let sum_peak2_mv = -1e3*vecmin(r2)
@@ -120,7 +114,7 @@ let int_low_small_past_edge_mv = 1e3*(($&vcm_c - 0.5) - int_low_small_v)
 let int_high_small_past_edge_mv = 1e3*(int_high_small_v - ($&vcm_c + 0.5))
 * the saturated sample's distance past the swing edge on its own side: the worst of the four rows
 let held_past_edge_mv = min(min(int_low_past_edge_mv, int_high_past_edge_mv), min(int_low_small_past_edge_mv, int_high_small_past_edge_mv))
-* the clamp's supply current: idle (end of the first reset) and at the end of each row (engaged)
+* the clamp's supply current: idle (end of the first reset) and at the end of each row
 let i_idle_ua = 1e6*i(vcs)[95]
 let i_set_low_ua = 1e6*i(vcs)[929]
 let i_set_high_ua = 1e6*i(vcs)[1859]

@@ -68,6 +68,8 @@ Cbus bus 0 5p
 .option rshunt=1e12
 .nodeset v(xlrst.x)=0 v(xlrst.y)={vdd} v(xlsmpa.x)=0 v(xlsmpa.y)={vdd} v(xlsmpb.x)={vdd} v(xlsmpb.y)=0
 + v(xlsel.x)={vdd} v(xlsel.y)=0 v(xlen.x)={vdd} v(xlen.y)=0
++ v(xint.xclp.ql)=0 v(xint.xclp.qbl)={vdd} v(xint.xclp.qh)=0 v(xint.xclp.qbh)={vdd}
++ v(xint.xclp.el)=0 v(xint.xclp.elb)={vdd} v(xint.xclp.eh)=0 v(xint.xclp.ehb)={vdd}
 
 .control
 save v(int) v(sum) v(xsh.hold_a) v(xsh.hold_b) i(vam) i(vrr2) i(vcr)

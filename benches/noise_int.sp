@@ -77,7 +77,13 @@ XLSMPA smpal smpa smpab vddd vdda 0 level_shifter
 XLSMPB smpbl smpb smpbb vddd vdda 0 level_shifter
 XLSEL sell sel selb vddd vdda 0 level_shifter
 XLEN enl en enb vddd vdda 0 level_shifter
-XINTI sumi inti vcmi irst irstb iboi vdda 0 integrator
+* the integrator as cells/integrator.spice builds it: the drawn stage, and its overload clamp
+* beside it. The clamp's latches are held reset here, as every row leaves them while int stays
+* inside the swing (rst resets them at the row's start and nothing sets them): with rst low a
+* latch has two states, and the integrating operating point came up with the low one set at tt
+* (ota_sample 0.141 of the Johnson power against 0.010)
+XINTI sumi sumi inti vcmi irst irstb iboi vdda 0 integrator_stage
+XCLPI sumi inti vdda 0 iboi vdda 0 int_clamp
 XSHI inti busi vcmi smpa smpab smpb smpbb sel selb irst en enb ibbi vdda 0 sh_buffer
 * a held side's DC path to the level it sampled, when its switch is open: 1 Gohm, noiseless
 * (corner 16 Hz on 10 pF); B's clear path holds it to vcm in the reset when it is not selected
@@ -108,10 +114,10 @@ Rac vac 0 1k noisy=0
 * sel and en
 * change state during the run and are left out
 .options itl1=400
-.nodeset v(iboi)={vdd-0.93} v(ibbi)={vdd-0.75} v(xinti.xst.tail)={vdd/2+0.65} v(xinti.xst.x1)={vdd-0.43} v(xinti.xst.x2)={vdd-0.43} v(xinti.xst.pb)={vdd-1.22}
-+ v(xinti.xst.pc)={vdd-1.45} v(xinti.xst.fold1)=0.49 v(xinti.xst.fold2)=0.49 v(xinti.xst.nb)=0.49 v(xinti.xst.vbn)=1.0 v(xinti.xst.vcn)=1.29
+.nodeset v(iboi)={vdd-0.93} v(ibbi)={vdd-0.75} v(xinti.tail)={vdd/2+0.65} v(xinti.x1)={vdd-0.43} v(xinti.x2)={vdd-0.43} v(xinti.pb)={vdd-1.22}
++ v(xinti.pc)={vdd-1.45} v(xinti.fold1)=0.49 v(xinti.fold2)=0.49 v(xinti.nb)=0.49 v(xinti.vbn)=1.0 v(xinti.vcn)=1.29
 + v(pi)={vdd-1} v(coli)={vdd-1.005} v(deti)={vdd-1.01} v(xfi.xin.drain)={vdd/2} v(xfi.src)=0.3 v(sumi)={vdd/2}
-+ v(inti)={vdd/2} v(xinti.xst.load)={vdd/2} v(xshi.hold_a)={vdd/2} v(xshi.hold_b)={vdd/2} v(xshi.bin)={vdd/2} v(busi)={vdd/2} v(xshi.xbuf.d1)={vdd-0.76} v(xshi.xbuf.n1)={vdd-0.76}
++ v(inti)={vdd/2} v(xinti.load)={vdd/2} v(xshi.hold_a)={vdd/2} v(xshi.hold_b)={vdd/2} v(xshi.bin)={vdd/2} v(busi)={vdd/2} v(xshi.xbuf.d1)={vdd-0.76} v(xshi.xbuf.n1)={vdd-0.76}
 + v(xshi.xbuf.d6)={vdd/2} v(xshi.xbuf.d7)={vdd/2} v(xshi.xbuf.tail)={vdd/2-0.85} v(xshi.xbuf.tn)={vdd/2-0.85} v(xshi.xbuf.vbn)=0.78 v(xlsi0.inb)={vddd}
 + v(xlsi0.x)={vdd} v(xlsi0.y)=0 v(xlsi0.yb)={vdd} v(xlsi0.xb)=0 v(ki0)=0 v(kbi0)={vdd}
 + v(xlsi1.inb)={vddd} v(xlsi1.x)={vdd} v(xlsi1.y)=0 v(xlsi1.yb)={vdd} v(xlsi1.xb)=0 v(ki1)=0

@@ -3,5 +3,5 @@
 .subckt integrator sum int vcm rst rstb ibias vdda vss
 XST sum sum int vcm rst rstb ibias vdda vss integrator_stage
 * overload clamp across C_int, both polarities (cells/int_clamp.spice)
-XCLP sum int ibias vdda vss int_clamp
+XCLP sum int rst rstb ibias vdda vss int_clamp
 .ends integrator
