@@ -208,10 +208,6 @@ def main():
             return trim.extended(got["row_reset"], got["row_early"], got["row_end"], fraction)
         return trim.secant(residual, first=first, tolerance=TOLERANCE, rising=True)
 
-    bias, bias_miss, _ = bench.find_bias(lambda *run: one(*run, loose=True), celsius, tolerance=0.002)
-    print(f"bias_code = {bias}")
-    print(f"bias_vbolo_error_mv = {bias_miss * 1e3:.4g}")
-
     # first row after blanking: each pixel searched alone, right after the top-plate reset, the two
     # at once on their own ngspice. First codes of the -10 % pixel on a parabola through the codes
     # found at ss_cold, tt and ff_hot (10061, 7360, 4798 at -20, 25 and 85 C), the +10 % pixel's
@@ -220,6 +216,15 @@ def main():
     guess = round(8778 - 60.85 * celsius + 0.165 * celsius ** 2)
     starts = {"m10": guess, "p10": guess - 1950}
     starts = {label: min(max(code, 0), trim.LAST - 60) for label, code in starts.items()}
+
+    # the bias at the nominal pixel's offset code, midway between the two pixels' first codes, so
+    # that the search row's int stays near mid-scale: at code 6400 the row saturated at ff_hot, the
+    # overload clamp tripped, and ngspice stopped at the trip with the bias search's reltol 1e-3
+    # (trim bench, ff_hot, 2026-12-21)
+    bias, bias_miss, _ = bench.find_bias(lambda *run: one(*run, loose=True), celsius,
+                                         offset=(starts["m10"] + starts["p10"]) // 2, tolerance=0.002)
+    print(f"bias_code = {bias}")
+    print(f"bias_vbolo_error_mv = {bias_miss * 1e3:.4g}")
 
     def searched(label):
         return search(label, (starts[label], starts[label] + 60))
