@@ -58,7 +58,7 @@ Veni enr 0 0
 Reni enr eni 1k
 Xlen eni en enb vddd vdda 0 level_shifter
 
-* integrator (with its overload clamp) and the ping-pong S/H, parked buffer on a 5 pF bus
+* integrator and the ping-pong S/H, parked buffer on a 5 pF bus
 * (estimated wire)
 Xint sum int vcm rst rstb ibo vdda 0 integrator
 Xsh int bus vcm smpa smpab smpb smpbb sel selb rst en enb ibb vdda 0 sh_buffer
@@ -68,8 +68,6 @@ Cbus bus 0 5p
 .option rshunt=1e12
 .nodeset v(xlrst.x)=0 v(xlrst.y)={vdd} v(xlsmpa.x)=0 v(xlsmpa.y)={vdd} v(xlsmpb.x)={vdd} v(xlsmpb.y)=0
 + v(xlsel.x)={vdd} v(xlsel.y)=0 v(xlen.x)={vdd} v(xlen.y)=0
-+ v(xint.xclp.ql)=0 v(xint.xclp.qbl)={vdd} v(xint.xclp.qh)=0 v(xint.xclp.qbh)={vdd}
-+ v(xint.xclp.el)=0 v(xint.xclp.elb)={vdd} v(xint.xclp.eh)=0 v(xint.xclp.ehb)={vdd}
 
 .control
 save v(int) v(sum) v(xsh.hold_a) v(xsh.hold_b) i(vam) i(vrr2) i(vcr)

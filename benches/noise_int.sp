@@ -77,13 +77,8 @@ XLSMPA smpal smpa smpab vddd vdda 0 level_shifter
 XLSMPB smpbl smpb smpbb vddd vdda 0 level_shifter
 XLSEL sell sel selb vddd vdda 0 level_shifter
 XLEN enl en enb vddd vdda 0 level_shifter
-* the integrator as cells/integrator.spice builds it: the drawn stage, and its overload clamp
-* beside it. The clamp's latches are held reset here, as every row leaves them while int stays
-* inside the swing (rst resets them at the row's start and nothing sets them): with rst low a
-* latch has two states, and the integrating operating point came up with the low one set at tt
-* (ota_sample 0.141 of the Johnson power against 0.010)
+* the integrator as cells/integrator.spice builds it: the drawn stage with fb on sum
 XINTI sumi sumi inti vcmi irst irstb iboi vdda 0 integrator_stage
-XCLPI sumi inti vdda 0 iboi vdda 0 int_clamp
 XSHI inti busi vcmi smpa smpab smpb smpbb sel selb irst en enb ibbi vdda 0 sh_buffer
 * a held side's DC path to the level it sampled, when its switch is open: 1 Gohm, noiseless
 * (corner 16 Hz on 10 pF); B's clear path holds it to vcm in the reset when it is not selected

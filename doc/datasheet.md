@@ -48,6 +48,9 @@ doc/design_notes.md and doc/design_review.rst.
 | MN1's park switch to vdda between rows (new) | MN1 stopped between rows and formed its channel again out of sum at each row_en; the reset did not settle and the gain row failed at ff_hot on the extraction (1.257) | function rows on the extraction (1.042 at ff_hot in the CI run) |
 | Own S/H and bus buffer per channel, read in a programmable slot | the array shares one 5 pF bus among channels instead of the published multiplexing of amplifier groups | settle row; logic bench (two channels on one bus) |
 | Strobes from a 1.2 V sequencer through 35 level shifters | the logic runs on the kit's 1.2 V standard cells | function rows with the sequencer co-simulated; logic and flow rows |
+| Two sample capacitors in ping-pong (new), the row's own on int from the reset on | a single C_sh closed onto int at cycle 83 still held the previous row's sample; the slewing OTA left 11 to 13 % of a saturated row's sample in the next row at ff_hot (review case V1) | memory rows (project rows in signoff/channel.toml) |
+| An overload clamp across C_int, switched by level (new) | a saturated row ran sum to 2.62 V and the floating bias plate kept part of it for the rest of the frame (review case V1) | clamp rows; memory rows |
+| Every bench on the array's column: 128 pixels, the 127 not read lumped behind their select switches (new) | their off switches add about 3 pF to det and 35.6 nA of leakage at ff_hot, which the offset code trims and which follows the substrate's temperature (review case V8) | every row; trim's drift_mv_per_k |
 
 The published column's reference channel (four shunted bolometers in
 parallel, subtracted off the array against supply noise) is not part of this
@@ -131,6 +134,12 @@ edge that starts it. Every strobe is a flip-flop output of rtl/sequencer.sv.
 | from 84 | sel | the buffer's input moves to the row's own side (high: A) and stays there through blanking and idle time; early read slots (0 to 80) read the previous pixel row's side |
 | slot to slot + 2 | buf_en | the buffer drives the bus for 3 cycles (300 ns) |
 | 0 to 98 of a blanking row | dac_rst | both DAC top plates reset, code register forced to 0; released one cycle before the next row's code |
+
+The C_sh that the next pixel row will use is cleared to vcm by three series
+switches while rst is high, sel does not select it and its own sample
+switch is open (cycles 94 to 99, and blanking rows), so that it joins int at
+cycle 0 already at the reset level. From reset until the first blanking row
+both sample switches are closed and sel is low (B).
 
 A frame is 16.7 ms. The DAC top plates float from the end of blanking to
 the next blanking, so the last row of a frame sees a whole frame of droop.
@@ -352,6 +361,40 @@ At tt the buffer settles in under 60 ns at both temperatures. The worst of
 the six sign-off runs is 85.9 ns at the ss process, 3.0 V and 85 °C (CI
 run). The buffer slews at 25.7 to 27.8 V/µs (this run, 20 to 80 % of the step) and draws 513 to
 530 µA while it drives the bus and 8 µA parked.
+
+## Overload and row memory
+
+A pixel far from its trimmed code drives int past the ±0.5 V swing in its
+row. Per rail, a detector in the overload clamp (cells/int_clamp.spice) trips
+past the swing edge and engages a clamp from int to sum biased at 1.5 µA,
+which holds int past the edge for the rest of the row while the OTA carries
+the excess through it; rst lets it go. Inside the swing the clamp takes no
+channel current out of sum (clamp_leakage). From the clamp bench (6 µA and
+0.3 µA of excess either way, extracted integrator stage; `signoff sim
+signoff/channel.toml clamp --corner tt,ss_cold,ff_hot` on the cells of commit
+3479df5, 2026-12-21):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| low trip, int (V) | 0.941 | 0.874 | 0.951 |
+| high trip, int (V) | 2.235 | 2.050 | 2.443 |
+| int held, 6 µA, low / high (V) | 0.778 / 2.385 | 0.685 / 2.233 | 0.813 / 2.558 |
+| int held, 0.3 µA, low / high (V) | 0.897 / 2.244 | 0.831 / 2.066 | 0.909 / 2.439 |
+| held sample past the swing edge, worst (mV) | 94 | 66 | 139 |
+| leakage out of sum inside the swing (nA) | 3.4e-6 | 1.4e-6 | 2.6e-5 |
+| sum's largest departure in a 6 µA row (mV) | 1565 | 1428 | 981 |
+| sum off vcm over the row's last 3 µs (mV) | 10 | 87 | 24 |
+| clamp supply current idle / low engaged / high engaged (µA) | 6.8 / 8.5 / 12.8 | 4.9 / 6.1 / 9.1 | 9.3 / 11.4 / 17.3 |
+
+So a saturated pixel reads as saturated, on the side it saturated, at any
+excess. Before the trip the OTA slews (int must move at I_x / C_int with
+about 22 pF on it) and sum leaves vcm by up to 1.6 V: the clamp_sum row
+(50 mV) is missed and listed in signoff/pending. The next rows are judged by
+the memory bench: blanking and three rows at the nominal pixel's codes, the
+first saturated at each rail, against an all-nominal run, with the floor of
+a null run (a run that differs only in its first row's time points) added to
+each error. Its figures are in the results above (memory_first,
+memory_second).
 
 ## Layout
 
