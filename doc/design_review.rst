@@ -284,7 +284,9 @@ here; V2 to V5 are the next step and stay open.
        cleared to vcm while rst is high (35 level shifters). An overload
        clamp across C_int in both polarities (``cells/int_clamp.spice``):
        switched by level, latched until rst, referenced to replicas of the
-       OTA's cascode biases, fully off inside the swing.
+       OTA's cascode biases, fully off inside the swing; designed and met in
+       its own bench, not joined to the channel yet, since ngspice stops at
+       its trip in the whole channel (``signoff/pending``).
      - ``memory`` bench and its rows ``memory_first`` (0.1 %) and
        ``memory_second`` (0.05 %), both rails, every corner, with the
        floor of a null run added; ``clamp`` bench (``clamp_leakage``,

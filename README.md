@@ -10,9 +10,10 @@ integrated on 2 pF. Two capacitive DACs (bias and offset, each two summed
 7-bit arrays) set the two gates per row. The integrator is sampled onto one of
 two 10 pF capacitors in ping-pong, each row on the one the last row did not use,
 and read onto a 5 pF bus by a two-stage Miller buffer in the channel's own
-read slot. An overload clamp across C_int, switched by level, holds a
-saturated row's int past the swing edge, so that the OTA carries the overload
-and nothing of the row reaches the next. A SystemVerilog sequencer on the
+read slot. An overload clamp across C_int, switched by level, is designed
+(cells/int_clamp.spice, its own bench) but not yet joined to the channel:
+ngspice stops at its trip in the whole channel (signoff/pending). A
+SystemVerilog sequencer on the
 kit's 1.2 V standard cells drives every strobe through 35 level shifters. The
 channel's own column switch joins the column line to the detector input
 during the row. Every bench reads its pixel on the array's column: 128 pixels
@@ -26,7 +27,7 @@ on one line, the 127 not read lumped behind their select switches.
    bias DAC ──────── gate ── MP1 (common gate, hv PMOS, 5120 um²)
                                         │
                                        sum ──┬── C_int 2 pF ──┐
-                                        │    ├── overload clamp ──┤      ┌─ C_sh A 10 pF ─┐
+                                        │    │                    │      ┌─ C_sh A 10 pF ─┐
                                         │    └─ (−) OTA ──────────┴─ int ┤  (ping-pong)   ├─ Miller buffer ─ bus (5 pF)
    offset DAC ─ gate ─ MN1 ── row_en switch   (+) VCM                    └─ C_sh B 10 pF ─┘  read slot only
                         │   (hv NMOS,  └─ park switch to VDDA (row_enb): MN1 keeps its current between rows
@@ -161,12 +162,14 @@ bench on the single S/H, 2026-12-21). The S/H is now a ping-pong of two
 10 pF capacitors: the row's own joins int at cycle 0, in the reset, and
 rides the ramp; the buffer's select moves to it at cycle 84, after the early
 read slots; the capacitor that the next row will use is cleared to vcm while
-rst is high. A saturated row is held by the overload clamp (cells/int_clamp.spice):
-per side a detector with its source on int trips a latch that rst resets,
-and the latch closes the path from a clamp device, biased at 1.5 µA, to sum,
-so that the OTA carries the overload and int stays past the swing edge;
-inside the swing no channel current leaves sum. The clamp's levels come from
-replicas of the OTA's cascode biases, so they follow its headroom. The
+rst is high. An overload clamp for a saturated row is designed
+(cells/int_clamp.spice): per side a detector with its source on int trips a
+latch that rst resets, and the latch closes the path from a clamp device,
+biased at 1.5 µA, to sum, so that the OTA carries the overload and int stays
+past the swing edge; inside the swing no channel current leaves sum. Its
+levels come from replicas of the OTA's cascode biases. It meets its own
+bench's leakage and held-level rows, but in the whole channel ngspice stops
+at its trip, so it is not joined yet (signoff/pending, clamp_in_channel). The
 memory bench (benches/memory.py) reads the next two rows after a row
 saturated at either rail against an all-nominal run, and adds the floor of a
 null run to the errors: ngspice's floating DAC plates drift by an amount

@@ -49,7 +49,7 @@ doc/design_notes.md and doc/design_review.rst.
 | Own S/H and bus buffer per channel, read in a programmable slot | the array shares one 5 pF bus among channels instead of the published multiplexing of amplifier groups | settle row; logic bench (two channels on one bus) |
 | Strobes from a 1.2 V sequencer through 35 level shifters | the logic runs on the kit's 1.2 V standard cells | function rows with the sequencer co-simulated; logic and flow rows |
 | Two sample capacitors in ping-pong (new), the row's own on int from the reset on | a single C_sh closed onto int at cycle 83 still held the previous row's sample; the slewing OTA left 11 to 13 % of a saturated row's sample in the next row at ff_hot (review case V1) | memory rows (project rows in signoff/channel.toml) |
-| An overload clamp across C_int, switched by level (new) | a saturated row ran sum to 2.62 V and the floating bias plate kept part of it for the rest of the frame (review case V1) | clamp rows; memory rows |
+| An overload clamp across C_int, switched by level (designed, not joined yet) | a saturated row runs sum to 2.62 V and the floating bias plate keeps part of it for the rest of the frame (review case V1); in the whole channel ngspice stops at the clamp's trip, so the channel is signed off without it (signoff/pending, clamp_in_channel) | clamp rows (its own bench); memory rows without it |
 | Every bench on the array's column: 128 pixels, the 127 not read lumped behind their select switches (new) | their off switches add about 3 pF to det and 35.6 nA of leakage at ff_hot, which the offset code trims and which follows the substrate's temperature (review case V8) | every row; trim's drift_mv_per_k |
 
 The published column's reference channel (four shunted bolometers in
@@ -365,14 +365,19 @@ run). The buffer slews at 25.7 to 27.8 V/µs (this run, 20 to 80 % of the step) 
 ## Overload and row memory
 
 A pixel far from its trimmed code drives int past the ±0.5 V swing in its
-row. Per rail, a detector in the overload clamp (cells/int_clamp.spice) trips
-past the swing edge and engages a clamp from int to sum biased at 1.5 µA,
-which holds int past the edge for the rest of the row while the OTA carries
-the excess through it; rst lets it go. Inside the swing the clamp takes no
-channel current out of sum (clamp_leakage). From the clamp bench (6 µA and
-0.3 µA of excess either way, extracted integrator stage; `signoff sim
-signoff/channel.toml clamp --corner tt,ss_cold,ff_hot` on the cells of commit
-3479df5, 2026-12-21):
+row. As signed off, the channel has no overload clamp: int runs to its rail
+(0.35 V at ff_hot for a −10 % pixel at the nominal codes) and sum leaves
+vcm, so MP1 loses its drain-source voltage; the ping-pong S/H keeps the held
+sample out of the next row (memory rows). The overload clamp designed for
+the integrator (cells/int_clamp.spice) is not joined yet, because ngspice
+stops at its trip in the whole channel (signoff/pending, clamp_in_channel).
+In its own bench, per rail, a detector trips past the swing edge and
+engages a clamp from int to sum biased at 1.5 µA, which holds int past the
+edge for the rest of the row while the OTA carries the excess through it;
+rst lets it go, and inside the swing it takes no channel current out of sum
+(clamp_leakage). From the clamp bench (6 µA and 0.3 µA of excess either
+way, extracted integrator stage; `signoff sim signoff/channel.toml clamp
+--corner tt,ss_cold,ff_hot` on the cells of commit 3479df5, 2026-12-21):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -386,15 +391,15 @@ signoff/channel.toml clamp --corner tt,ss_cold,ff_hot` on the cells of commit
 | sum off vcm over the row's last 3 µs (mV) | 10 | 87 | 24 |
 | clamp supply current idle / low engaged / high engaged (µA) | 6.8 / 8.5 / 12.8 | 4.9 / 6.1 / 9.1 | 9.3 / 11.4 / 17.3 |
 
-So a saturated pixel reads as saturated, on the side it saturated, at any
-excess. Before the trip the OTA slews (int must move at I_x / C_int with
+With it, a saturated pixel reads as saturated, on the side it saturated, at
+any excess. Before the trip the OTA slews (int must move at I_x / C_int with
 about 22 pF on it) and sum leaves vcm by up to 1.6 V: the clamp_sum row
 (50 mV) is missed and listed in signoff/pending. The next rows are judged by
-the memory bench: blanking and three rows at the nominal pixel's codes, the
-first saturated at each rail, against an all-nominal run, with the floor of
-a null run (a run that differs only in its first row's time points) added to
-each error. Its figures are in the results above (memory_first,
-memory_second).
+the memory bench, on the channel as signed off (no clamp): blanking and
+three rows at the nominal pixel's codes, the first saturated at each rail,
+against an all-nominal run, with the floor of a null run (a run that
+differs only in its first row's time points) added to each error. Its
+figures are in the results above (memory_first, memory_second).
 
 ## Layout
 

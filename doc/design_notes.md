@@ -905,3 +905,15 @@ OTA slews: sum follows the excess towards the front end's compliance
 swing edge where any clamp may act. Not mended (signoff/pending,
 clamp_sum): a clamp past the edge can't act sooner; once engaged, sum comes
 back within 10 to 90 mV.
+
+**In the whole channel ngspice stops at the clamp's trip.** With the clamp
+joined, the trim bench at ff_hot stopped in its bias search (reltol 1e-3, a
+row saturated at code 6400; mended by searching the bias at the nominal
+pixel's first offset code) and then in a ±10 % pixel's offset search, at
+5.80 µs, where int just reached the low trip (0.93 V, sum 16 mV off vcm):
+"timestep too small, trouble with node vcm". The same deck stopped at the
+same instant with 0.5 pF in the enable filters, with itl4 50, with plain
+resistors in the filters, and with the sharpening inverters ungated. Cause
+not found. The clamp is left out of the channel's integrator
+(cells/integrator.spice) and the channel is signed off without it; its own
+bench keeps its rows (signoff/pending, clamp_in_channel).
