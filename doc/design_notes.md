@@ -894,9 +894,12 @@ states whenever rst is low, and node sets did not hold it. Tried: a
 detector with hysteresis in place of the latch (one state inside the
 swing); its operating point converged in the noise deck in 15 s, but the
 clamp and linearity decks' operating points failed at tt ("trouble with
-node vcm"), so it was put back. Fix: the noise deck builds the integrator
+node vcm"), so it was put back. Fix: the noise deck built the integrator
 from the drawn stage and the clamp with the clamp's latches held reset, the
-state in which every row leaves them while int stays inside the swing.
+state in which every row leaves them while int stays inside the swing
+(noise.ratio 0.5392 at tt, 0.7322 at ss_cold, ota_sample 0.0096 at tt;
+signoff sim, 2026-12-21), until the clamp was taken out of the channel
+(below).
 
 **sum still leaves vcm before the clamp trips.** In a 6 µA row int must move
 at I_x / C_int with about 22 pF on it (the row's own C_sh included), and the
