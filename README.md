@@ -39,53 +39,66 @@ on one line, the 127 not read lumped behind their select switches.
 
 ## Results
 
-Every figure below is from `bash .ci/run` on a clean clone of commit 38c328c
-on 2026-12-20 (`signoff run signoff/channel.toml`, SIGNOFF OPEN;
-`signoff run signoff/core.toml`, SIGNOFF PASS), at the corners of
+Every figure below is from `bash .ci/run` on a clean clone of commit ba91baa
+on 2026-12-21 (`signoff run signoff/channel.toml`, SIGNOFF OPEN, 30 of 36
+spec items; `signoff run signoff/core.toml`, SIGNOFF PASS), at the corners of
 `signoff/channel.limits.toml` (tt 3.3 V 25 °C, ss_cold 3.0 V −20 °C, ff_hot
 3.6 V 85 °C). Source: the drawn leaves (input stage, integrator stage) are
 their extraction and the rest of the channel its schematic in every row
-whose bench holds one of them (function, noise, trim, power, linearity,
-both stability rows), marked "extracted"; the DAC and settle rows hold no
-drawn leaf and are schematic, and the logic and flow rows are the sequencer's. "Worst" is the worst corner;
-mismatch rows are the worst of 20 fixed-seed samples at tt. Rows not met are
-in `signoff/pending` with their reasons.
+whose bench holds one of them, marked "extracted"; the DAC, settle and clamp
+rows hold no drawn leaf (the clamp bench the integrator stage only) and the
+logic and flow rows are the sequencer's. Every fixture carries the array's
+column (128 pixels, the 127 not read lumped behind their 24/0.4 um select
+switches). "Worst" is the worst corner; mismatch rows are the worst of 20
+fixed-seed samples at tt. Rows not met are in `signoff/pending` with their
+reasons; the last five rows are the project's own (signoff/channel.toml).
 
 | row | figure | limit | worst | per corner (tt, ss_cold, ff_hot) | status |
 |---|---|---|---|---|---|
-| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.948 | tt 0.948 | met, extracted |
-| function | channel.gain_ratio | 0.8 to 1.2 | 0.850 (ss_cold) | 0.948, 0.850, 1.031 | met, extracted |
-| noise | noise.ratio | ≤ 0.75 | 0.733 (ss_cold) | 0.5425, 0.733, 0.633 | met, extracted |
-| noise_stretch | noise.ratio | ≤ 0.6 | 0.733 (ss_cold) | as above | stretch, missed at ss_cold and ff_hot |
-| trim | trim.residual_mv | ≤ 50 mV | 10.9 mV (ff_hot) | 1.72, 0.41, 10.9 | met, extracted |
-| dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 0.99992 (ss_cold) | | met, schematic |
-| dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9919 (ss_cold) | | met, schematic |
-| dac_offset_msb_monotonic | dac.offset_msb_min_step | > 0 | 1.000 (ff_hot) | | met, schematic |
-| dac_offset_lsb_monotonic | dac.offset_lsb_min_step | > 0 | 0.9976 (ss_cold) | | met, schematic |
-| dac_bias_overlap | dac.bias_overlap | ≤ 0.9 | 0.784 (ss_cold) | | met, schematic |
-| dac_offset_overlap | dac.offset_overlap | ≤ 0.9 | 0.788 (ss_cold) | | met, schematic |
+| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.952 | tt 0.952 | met, extracted |
+| function | channel.gain_ratio | 0.8 to 1.2 | 0.845 (ss_cold) | 0.952, 0.845, 1.053 | met, extracted |
+| noise | noise.ratio | ≤ 0.75 | 0.7326 (ss_cold) | 0.5395, 0.7326, 0.6414 | met, extracted |
+| noise_stretch | noise.ratio | ≤ 0.6 | 0.7326 (ss_cold) | as above | stretch, missed at ss_cold and ff_hot |
+| trim | trim.residual_mv | ≤ 50 mV | 7.41 mV (ff_hot) | 1.66, 0.35, 7.41 | met, extracted |
+| dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 0.99992 | | met, schematic |
+| dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9919 | | met, schematic |
+| dac_offset_msb_monotonic | dac.offset_msb_min_step | > 0 | 1.000 | | met, schematic |
+| dac_offset_lsb_monotonic | dac.offset_lsb_min_step | > 0 | 0.9976 | | met, schematic |
+| dac_bias_overlap | dac.bias_overlap | ≤ 0.9 | 0.784 | | met, schematic |
+| dac_offset_overlap | dac.offset_overlap | ≤ 0.9 | 0.788 | | met, schematic |
 | dac_bias_msb_monotonic_mc | dac.bias_msb_min_step | > 0 | 0.943 | 20 samples at tt | met, schematic |
 | dac_bias_lsb_monotonic_mc | dac.bias_lsb_min_step | > 0 | 0.961 | 20 samples at tt | met, schematic |
 | dac_offset_msb_monotonic_mc | dac.offset_msb_min_step | > 0 | 0.970 | 20 samples at tt | met, schematic |
 | dac_offset_lsb_monotonic_mc | dac.offset_lsb_min_step | > 0 | 0.980 | 20 samples at tt | met, schematic |
 | dac_bias_overlap_mc | dac.bias_overlap | ≤ 0.9 | 0.812 | 20 samples at tt | met, schematic |
 | dac_offset_overlap_mc | dac.offset_overlap | ≤ 0.9 | 0.814 | 20 samples at tt | met, schematic |
-| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0018 % (ss_cold) | 0.0018, 0.0018, 0.0013 | met, extracted |
-| settle | settle.t_settle_ns | ≤ 100 ns | 85.9 ns (ss_cold, 85 °C) | 6 runs, 37.3 to 85.9 | met, schematic |
-| power_off | power.off_mw | ≤ 0.4 mW | none | tt | open: no transient of the logic; analog part 0.240 mW (extracted) plus OpenSTA's estimate of the logic 0.038 mW |
-| power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; analog part 1.982 mW in the read slot plus 0.038 mW |
-| stability_integrator | stability.int_pm_deg | ≥ 60° | 69.4° (ff_hot) | 69.8, 70.9, 69.4 | met, extracted |
-| stability_buffer | stability.buf_pm_deg | ≥ 60° | 65.1° (ff_hot) | 68.7, 69.8, 65.1 | met, extracted |
-| model_agreement | model.agree_pct | ≤ 5 % | 18.9 % (ff_hot) | 2.44, 2.16, 18.9 | open: met at tt and ss_cold, missed at ff_hot (model against extracted) |
-| nedt | model.nedt_mk | ≤ 72 mK | 802 mK (ss_cold) | 584, 802, 496 | stretch, missed (model) |
+| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0215 % (ss_cold) | 0.0035, 0.0215, 0.0032, sampled through the ping-pong timing | met, extracted |
+| settle | settle.t_settle_ns | ≤ 100 ns | 88.6 ns (ss_cold, −20 °C) | 6 runs, 39.4 to 88.6 | met, schematic |
+| power_off | power.off_mw | ≤ 0.4 mW | none | tt | open: no transient of the logic; analog part 0.2405 mW (extracted) plus OpenSTA's estimate of the logic 0.0399 mW |
+| power_on | power.on_mw | ≤ 2.4 mW | none | tt | open, as above; analog part 1.984 mW in the read slot plus 0.0399 mW |
+| stability_integrator | stability.int_pm_deg | ≥ 60° | 69.4° (ff_hot) | 69.8, 70.9, 69.4; worst state cycle 93 | met, extracted |
+| stability_buffer | stability.buf_pm_deg | ≥ 60° | 71.7° (ff_hot) | 75.3, 76.0, 71.7 | met, extracted |
+| model_agreement | model.agree_pct | ≤ 5 % | 8.46 % (ff_hot) | 2.68, 1.26, 8.46 | open: missed at ff_hot (model against extracted) |
+| nedt | model.nedt_mk | ≤ 72 mK | 802 mK (ss_cold) | 584, 802, 497 | stretch, missed (model) |
 | logic_bench | logic.failures | 0 | 0 | RTL and gate level, two seeds each | met |
-| logic_bench_checks | logic.checks | ≥ 100 | 1 540 534 | as above | met |
+| logic_bench_checks | logic.checks | ≥ 100 | 2 440 042 | as above | met |
 | logic_reset | logic.unknown_after_reset | 0 | 0 | sum over both views | met |
 | flow_violations | flow.violations | 0 | 0 | routing DRC 0, antenna nets 0 | met |
-| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 | 77.47 ns | slow_1p08V_125C, 5 % derate | met |
-| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 | 0.397 ns | as above | met |
-| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 | 78.95 ns | fast_1p32V_m40C, 5 % derate | met |
-| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 | 0.101 ns | as above | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 | 77.02 ns | slow_1p08V_125C, 5 % derate | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 | 0.377 ns | as above | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 | 78.76 ns | fast_1p32V_m40C, 5 % derate | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 | 0.0952 ns | as above | met |
+| memory_first | memory.first_pct | ≤ 0.1 % | 0.410 % (tt) | 0.410, 0.405, 0.258 (error plus a null run's floor; after the high rail; after the low rail 0.047, 0.053, 0.049) | open: the overload clamp is not joined; extracted |
+| memory_second | memory.second_pct | ≤ 0.05 % | 0.125 % (ff_hot) | 0.031, 0.022, 0.125 | open at ff_hot; extracted |
+| clamp_leakage | clamp.leak_na | ≤ 0.24 nA | 2.6e-5 nA (ff_hot) | 3.4e-6, 1.4e-6, 2.6e-5 | met, the clamp's own bench |
+| clamp_sum | clamp.sum_dev_mv | ≤ 50 mV | 1565 mV (tt) | 1565, 1428, 981 | open: the OTA slews before the trip |
+| clamp_held_past_edge | clamp.held_past_edge_mv | ≥ 0 | 66 mV (ss_cold) | 94, 66, 139 | met, the clamp's own bench |
+
+The overload clamp (cells/int_clamp.spice) is judged in its own bench and is
+not joined to the channel yet (signoff/pending, clamp_in_channel): in the
+whole channel ngspice stops at its trip. The memory rows are therefore the
+ping-pong S/H's without a clamp; after the low rail they are met, after the
+high rail, where int reaches the supply, they are not.
 
 The drawn core's own row (`signoff/core.toml`, extracted integrator stage,
 same run): stability_integrator_drawn 69.4° worst (ff_hot), with zero DRC
@@ -93,43 +106,46 @@ errors, LVS matched and the planted layout fault caught.
 
 The noise ratio splits into shares of the Johnson power (0.38 fC at −20 °C,
 0.83 fC at 25 °C, 1.73 fC at 85 °C) as follows, from the same run
-(extracted leaves):
+(extracted leaves, the array's column in the fixture):
 
 | share | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | MN1 degenerated | 0.150 | 0.106 | 0.243 |
 | MN1 above its source corner | 0.009 | 0.021 | 0.003 |
 | MN1 flicker | 0.014 | 0.003 | 0.050 |
-| MP1 | 0.033 | 0.025 | 0.066 |
-| column switch | 0.0015 | 0.0005 | 0.0052 |
+| MP1 | 0.034 | 0.030 | 0.066 |
+| column switch | 0.0015 | 0.0006 | 0.0052 |
+| the column's 127 unselected pixels | 0.0003 | 0.000003 | 0.014 |
 | references | 0.003 | 0.001 | 0.009 |
-| OTA at the sample (white, flicker) | 0.010 | 0.041 | 0.005 |
-| frozen at the reset | 0.055 | 0.254 | 0.015 |
+| OTA at the sample (white, flicker) | 0.010 | 0.040 | 0.004 |
+| frozen at the reset | 0.049 | 0.242 | 0.013 |
 | kT/C of the sample | 0.002 | 0.011 | 0.001 |
-| buffer on the bus | 0.016 | 0.073 | 0.004 |
-| total (ratio²) | 0.294 | 0.537 | 0.400 |
-| pixel select switch, 24/0.4 um, not counted | 0.004 | 0.001 | 0.026 |
+| buffer on the bus, with its select switch | 0.017 | 0.080 | 0.004 |
+| total (ratio²) | 0.291 | 0.537 | 0.411 |
+| pixel select switch, 24/0.4 um, not counted | 0.004 | 0.001 | 0.025 |
 
 The load switch and MN1's park switch add under 1e-4 each. Of the frozen
 share at ss_cold, 0.098 is the PSP model's induced gate noise of MN1 and MP1,
 far above their f_T; it is counted. The trim bench prints a drift of
-0.027 mV/K at ff_hot (0.004 at tt; same run, extracted): at the plate
-leakage that the kit's models give (0.2 to 3 fA), a calibration keeps the
-trim row through any substrate drift that the temperature range allows. A
-drift of the channel from row to row at ff_hot, which the trim bench does
-not model, is open (signoff/pending, row_drift). The trim bench's codes
-sit at least 2766 codes from either end of the offset DAC's range at every
-corner (`offset_margin_codes`).
+9.29 mV/K at ff_hot (0.052 at tt, 0.0024 at ss_cold; same run, extracted):
+the column's 127 unselected pixels leak 35.7 nA into det at ff_hot (47.4 nA
+at 5 K warmer, 0.11 nA at tt), which the offset code trims but which follows
+the substrate's temperature, so at 85 °C a calibration holds the 50 mV trim
+row for about 4.6 K of substrate drift (the plates' own leakage, 0.2 to
+3 fA, moves it under 0.03 mV/K). A drift of the channel from row to row at
+ff_hot, which the trim bench does not model, is open (signoff/pending,
+row_drift). The trim bench's codes sit at least 2767 codes from either end
+of the offset DAC's range at every corner (`offset_margin_codes`).
 
 The model (lethe/model.py, run by the `model` bench at every corner) takes
 C_int, the common gate's series resistance, the offset load's
 transconductance, both DAC steps and the electronics noise from block runs
 at the corner, and predicts the integrator's step for a pixel 10 mK warmer
 with the pixel's self-heating in the row: −10.29, −3.30 and −28.50 mV at tt,
-ss_cold and ff_hot, against −10.04, −3.23 and −23.96 mV from the whole
-channel with its sequencer co-simulated (extracted leaves, same run). At ff_hot the channel's own row-to-row drift (27 fC of the
-nominal pixel's charge from the row after blanking to the third row, against
-52 fC for the pixel) is not yet separated from the pixel (signoff/pending).
+ss_cold and ff_hot, against −10.02, −3.26 and −26.28 mV from the whole
+channel with its sequencer co-simulated (extracted leaves, same run), taken
+against neighbouring rows, so that at ff_hot ngspice's drift of the floating
+plates still enters it (signoff/pending).
 Its NEdT by the NEP relation (f/1.8, 17 um pitch, 80 % absorption, 90 %
 optics transmission, dM/dT 2.632 W/(m² K) over 8 to 14 um by Planck's law) is
 584 mK at tt against the 72 mK published at 4.25 V: one 8.3 us sample with
@@ -299,13 +315,14 @@ On a fresh machine two commands do all the set-up:
 | `make test` | the same installs and build and the drawn core (`make layout`), then the unit tests, `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` whole, and the open items |
 
 `.ci/run` runs `make test` after installing whatever a machine lacks. On
-8 cores it took 26.0 minutes (1562 s) on a clean clone of commit 38c328c on
-2026-12-20. The channel's sign-off took 23.3 minutes for its rows (the
-core's beside it) and 2.3 for its three planted faults; its longest runs
-were trim at ff_hot (19 minutes), the model bench (about 9 minutes a corner,
-started last), trim at tt and ss_cold (15 to 16), the whole channel (8 to 9
-minutes a corner) and the power bench (5). The noise bench took 1 to 3
-minutes a corner.
+8 cores it took 49.4 minutes (2966 s) on a clean clone of commit ba91baa on
+2026-12-21, against the 30-minute target (signoff/pending, ci_time), with
+two crossed-corner records (linearity, then noise) running beside it for its
+last 20 minutes. The channel's rows took 46.4 minutes (2781 s) and its three
+planted faults 2.7; the memory bench runs last, since its rows are the
+project's own and come after the locked ones (five runs of the analog part
+at once, about 10 minutes a corner), after the model bench (about 9 minutes
+a corner) and trim at ff_hot (about 25 minutes).
 
 Records too long for CI are make targets: `make crossed` (each block's
 shortest bench at the crossed corners, written to doc/crossed_corners.md),
