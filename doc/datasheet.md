@@ -169,19 +169,21 @@ searches v and writes it back as (msb, lsb) with msb = ⌊v/100⌋, capped at
 
 ## Results
 
-Every row of signoff/channel.limits.toml and signoff/core.limits.toml. The
-figures are the CI run's. Limits are the specification's. "Extracted" means
+Every row of signoff/channel.limits.toml and signoff/core.limits.toml, and the
+project's own rows of signoff/channel.toml. The figures are the clean-clone
+CI run's (commit ba91baa, 2026-12-21), with the array's column in every
+fixture. Limits are the specification's. "Extracted" means
 that the bench ran the drawn leaves' extraction inside the schematic of the
 rest; "schematic" means that the bench holds no drawn leaf. Mismatch rows
 are the worst of 20 fixed-seed samples at tt.
 
 | row | figure | limit | result | worst corner | source | status |
 |---|---|---|---|---|---|---|
-| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.950 | tt | extracted, sequencer co-simulated | met |
-| function | channel.gain_ratio | 0.8 to 1.2 | 0.950, 0.846, 1.042 (tt, ss_cold, ff_hot) | ss_cold | extracted, sequencer co-simulated | met |
-| noise | noise.ratio | ≤ 0.75 | 0.5425, 0.733, 0.633 | ss_cold | extracted (.noise estimate plus kT/C) | met |
+| function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.952 | tt | extracted, sequencer co-simulated | met |
+| function | channel.gain_ratio | 0.8 to 1.2 | 0.952, 0.845, 1.053 (tt, ss_cold, ff_hot) | ss_cold | extracted, sequencer co-simulated | met |
+| noise | noise.ratio | ≤ 0.75 | 0.5395, 0.7326, 0.6414 | ss_cold | extracted (.noise estimate plus kT/C), the array's column | met |
 | noise_stretch | noise.ratio | ≤ 0.6 (stretch) | as above | ss_cold | extracted | missed at ss_cold and ff_hot |
-| trim | trim.residual_mv | ≤ 50 mV | 1.72, 0.41, 10.9 mV | ff_hot | extracted | met |
+| trim | trim.residual_mv | ≤ 50 mV | 1.66, 0.35, 7.41 mV | ff_hot | extracted | met |
 | dac_bias_msb_monotonic | dac.bias_msb_min_step | > 0 | 0.99992 | ss_cold | schematic | met |
 | dac_bias_lsb_monotonic | dac.bias_lsb_min_step | > 0 | 0.9919 | ss_cold | schematic | met |
 | dac_offset_msb_monotonic | dac.offset_msb_min_step | > 0 | 1.000 | ff_hot | schematic | met |
@@ -194,36 +196,41 @@ are the worst of 20 fixed-seed samples at tt.
 | dac_offset_lsb_monotonic_mc | dac.offset_lsb_min_step | > 0 | 0.980 | 20 samples, tt | schematic | met |
 | dac_bias_overlap_mc | dac.bias_overlap | ≤ 0.9 | 0.812 | 20 samples, tt | schematic | met |
 | dac_offset_overlap_mc | dac.offset_overlap | ≤ 0.9 | 0.814 | 20 samples, tt | schematic | met |
-| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0018, 0.0018, 0.0013 % | ss_cold | extracted | met |
-| settle | settle.t_settle_ns | ≤ 100 ns | 37.3 to 85.9 ns over 6 runs | ss, 3.0 V, 85 °C: 85.9 ns | schematic (S/H, buffer, shifters) | met |
-| power_off | power.off_mw | ≤ 0.4 mW at tt | analog part 0.240 mW plus the logic's estimate 0.038 mW | tt | analog part extracted; logic from OpenSTA's report_power | open: no transient of the logic |
-| power_on | power.on_mw | ≤ 2.4 mW at tt | analog part 1.982 mW in the read slot plus the logic's estimate 0.038 mW | tt | as above | open, as above |
-| stability_integrator | stability.int_pm_deg | ≥ 60° | 69.8, 70.9, 69.4° | ff_hot | extracted | met |
-| stability_buffer | stability.buf_pm_deg | ≥ 60° | 68.7, 69.8, 65.1° | ff_hot | buffer schematic, on the extracted integrator | met |
-| model_agreement | model.agree_pct | ≤ 5 % | 18.9 % (ff_hot); 2.44 at tt, 2.16 at ss_cold | ff_hot | model against extracted | open: met at tt and ss_cold; at ff_hot the channel's row-to-row drift is not yet separated from the 10 mK step |
-| nedt | model.nedt_mk | ≤ 72 mK (stretch) | 802 mK (ss_cold); 584 at tt, 496 at ff_hot | ss_cold | model | stretch, missed: one 8.3 µs sample at 1 V bias, and the load bolometers' Johnson noise counted |
+| linearity | linearity.max_dev_pct | ≤ 0.1 % | 0.0035, 0.0215, 0.0032 %, held samples through the ping-pong timing | ss_cold | extracted | met |
+| settle | settle.t_settle_ns | ≤ 100 ns | 39.4 to 88.6 ns over 6 runs | ss_cold at −20 °C: 88.6 ns | schematic (S/H, buffer, shifters) | met |
+| power_off | power.off_mw | ≤ 0.4 mW at tt | analog part 0.2405 mW plus the logic's estimate 0.0399 mW | tt | analog part extracted; logic from OpenSTA's report_power | open: no transient of the logic |
+| power_on | power.on_mw | ≤ 2.4 mW at tt | analog part 1.984 mW in the read slot plus the logic's estimate 0.0399 mW | tt | as above | open, as above |
+| stability_integrator | stability.int_pm_deg | ≥ 60° | 69.8, 70.9, 69.4° (worst state: cycle 93) | ff_hot | extracted | met |
+| stability_buffer | stability.buf_pm_deg | ≥ 60° | 75.3, 76.0, 71.7° | ff_hot | buffer schematic, on the extracted integrator | met |
+| model_agreement | model.agree_pct | ≤ 5 % | 8.46 % (ff_hot); 2.68 at tt, 1.26 at ss_cold | ff_hot | model against extracted | open: met at tt and ss_cold; at ff_hot ngspice's drift of the floating plates is not yet separated from the 10 mK step |
+| nedt | model.nedt_mk | ≤ 72 mK (stretch) | 802 mK (ss_cold); 584 at tt, 497 at ff_hot | ss_cold | model | stretch, missed: one 8.3 µs sample at 1 V bias, and the load bolometers' Johnson noise counted |
 | logic_bench | logic.failures | 0 | 0 | RTL and gate level, two seeds each | Icarus | met |
-| logic_bench_checks | logic.checks | ≥ 100 | 1 540 534 | as above | Icarus | met |
+| logic_bench_checks | logic.checks | ≥ 100 | 2 440 042 | as above | Icarus | met |
 | logic_reset | logic.unknown_after_reset | 0 | 0 | both views | Icarus | met |
 | flow_violations | flow.violations | 0 | 0 | routing DRC and antenna | OpenROAD | met |
-| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 | 77.47 ns | slow_1p08V_125C, 5 % derate | OpenROAD | met |
-| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 | 0.397 ns | as above | OpenROAD | met |
-| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 | 78.95 ns | fast_1p32V_m40C, 5 % derate | OpenROAD | met |
-| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 | 0.101 ns | as above | OpenROAD | met |
+| flow_setup_slow | flow.setup_slack_slow_ns | ≥ 0 | 77.02 ns | slow_1p08V_125C, 5 % derate | OpenROAD | met |
+| flow_hold_slow | flow.hold_slack_slow_ns | ≥ 0 | 0.377 ns | as above | OpenROAD | met |
+| flow_setup_fast | flow.setup_slack_fast_ns | ≥ 0 | 78.76 ns | fast_1p32V_m40C, 5 % derate | OpenROAD | met |
+| flow_hold_fast | flow.hold_slack_fast_ns | ≥ 0 | 0.0952 ns | as above | OpenROAD | met |
 | stability_integrator_drawn (core) | stability.int_pm_deg | ≥ 60° | 69.4° | ff_hot | extracted integrator stage alone, loop cut at fb | met; DRC 0 errors, LVS matched, planted layout fault caught |
+| memory_first (project row) | memory.first_pct | ≤ 0.1 % | 0.410, 0.405, 0.258 % (error plus a null run's floor) | tt | extracted | open: after the high rail, int at the supply; the overload clamp is not joined; after the low rail 0.047 to 0.053 % |
+| memory_second (project row) | memory.second_pct | ≤ 0.05 % | 0.031, 0.022, 0.125 % | ff_hot | extracted | open at ff_hot |
+| clamp_leakage (project row) | clamp.leak_na | ≤ 0.24 nA | 3.4e-6, 1.4e-6, 2.6e-5 nA | ff_hot | the clamp's own bench | met |
+| clamp_sum (project row) | clamp.sum_dev_mv | ≤ 50 mV | 1565, 1428, 981 mV | tt | the clamp's own bench | open: the OTA slews before the trip |
+| clamp_held_past_edge (project row) | clamp.held_past_edge_mv | ≥ 0 | 94, 66, 139 mV | ss_cold | the clamp's own bench | met |
 
 The power rows are open. The locked rows take the logic's power from a
 transient of the sequencer at transistor level, which needs about 107
 CPU-minutes at tt and is outside CI. With OpenSTA's estimate beside the
-analog part the channel draws about 0.278 mW with the buffer off and
-2.020 mW in its read slot, against 0.4 and 2.4 mW. These sums are estimates,
+analog part the channel draws about 0.280 mW with the buffer off and
+2.024 mW in its read slot, against 0.4 and 2.4 mW. These sums are estimates,
 not sign-off figures.
 
 Outside the specification's corners, `make crossed` (doc/crossed_corners.md)
-found the bus buffer's phase margin at 59.3° at the crossing of the fast
-process, 85 °C and 3.0 V, under the 60° of stability_buffer. It is listed in
-signoff/pending and not mended yet. The noise row held at all seven
-crossings, 0.7106 at worst (ss, −20 °C, bcs passives; schematic).
+had found the bus buffer's phase margin at 59.3° at the crossing of the fast
+process, 85 °C and 3.0 V; its nulling resistor is now 2/2.4 µm and the
+margin there 64.9° (stability bench at that crossing, schematic,
+2026-12-21).
 
 ## Noise
 
@@ -276,17 +283,27 @@ of commit 2899841). The DAC top plates' kT/C is sampled once a frame and is a co
 offset that changes from frame to frame (7 to 9 fC at 85 °C, printed by the
 noise bench as `dac_frame_fc`).
 
-## The pixel select switch
+## The array's column and its pixel select switch
+
+The channel is signed off with the array's column in every fixture: 128
+pixels on one line, each behind a row select switch of hv PMOS 24/0.4 µm in
+two fingers, and 0.5 pF of estimated wire. The 127 pixels not read are
+lumped: their off switches at m = 127 (about 3 pF on the column) in series
+with their bolometers at the substrate temperature plus their frame-mean
+rise (lethe/bench.py, `column`). Their leakage into the column during a
+window is 0.11 nA at tt and 35.7 nA at ff_hot, which the offset code trims
+(trim rows above), and their noise is counted in the ratio
+(`share_unselected_pixels`, 0.0003 at tt, 0.014 at ff_hot; CI run,
+extracted).
 
 The pixel select switch is the array's, between the pixel bolometer and the
 column line. Its flicker current adds to the channel's noise, and it is
-largest at ff_hot. The noise bench puts a 24/0.4 µm hv PMOS there and prints
-its share apart: 0.004, 0.001 and 0.026 of the Johnson power at tt, ss_cold
-and ff_hot (CI run, extracted). An array must use a switch at least that
-large, since the flicker share grows about as W⁻³: a 2/0.4 µm switch gave
-29.9 at ff_hot (standalone schematic probe of the front end, 2026-12-20).
-With the 24/0.4 µm switch the ratio at ff_hot would be √(0.400 + 0.026) =
-0.653, under the noise row.
+largest at ff_hot. The noise bench prints the read pixel's switch apart:
+0.004, 0.001 and 0.025 of the Johnson power at tt, ss_cold and ff_hot (CI
+run, extracted). An array must use a switch at least 24/0.4 µm, since the
+flicker share grows about as W⁻³: a 2/0.4 µm switch gave 29.9 at ff_hot
+(standalone schematic probe of the front end, 2026-12-20). With it the
+ratio at ff_hot would be √(0.411 + 0.025) = 0.660, under the noise row.
 
 ## Trim and recalibration
 
@@ -305,25 +322,21 @@ pixel can be trimmed about 22 % of the range farther either way before its
 code runs out. The nominal pixel's code was 3756, 6303 and 8962 at ff_hot,
 tt and ss_cold (extracted, clean-clone run of commit 282ad90, 2026-12-20).
 
-Between calibrations the top plates' leakage changes with the substrate
-temperature. The trim bench judges the last row's worst order again with the
-leakage of a substrate 5 K warmer and prints the change of the residual per
-kelvin (`drift_mv_per_k`): 0.027 mV/K at ff_hot and 0.004 mV/K at tt (CI
-run, extracted). The leakage on a plate is the current of the devices on it
-(the reset switch's drain, MP1's or MN1's gate), 0.2 fA at tt to 3 fA at
-ff_hot. At 0.027 mV/K, the 39 mV left of the trim row at ff_hot would take
-about 1400 K of drift, and the whole −20 to 85 °C range moves the residual
-by under 3 mV. Leakage drift therefore sets no recalibration interval. Note
-that this figure covers the droop only: the bench holds the bolometers at
-the calibration temperature, so how well the load bolometers track the
-detector over substrate temperature is not in it, and the recalibration
-interval of an array must be set by that tracking, which no bench here has
-measured. Nor does it cover a drift of the channel from row to row: at
-ff_hot a scratch run of the model bench with four rows after blanking found
-int's step moving by about 9 mV a row (extracted, 2026-12-20). Its cause,
-and whether it settles within a frame, are open (signoff/pending,
-row_drift), so the trim residual of the frame's last row at ff_hot is not
-yet shown with it.
+Between calibrations the leakage into the channel changes with the
+substrate temperature. The trim bench judges the last row's worst order
+again with a substrate 5 K warmer (the top plates' devices and the column's
+127 unselected pixels) and prints the change of the residual per kelvin
+(`drift_mv_per_k`): 9.29 mV/K at ff_hot, 0.052 at tt and 0.0024 at ss_cold
+(CI run, extracted). At ff_hot it is the column's: its unselected pixels'
+off switches leak 35.7 nA into det (47.4 nA at 5 K warmer; 0.11 nA at tt),
+about 296 fC a window, which the offset code trims. With 42.6 mV left of the
+trim row at ff_hot, a calibration holds for about 4.6 K of substrate drift
+at 85 °C; the plates' own leakage (0.2 to 3 fA) moves the residual by under
+0.03 mV/K. The bench holds the bolometers at the calibration temperature,
+so how well the load bolometers track the detector over substrate
+temperature is not in it, and no bench here has measured it. Nor does it
+cover a drift of the channel from row to row at ff_hot, which ngspice's
+floating plates show (signoff/pending, row_drift).
 
 ## DAC steps
 
@@ -417,13 +430,16 @@ own placed and routed block is doc/sequencer_layout.png (157 µm square).
 
 ## Not measured yet
 
-- model_agreement is met at tt and ss_cold and missed at ff_hot (18.9 %),
-  where the channel's row-to-row drift is not yet separated from the pixel;
-  nedt (a stretch row) is 584 to 802 mK against the 72 mK published at
+- The overload clamp is designed and met in its own bench but not joined to
+  the channel: in the whole channel ngspice stops at its trip. Without it,
+  the row after a row saturated at the high rail reads 3 to 6 mV off
+  (memory_first, open); after the low rail the memory rows are met.
+- memory_second is open at ff_hot (0.125 %), where ngspice's floor alone is
+  0.78 mV.
+- model_agreement is met at tt and ss_cold and missed at ff_hot (8.46 %),
+  where the transistors' step is still taken against neighbouring rows;
+  nedt (a stretch row) is 497 to 802 mK against the 72 mK published at
   4.25 V. The records through the model (the DACs' whole transfer, the noise
   spectrum, the trim range over temperature) are not built yet.
 - power_off and power_on are open until the logic's power comes from a
   transient; the figures above are the analog part and an estimate.
-- The buffer's margin at the fast, 85 °C, 3.0 V crossing (59.3°) is open in
-  signoff/pending; noise met at all seven crossings (0.7106 worst,
-  doc/crossed_corners.md).
