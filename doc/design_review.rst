@@ -289,8 +289,11 @@ here; V2 to V5 are the next step and stay open.
        its trip in the whole channel (``signoff/pending``).
      - ``memory`` bench and its rows ``memory_first`` (0.1 %) and
        ``memory_second`` (0.05 %), both rails, every corner, with the
-       floor of a null run added; ``clamp`` bench (``clamp_leakage``,
-       ``clamp_sum``); ``linearity`` sampled through the real timing
+       floor of a null run added: after the low rail met (0.047 to 0.053 %,
+       0.022 to 0.080 %), after the high rail open without the clamp (0.26
+       to 0.41 %, CI run of ba91baa); ``clamp`` bench (``clamp_leakage``,
+       ``clamp_sum``, ``clamp_held_past_edge``); ``linearity`` sampled
+       through the real timing
    * - V2
      - Floating plates leak in ngspice: over 12 nominal rows at ff_hot
        int's step grows about 2.6 mV a row, and the model's 10 mK step
@@ -330,8 +333,9 @@ here; V2 to V5 are the next step and stay open.
    * - V7
      - The repairs push CI past 30 minutes.
      - margin (CI time)
-     - See the README's CI time from the clean-clone run.
-     - README
+     - Not cut yet: the clean-clone run of ba91baa took 49.4 minutes, the
+       memory bench (its rows come after the locked ones) starting last.
+     - README; ``signoff/pending`` (``ci_time``)
    * - V8
      - The benches' column was one pixel on 0.5 pF; an array's has 127 more
        (about 3 pF of off switches, and 35.6 nA of leakage at ff_hot, about
