@@ -18,7 +18,7 @@ their own, the logic supply at one end against the analog supply at the other.
 | shift_1v08_3v6 | ss | 3.6 | 1.08 | -20 | wcs |
 | shift_1v32_3v0 | ff | 3.0 | 1.32 | 85 | bcs |
 
-Run on 2026-12-20 with `make crossed NOISE_CROSSINGS=ss_hot_3v0,ff_cold_3v6,ff_hot_3v0,sf,fs,ss_cold_bcs,ff_hot_wcs`, schematic netlists, cells of commit ea5300d. This page is written by
+Run on 2026-12-21 with `signoff sim corners/crossed.toml, the runs of make crossed one by one (shifter; settle and dac; stability; linearity; noise at all seven crossings)`, schematic netlists, cells of commit 97159ee. This page is written by
 flow/crossed_doc.py from the logs of that run.
 
 ## Figures
@@ -41,25 +41,25 @@ flow/crossed_doc.py from the logs of that run.
 
 | crossing | int_pm_deg | buf_pm_deg |
 |---|---|---|
-| ss_hot_3v0 | 75.2 | 63.59 |
-| ff_cold_3v6 | 68.17 | 73.18 |
-| ff_hot_3v0 | 72.78 | 59.28 |
-| sf | 71.69 | 68.42 |
-| fs | 71.56 | 68.98 |
-| ss_cold_bcs | 71.37 | 62.18 |
-| ff_hot_wcs | 72.54 | 73.44 |
+| ss_hot_3v0 | 75.21 | 69.13 |
+| ff_cold_3v6 | 68.19 | 80.48 |
+| ff_hot_3v0 | 72.8 | 64.88 |
+| sf | 71.71 | 74.89 |
+| fs | 71.58 | 75.75 |
+| ss_cold_bcs | 71.38 | 67.79 |
+| ff_hot_wcs | 72.56 | 80.83 |
 
 ### settle
 
 | crossing | t_settle_ns |
 |---|---|
-| ss_hot_3v0 | 85.89 |
-| ff_cold_3v6 | 37.28 |
-| ff_hot_3v0 | 58.77 |
-| sf | 54.57 |
-| fs | 50.97 |
-| ss_cold_bcs | 60.39 |
-| ff_hot_wcs | 56.02 |
+| ss_hot_3v0 | 82.33 |
+| ff_cold_3v6 | 40.99 |
+| ff_hot_3v0 | 51.75 |
+| sf | 60.07 |
+| fs | 56.8 |
+| ss_cold_bcs | 55.74 |
+| ff_hot_wcs | 61.65 |
 
 ### dac
 
@@ -77,28 +77,26 @@ flow/crossed_doc.py from the logs of that run.
 
 | crossing | max_dev_pct |
 |---|---|
-| ss_hot_3v0 | 0.001506 |
-| ff_cold_3v6 | 0.0008249 |
-| ff_hot_3v0 | 0.001889 |
-| sf | 0.001162 |
-| fs | 0.001018 |
-| ss_cold_bcs | 0.0008568 |
-| ff_hot_wcs | 0.001533 |
+| ss_hot_3v0 | 0.01897 |
+| ff_cold_3v6 | 0.005604 |
+| ff_hot_3v0 | 0.003453 |
+| sf | 0.00621 |
+| fs | 0.01021 |
+| ss_cold_bcs | 0.01767 |
+| ff_hot_wcs | 0.003035 |
 
 ### noise
 
 | crossing | ratio |
 |---|---|
-| ss_hot_3v0 | 0.646 |
-| ff_cold_3v6 | 0.6939 |
-| ff_hot_3v0 | 0.6413 |
-| sf | 0.5443 |
-| fs | 0.543 |
-| ss_cold_bcs | 0.7106 |
-| ff_hot_wcs | 0.6363 |
+| ss_hot_3v0 | 0.6451 |
+| ff_cold_3v6 | 0.689 |
+| ff_hot_3v0 | 0.6501 |
+| sf | 0.5418 |
+| fs | 0.5401 |
+| ss_cold_bcs | 0.7086 |
+| ff_hot_wcs | 0.6454 |
 
 ## Rows missed
 
-| row | crossing | figure | limit |
-|---|---|---|---|
-| stability_buffer | ff_hot_3v0 | 59.28 | min 60 |
+None of the rows run was missed.
