@@ -384,7 +384,7 @@ the specification's ranges allow (``make crossed``, corners in
        crossing, 71.67° at ff_hot; settle at ss_cold 88.96 ns (−20 °C);
        ``stability`` bench at that crossing (``make crossed``)
    * - all seven
-     - Noise, the binding figure, at every crossing: 0.7106 worst (ss,
+     - Noise, the binding figure, at every crossing: 0.7086 worst (ss,
        −20 °C, bcs passives), under 0.75; 0.54 to 0.69 elsewhere
-       (schematic, with MN1's park switch, 2026-12-20).
+       (schematic, ping-pong S/H and the array's column, 2026-12-21).
      - ``noise`` bench at those crossings (``make crossed``)
