@@ -139,7 +139,7 @@ def noise_plot(source, out):
     handles, labels = axes.get_legend_handles_labels()
     axes.legend(handles[::-1], labels[::-1], loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
     figure.subplots_adjust(left=0.09, right=0.64, top=0.93, bottom=0.17)
-    footer(figure, "noise bench, clean-clone .ci/run of 956706e, 2026-12-20; drawn leaves extracted, rest "
+    footer(figure, "noise bench, clean-clone .ci/run of ba91baa, 2026-12-21; drawn leaves extracted, rest "
                    "schematic;\ntable doc/figures/noise_shares.csv; flow/datasheet_plots.py")
     save(figure, out)
 
@@ -170,7 +170,7 @@ def trim_plot(source, out):
     axes.set_ylabel("|int − mid-scale| after 8.3 µs (mV)")
     axes.set_title("Trim residual, worst pixel, order and place in the frame")
     figure.subplots_adjust(left=0.16, right=0.97, top=0.9, bottom=0.2)
-    footer(figure, "trim bench, clean-clone .ci/run of 956706e, 2026-12-20;\nleaves extracted; "
+    footer(figure, "trim bench, clean-clone .ci/run of ba91baa, 2026-12-21;\nleaves extracted; "
                    "doc/figures/trim_residual.csv; flow/datasheet_plots.py")
     save(figure, out)
 

@@ -9,15 +9,14 @@ row (bias and offset) trim each pixel. A sequencer on the kit's 1.2 V
 standard cells times every strobe from a 10 MHz clock.
 
 Unless a figure names another run, it comes from the clean-clone
-`.ci/run` of commit 956706e on 2026-12-20 (`signoff run
+`.ci/run` of commit ba91baa on 2026-12-21 (`signoff run
 signoff/channel.toml`, SIGNOFF OPEN; `signoff run signoff/core.toml`,
 SIGNOFF PASS), below called *the CI run*. Its figures are those of the
 results table in README.md. Each figure says whether it comes from the
 schematic, from the extracted layout of the drawn leaves (input stage and
 integrator stage, extracted by Magic, inside the schematic of the rest) or
 from a model. The model's figures (model_agreement, nedt) come from the
-clean-clone `.ci/run` of commit 2899841 on 2026-12-20 (the same figures in that of 38c328c), which ran the model
-bench (lethe/model.py) at every corner.
+same CI run, which ran the model bench (lethe/model.py) at every corner.
 
 ## Design: the published column at 3.3 V
 
@@ -345,9 +344,9 @@ floating plates show (signoff/pending, row_drift).
 *Each of the 127 code steps of the MSB and LSB arrays of both DACs, relative
 to the array's mean step, with the top plates held by bench capacitors.
 `signoff sim signoff/channel.toml dac --corner tt --samples 0 -j 1` of
-benches/dac.sp (schematic, tt), run on 2026-12-20 on commit 0db0f91 with the
-deck's step writing (`wrdata`) added, then flow/datasheet_plots.py, both by
-`make datasheet-plots`. The run's own figures: least MSB step 0.99996
+benches/dac.sp (schematic, tt), run on 2026-12-21 on commit 3c94cd2 (the
+cells of ba91baa), then flow/datasheet_plots.py, both by `make
+datasheet-plots`. The run's own figures: least MSB step 0.99996
 (bias) and 1.0000 (offset), least LSB step 0.9942 and 0.9991, overlap 0.784
 and 0.787.*
 
@@ -364,9 +363,9 @@ the schematic without mismatch; under mismatch the least step falls to
 level shifter's input, at −20 and 85 °C (tt process, 3.3 V), and their error
 against the 0.5 mV band. `signoff sim signoff/channel.toml settle --corner tt
 --samples 0 -j 2` of benches/settle.sp (schematic: S/H, buffer, level
-shifters), run on 2026-12-20 on commit 0db0f91 with the deck's waveform
-writing added, then flow/datasheet_plots.py, both by `make
-datasheet-plots`. The bench printed 54.5 ns (−20 °C) and 57.7 ns (85 °C);
+shifters), run on 2026-12-21 on commit 3c94cd2 (the cells of ba91baa), then
+flow/datasheet_plots.py, both by `make datasheet-plots`. The bench printed
+59.4 ns (−20 °C) and 56.5 ns (85 °C);
 the legend's times are the generator's, taken at the first time point inside
 the band, within 0.3 ns of the bench's.*
 
