@@ -174,7 +174,7 @@ Nothing that one row leaves may reach the next row's integration. A single
 sample capacitor closed onto int at cycle 83 still held the previous row's
 sample, and the slewing OTA left part of the difference in the row (11 to
 13 % of a saturated row's sample in the next nominal row at ff_hot, memory
-bench on the single S/H, 2026-12-21). The S/H is now a ping-pong of two
+bench on the single S/H, signoff sim, extracted leaves, 2026-12-21). The S/H is now a ping-pong of two
 10 pF capacitors: the row's own joins int at cycle 0, in the reset, and
 rides the ramp; the buffer's select moves to it at cycle 84, after the early
 read slots; the capacitor that the next row will use is cleared to vcm while

@@ -920,3 +920,23 @@ resistors in the filters, and with the sharpening inverters ungated. Cause
 not found. The clamp is left out of the channel's integrator
 (cells/integrator.spice) and the channel is signed off without it; its own
 bench keeps its rows (signoff/pending, clamp_in_channel).
+
+**The bus buffer missed its margin at the fast, 85 °C, 3.0 V crossing.**
+stability_buffer read 59.28° there (65.1° at ff_hot). Cause: the 2/2 µm
+rppd nulling resistor is about 267 Ω with the fast passives at 85 °C, under
+the output stage's 1/gm, about 310 Ω there because its current falls at
+3.0 V. Fix: 2/2.4 µm, about 315 Ω: 64.87° at the crossing, 71.67° at ff_hot
+(stability bench, 2026-12-21). A longer resistor slows the settling at
+ss_cold −20 °C (2.2 µm 85.9 ns, 2.4 µm 88.96 ns, 2.5 µm 90.33 ns, with a
+slow pole-zero doublet), so 2.4 µm balances the two margins.
+
+**The stability bench fell back to a transient operating point at sf.**
+With the new resistor, the second operating point of its MN1 gate search
+failed gmin and source stepping and railed int. Fix: itl1 400; the margins
+where it converged before are unchanged.
+
+**The column's leakage sets the drift between calibrations at ff_hot.** The
+trim bench's drift counted only the top plates (0.027 mV/K). With the
+column's 127 unselected pixels, whose off switches leak 35.7 nA at 85 °C and
+47.4 nA 5 K warmer, it is 9.29 mV/K (CI run of ba91baa). Not a failure of a
+row: the datasheet gives the 4.6 K that a calibration holds at 85 °C.
