@@ -127,15 +127,21 @@ The noise ratio splits into shares of the Johnson power (0.38 fC at −20 °C,
 The load switch and MN1's park switch add under 1e-4 each. Of the frozen
 share at ss_cold, 0.098 is the PSP model's induced gate noise of MN1 and MP1,
 far above their f_T; it is counted. The trim bench prints a drift of
-9.29 mV/K at ff_hot (0.052 at tt, 0.0024 at ss_cold; same run, extracted):
-the column's 127 unselected pixels leak 35.7 nA into det at ff_hot (47.4 nA
-at 5 K warmer, 0.11 nA at tt), which the offset code trims but which follows
-the substrate's temperature, so at 85 °C a calibration holds the 50 mV trim
-row for about 4.6 K of substrate drift (the plates' own leakage, 0.2 to
-3 fA, moves it under 0.03 mV/K). A drift of the channel from row to row at
-ff_hot, which the trim bench does not model, is open (signoff/pending,
-row_drift). The trim bench's codes sit at least 2767 codes from either end
-of the offset DAC's range at every corner (`offset_margin_codes`).
+9.29 mV/K at ff_hot (0.052 at tt, 0.0024 at ss_cold; same run, extracted)
+that counts only leakage: the column's 127 unselected pixels leak 35.7 nA
+into det at ff_hot (47.4 nA at 5 K warmer, 0.11 nA at tt), which the offset
+code trims but which follows the substrate's temperature, and the plates'
+own leakage (0.2 to 3 fA) moves it under 0.03 mV/K. The read pixel, the
+load bolometers and the channel's own devices stay at the calibration
+temperature. With the whole front end at a warmer substrate and the codes
+held, int moves far more, since the load follows the detector only to first
+order, so at ff_hot the 50 mV trim row fails for a substrate drift well
+under the 4.6 K that the leakage alone would allow; the codes must be
+trimmed again whenever the substrate temperature moves (datasheet, trim and
+recalibration). A drift of the channel from row to row at ff_hot, which the
+trim bench does not model, is open (signoff/pending, row_drift). The trim
+bench's codes sit at least 2767 codes from either end of the offset DAC's
+range at every corner (`offset_margin_codes`).
 
 The model (lethe/model.py, run by the `model` bench at every corner) takes
 C_int, the common gate's series resistance, the offset load's

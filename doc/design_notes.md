@@ -935,8 +935,13 @@ With the new resistor, the second operating point of its MN1 gate search
 failed gmin and source stepping and railed int. Fix: itl1 400; the margins
 where it converged before are unchanged.
 
-**The column's leakage sets the drift between calibrations at ff_hot.** The
+**The column's leakage sets the trim bench's drift at ff_hot.** The
 trim bench's drift counted only the top plates (0.027 mV/K). With the
 column's 127 unselected pixels, whose off switches leak 35.7 nA at 85 °C and
 47.4 nA 5 K warmer, it is 9.29 mV/K (CI run of ba91baa). Not a failure of a
-row: the datasheet gives the 4.6 K that a calibration holds at 85 °C.
+row. The 4.6 K that this leakage alone would allow at 85 °C is not the drift
+allowed between calibrations: the bench holds the read pixel, the load
+bolometers and the channel's own devices at the calibration temperature,
+and the load follows the detector only to first order, so the codes are
+trimmed again whenever the substrate temperature moves (datasheet, trim and
+recalibration).
