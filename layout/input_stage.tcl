@@ -20,13 +20,15 @@
 #                | MP1 q  |  MP1 q      |      |     | MN1 q       |  MN1 q        |
 #                +----------------------+      +------------------------------------+
 #   bottom edge  gate_p                 sum                            src  gate_n
-#                 n-well, n+ tap ring and cross on vdda     p+ tap ring and cross on vss
+#                 n-well, n+ tap ring and cross on vdda     p+ tap ring and cross on vss, and a
+#                                                           p+ stripe through each MN1 quarter
 #
 # MP1 and MN1 are each four identical quarters (q), 2 x 2 about the array's centre, so both
-# axes of a process gradient cancel at the device's centroid. A quarter is one generator row
-# of 80 um fingers, 4 of L = 4 um for MP1 and 8 of L = 8 um for MN1, with its source (det,
-# src) on both outer columns, and a one-finger dummy of the same L at each end, so that the
-# outer fingers have a poly neighbour as the inner ones do. A dummy stands on its own
+# axes of a process gradient cancel at the device's centroid. A quarter of MP1 is one
+# generator row of four 80 um fingers of L = 4 um; a quarter of MN1 is two such rows of four
+# fingers of L = 8 um, mirrored about a p+ tap stripe between them. Each row has its source
+# (det, src) on both outer columns, and a one-finger dummy at each end, so that the outer
+# fingers have a poly neighbour as the inner ones do. A dummy stands on its own
 # diffusion, 0.3 um from the row's, with gate, source and drain all on the tap (vdda for
 # MP1, vss for MN1): it is shorted and drops out of LVS, and it loads neither det nor src.
 # (Sharing the row's end diffusion would put the dummy's gate on det or src: about
@@ -34,6 +36,12 @@
 # much on src.)
 # The tap cross between the quarters keeps every P+ point of MP1 within 15 um of an n+ tie
 # (LU.a allows 20 um); the p+ cross gives MN1 the same ring on every quarter.
+# LU.b asks the same of every n+ point of MN1 and a p+ tie: a row of eight fingers at 8.38 um
+# pitch would put its middle 41 um from the nearest tie, so the row is split in two about a p+
+# stripe. A row of four fingers with its dummies then spans 38.8 um between stripes, and no n+
+# point of MN1 is more than 19.4 um from a tie. MN1's dummies are 1 um long for that: two 8 um
+# dummies would stretch the span to 52.8 um, while the end finger's poly neighbour is the
+# dummy's near edge whatever its length. MP1's dummies keep its L of 4 um.
 #
 # Wiring: each finger's source and drain carry a Metal2 stripe from the generator. Metal3
 # straps run across the fingers (via2 only on the stripes of their own net) and end on
@@ -119,37 +127,39 @@ proc input_stage::trunk_via {x1 y1 x2 y2} {
     rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-# x offset of a quarter's dummies from its centre, and the quarter's half width (active)
-proc input_stage::dummy_dx {l nfa} {
+# x offset of a row's dummies (of length ld) from its centre, and the row's half width (active)
+proc input_stage::dummy_dx {l nfa ld} {
     variable dgap
     set p [expr {$l + 0.38}]
-    return [expr {$nfa / 2.0 * $p + 0.15 + $dgap + $p / 2.0 + 0.15}]
+    return [expr {$nfa / 2.0 * $p + 0.15 + $dgap + ($ld + 0.38) / 2.0 + 0.15}]
 }
-proc input_stage::half_width {l nfa} {
-    return [expr {[dummy_dx $l $nfa] + ($l + 0.38) / 2.0 + 0.15}]
+proc input_stage::half_width {l nfa ld} {
+    return [expr {[dummy_dx $l $nfa $ld] + ($ld + 0.38) / 2.0 + 0.15}]
 }
 
-# One quarter of a big device at (xc, yc): a generator row of nfa fingers at pitch p = l + 0.38
-# (columns j = 0..nfa at xc + (j - nfa/2) p, even ones the source), and a one-finger dummy on
-# each side. Draws the dummies' ties to the tap and the via2s of the active gate pads.
-proc input_stage::quarter {name gencell xc yc l nfa} {
+# One row of a big device at (xc, yc): a generator row of nfa fingers at pitch p = l + 0.38
+# (columns j = 0..nfa at xc + (j - nfa/2) p, even ones the source), and a one-finger dummy of
+# length ld on each side. Draws the dummies' ties to the tap and the via2s of the active
+# gate pads.
+proc input_stage::finger_row {name gencell xc yc l nfa ld} {
     variable fw
     variable poly_end
     variable gy
     variable pad_lo
     variable pad_hi
     set p [expr {$l + 0.38}]
+    set pd [expr {$ld + 0.38}]
     set tap_in [expr {$poly_end + $gy}]
-    set par [list w $fw l $l m 1 guard 0 conn_gates 0 doports 0 full_metal 1 \
+    set par [list w $fw m 1 guard 0 conn_gates 0 doports 0 full_metal 1 \
         viasrc 100 viadrn 100 viagate 100]
-    device $name $gencell $xc $yc [list nf $nfa {*}$par]
-    set dx [dummy_dx $l $nfa]
+    device $name $gencell $xc $yc [list nf $nfa l $l {*}$par]
+    set dx [dummy_dx $l $nfa $ld]
     foreach side {-1 1} tag {l r} {
         set dc [expr {$xc + $side * $dx}]
-        device ${name}_d$tag $gencell $dc $yc [list nf 1 {*}$par]
+        device ${name}_d$tag $gencell $dc $yc [list nf 1 l $ld {*}$par]
         # gate pad, both columns' ends and the gap to the tap ring in one Metal1 block, top
         # and bottom: the dummy's gate, source and drain all sit on the tap
-        set x1 [expr {$dc - $p / 2.0 - 0.15}]; set x2 [expr {$dc + $p / 2.0 + 0.15}]
+        set x1 [expr {$dc - $pd / 2.0 - 0.15}]; set x2 [expr {$dc + $pd / 2.0 + 0.15}]
         rect m1 $x1 [expr {$yc - $tap_in - 0.1}] $x2 [expr {$yc - 39.8}]
         rect m1 $x1 [expr {$yc + 39.8}] $x2 [expr {$yc + $tap_in + 0.1}]
     }
@@ -164,12 +174,12 @@ proc input_stage::quarter {name gencell xc yc l nfa} {
     }
 }
 
-# x of column j of a quarter centred at xc
+# x of column j of a row centred at xc
 proc input_stage::col {xc l nf j} {
     return [expr {$xc + ($j - $nf / 2.0) * ($l + 0.38)}]
 }
 
-# Metal3 source/drain straps across a row of quarters centred at xcs, row centre yc.
+# Metal3 source/drain straps across the finger rows centred at xcs, row centre yc.
 #   offsets: strap centres from the row centre, nets: "s" or "d" for each, h: strap height
 #   Straps of net s run from xs_to (a trunk) to past the last source column, those of
 #   net d likewise to xd_to; via2 only on the columns of the strap's own net.
@@ -292,11 +302,14 @@ proc draw_input_stage {} {
         # ---- grid of the two arrays
         # quarter pitch: rows of 80 um fingers, tap stripe between rows
         set yp [expr {2 * ($poly_end + $gy) + $wt}]
-        # MP1 quarter: 4 fingers of L = 4 um and two dummies; MN1 quarter: 8 of L = 8 um
+        # MP1 quarter: 4 fingers of L = 4 um and two dummies of 4 um
         set lp 4.0; set nfp 4
-        set xpp [expr {2 * ([half_width $lp $nfp] + $gx) + $wt}]
-        set ln 8.0; set nfn 8
-        set xpn [expr {2 * ([half_width $ln $nfn] + $gx) + $wt}]
+        set xpp [expr {2 * ([half_width $lp $nfp $lp] + $gx) + $wt}]
+        # MN1 quarter: two rows (xph apart, a p+ stripe between them) of 4 fingers of L = 8 um
+        # and two dummies of 1 um
+        set ln 8.0; set nfn 4; set ldn 1.0
+        set xph [expr {2 * ([half_width $ln $nfn $ldn] + $gx) + $wt}]
+        set xpn [expr {2 * $xph}]
 
         # tap stripe centre lines
         set yb 2.5                            ;# bottom ring
@@ -327,7 +340,7 @@ proc draw_input_stage {} {
         set i 0
         foreach yc $rows {
             foreach xc $qp {
-                quarter xm1_$i sg13_hv_pmos $xc $yc $lp $nfp
+                finger_row xm1_$i sg13_hv_pmos $xc $yc $lp $nfp $lp
                 incr i
             }
         }
@@ -337,19 +350,24 @@ proc draw_input_stage {} {
         tap n [expr {$xpl - $h}] [expr {$ya - $h}] [expr {$xpr + $h}] [expr {$ya + $h}]
         tap n [expr {$xp0 - $h}] [expr {$yb - $h}] [expr {$xp0 + $h}] [expr {$ya + $h}]
 
-        # ---- MN1: four quarters, p+ ring and cross on vss
-        set qn [list [expr {$xn0 - $xpn / 2.0}] [expr {$xn0 + $xpn / 2.0}]]
+        # ---- MN1: four quarters of two rows each, p+ ring and cross on vss, and a p+ stripe
+        # through the middle of each quarter (LU.b)
+        set qn {}
+        foreach k {0 1 2 3} { lappend qn [expr {$xnl + ($k + 0.5) * $xph}] }
         set i 0
         foreach yc $rows {
             foreach xc $qn {
-                quarter xm2_$i sg13_hv_nmos $xc $yc $ln $nfn
+                finger_row xm2_$i sg13_hv_nmos $xc $yc $ln $nfn $ldn
                 incr i
             }
         }
         ring p $xnl $yb $xnr $yt
         tap p [expr {$xnl - $h}] [expr {$ym - $h}] [expr {$xnr + $h}] [expr {$ym + $h}]
         tap p [expr {$xnl - $h}] [expr {$ya - $h}] [expr {$xnr + $h}] [expr {$ya + $h}]
-        tap p [expr {$xn0 - $h}] [expr {$yb - $h}] [expr {$xn0 + $h}] [expr {$ya + $h}]
+        foreach k {1 2 3} {
+            set xk [expr {$xnl + $k * $xph}]
+            tap p [expr {$xk - $h}] [expr {$yb - $h}] [expr {$xk + $h}] [expr {$ya + $h}]
+        }
 
         # ---- source/drain straps: 8 a row, 4 um high, alternating, mirrored about ym
         set offs {-35 -25 -15 -5 5 15 25 35}

@@ -255,19 +255,22 @@ pins on the extraction:
 
 | leaf | devices | size |
 |---|---|---|
-| `input_stage` | column switch, MP1, MN1 and MN1's drain and park switches | 260.4 x 185.4 um |
+| `input_stage` | column switch, MP1, MN1 and MN1's drain and park switches | 244.3 x 185.4 um |
 | `integrator_stage` | the folded-cascode OTA, C_int, the reset T-gate, the output and reset loads; the OTA's inverting input on its own pin, fb | 254.6 x 97.6 um |
 
 `layout/core.tcl` (run by `make layout`, Magic in batch with the kit's
 start-up file) sources one short Tcl file per leaf, which places the kit's
 device generators and draws its own wires. MP1 and MN1 are each four
 identical quarters in a 2 x 2 common-centroid array, with a shorted dummy
-finger at both ends of every row and tap crosses between the quarters; the
-OTA's input pair is one interdigitated ABBA row with dummies at both ends in
-its own well. The front end has an n-well ring on vdda around the PMOS and a
-p+ ring on vss around the NMOS. The .mag and .gds go to build/layout/ and are
-never committed; `doc/layout.png` is drawn from that GDS by
-`flow/layout_png.py` with the klayout module of $PYTHON_EXE.
+finger at both ends of every row and tap crosses between the quarters. Each
+quarter of MN1 is two rows of four fingers with a p+ tap stripe between
+them; a row with its dummies spans 38.8 um between stripes, so that no part
+of MN1's n+ active is more than 19.4 um from a substrate tie (the kit's LU.b
+allows 20 um). The OTA's input pair is one interdigitated ABBA row with
+dummies at both ends in its own well. The front end has an n-well ring on
+vdda around the PMOS and a p+ ring on vss around the NMOS. The .mag and .gds
+go to build/layout/ and are never committed; `doc/layout.png` is drawn from
+that GDS by `flow/layout_png.py` with the klayout module of $PYTHON_EXE.
 
 ![drawn core](doc/layout.png)
 

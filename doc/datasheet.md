@@ -429,13 +429,17 @@ figures are in the results above (memory_first, memory_second).
 
 ![drawn core](layout.png)
 
-*The drawn core's two leaves (input stage, 260.4 x 185.4 µm; integrator
+*The drawn core's two leaves (input stage, 244.3 x 185.4 µm; integrator
 stage, 254.6 x 97.6 µm), drawn by layout/core.tcl (`make layout`) and
 pictured by flow/layout_png.py from that GDS.*
 
 MP1 and MN1 are each four quarters in a 2 x 2 common-centroid array with
-dummy fingers at both ends of every row. The OTA's input pair is one
-interdigitated ABBA row in its own well. The DACs, the bolometers, the
+dummy fingers at both ends of every row. Each quarter of MN1 is two rows of
+four fingers on either side of a p+ tap stripe, and a row with its dummies
+spans 38.8 µm between stripes, so no part of MN1's n+ active is more than
+19.4 µm from a substrate tie, where the kit's latch-up rule LU.b allows
+20 µm (the drawn geometry, layout/input_stage.tcl). The OTA's input pair is
+one interdigitated ABBA row in its own well. The DACs, the bolometers, the
 buffer, the level shifters and the sequencer are not drawn; the sequencer's
 own placed and routed block is doc/sequencer_layout.png (157 µm square).
 

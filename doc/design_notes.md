@@ -515,6 +515,17 @@ from 609 to 242 fF and det to vdda from 371 to 220 fF (Magic's extraction).
 0.15 um from the source and drain stripes: 14 M2.b errors in the kit's deck.
 Fix: the gates are joined by the generator's metal1 bars.
 
+**MN1's middle far from a substrate tie (input stage).** A quarter of MN1
+was one row of eight 8 um fingers with 8 um dummies, 86 um wide between its
+ring and the tap cross and 81 um tall between stripes, so the middle of
+each quarter lay about 41 um from the nearest p+ tie, where the kit's LU.b
+allows 20 um from every part of N+ active. The kit's KLayout deck passed
+it: it flags an N+ active shape only when no part of it comes within 20 um
+of a tie. Fix: each quarter is two rows of four fingers with a p+ stripe
+between them, and MN1's dummies are 1 um long (8 um ones would stretch a
+row to 52.8 um between stripes); a row spans 38.8 um, so no n+ point is
+more than 19.4 um from a tie, and the leaf is 16 um narrower.
+
 **Via3 on a 0.29 um gate strap.** It did not fit. Fix: the strap widens to
 0.8 um where it lands on its trunk.
 
