@@ -289,9 +289,10 @@ here; V2 to V5 are the next step and stay open.
        its trip in the whole channel (``signoff/pending``).
      - ``memory`` bench and its rows ``memory_first`` (0.1 %) and
        ``memory_second`` (0.05 %), both rails, every corner, with the
-       floor of a null run added: after the low rail met (0.047 to 0.053 %,
-       0.022 to 0.080 %), after the high rail open without the clamp (0.26
-       to 0.41 %, CI run of ba91baa); ``clamp`` bench (``clamp_leakage``,
+       floor of a null run added: after the low rail memory_first met (0.047
+       to 0.053 %) and memory_second 0.022 to 0.080 %, missed at ff_hot;
+       after the high rail open without the clamp (0.26 to 0.41 %, CI run of
+       ba91baa); ``clamp`` bench (``clamp_leakage``,
        ``clamp_sum``, ``clamp_held_past_edge``); ``linearity`` sampled
        through the real timing
    * - V2

@@ -53,6 +53,19 @@ switches). "Worst" is the worst corner; mismatch rows are the worst of 20
 fixed-seed samples at tt. Rows not met are in `signoff/pending` with their
 reasons; the last five rows are the project's own (signoff/channel.toml).
 
+The input stage in this tree is drawn with a p+ tap stripe through each
+quarter of MN1 (drawn core, below), which ba91baa's was not. The clean-clone
+`.ci/run` of commit f347cd2 on 2026-12-24, on this layout, met and left open
+the same rows (channel SIGNOFF OPEN, 30 of 36 spec items; core SIGNOFF PASS)
+and moved these figures (tt, ss_cold, ff_hot; leaves extracted): function
+0.940, 0.846, 1.042; noise 0.5402, 0.7357, 0.6416; trim 1.97, 0.64, 7.19 mV;
+stability_integrator 69.8, 70.9, 69.5°; model_agreement 2.67, 1.82, 12.17 %;
+nedt 584, 803, 497 mK; memory_first 0.409, 0.404, 0.258 % after the high
+rail and 0.041, 0.053, 0.064 % after the low; memory_second 0.024, 0.019,
+0.139 % after the high rail and 0.022, 0.016, 0.073 % after the low;
+clamp_sum 1564, 1428, 990 mV (the clamp bench holds the input stage too).
+The other rows' figures are the table's to its digits.
+
 | row | figure | limit | worst | per corner (tt, ss_cold, ff_hot) | status |
 |---|---|---|---|---|---|
 | function_tt | channel.gain_ratio | 0.8 to 1.2 | 0.952 | tt 0.952 | met, extracted |
@@ -97,8 +110,10 @@ reasons; the last five rows are the project's own (signoff/channel.toml).
 The overload clamp (cells/int_clamp.spice) is judged in its own bench and is
 not joined to the channel yet (signoff/pending, clamp_in_channel): in the
 whole channel ngspice stops at its trip. The memory rows are therefore the
-ping-pong S/H's without a clamp; after the low rail they are met, after the
-high rail, where int reaches the supply, they are not.
+ping-pong S/H's without a clamp. After the low rail memory_first is met at
+every corner and memory_second at tt and ss_cold; after the high rail, where
+int reaches the supply, memory_first is missed at every corner; memory_second
+is missed at ff_hot after either rail.
 
 The drawn core's own row (`signoff/core.toml`, extracted integrator stage,
 same run): stability_integrator_drawn 69.4° worst (ff_hot), with zero DRC

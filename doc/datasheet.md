@@ -178,13 +178,18 @@ searches v and writes it back as (msb, lsb) with msb = ⌊v/100⌋, capped at
 
 ## Results
 
-Every row of signoff/channel.limits.toml and signoff/core.limits.toml, and the
-project's own rows of signoff/channel.toml. The figures are the clean-clone
-CI run's (commit ba91baa, 2026-12-21), with the array's column in every
-fixture. Limits are the specification's. "Extracted" means
-that the bench ran the drawn leaves' extraction inside the schematic of the
-rest; "schematic" means that the bench holds no drawn leaf. Mismatch rows
-are the worst of 20 fixed-seed samples at tt.
+Every row of signoff/channel.limits.toml and signoff/core.limits.toml, and
+the project's own rows of signoff/channel.toml. The figures are the
+clean-clone CI run's (commit ba91baa, 2026-12-21), with the array's column
+in every fixture. The input stage in this tree has MN1's tap stripes
+(Layout), which ba91baa's had not; on it the clean-clone CI run of f347cd2
+(2026-12-24) met and left open the same rows; of the figures that moved
+(README.md's results lists them all), noise is 0.5402, 0.7357 and 0.6416 and
+function 0.940, 0.846 and 1.042 at tt, ss_cold and ff_hot. Limits are the
+specification's. "Extracted" means that the bench ran the drawn leaves'
+extraction inside the schematic of the rest; "schematic" means that the
+bench holds no drawn leaf. Mismatch rows are the worst of 20 fixed-seed
+samples at tt.
 
 | row | figure | limit | result | worst corner | source | status |
 |---|---|---|---|---|---|---|
@@ -448,13 +453,13 @@ own placed and routed block is doc/sequencer_layout.png (157 µm square).
 - The overload clamp is designed and met in its own bench but not joined to
   the channel: in the whole channel ngspice stops at its trip. Without it,
   the row after a row saturated at the high rail reads 3 to 6 mV off
-  (memory_first, open); after the low rail the memory rows are met.
-- memory_second is open at ff_hot (0.125 %), where ngspice's floor alone is
-  0.78 mV.
-- model_agreement is met at tt and ss_cold and missed at ff_hot (8.46 %),
-  where the transistors' step is still taken against neighbouring rows;
-  nedt (a stretch row) is 497 to 802 mK against the 72 mK published at
-  4.25 V. The records through the model (the DACs' whole transfer, the noise
+  (memory_first, open); after the low rail memory_first is met.
+- memory_second is open at ff_hot, after either rail (0.125 %; 0.139 % in
+  the CI run of f347cd2), where ngspice's floor alone is 0.78 mV.
+- model_agreement is met at tt and ss_cold and missed at ff_hot (8.46 %;
+  12.17 % in the CI run of f347cd2), where the transistors' step is still
+  taken against neighbouring rows; nedt (a stretch row) is 497 to 802 mK
+  (803 in f347cd2's run) against the 72 mK published at 4.25 V. The records through the model (the DACs' whole transfer, the noise
   spectrum, the trim range over temperature) are not built yet.
 - power_off and power_on are open until the logic's power comes from a
   transient; the figures above are the analog part and an estimate.
