@@ -281,11 +281,13 @@ finger at both ends of every row and tap crosses between the quarters. Each
 quarter of MN1 is two rows of four fingers with a p+ tap stripe between
 them; a row with its dummies spans 38.8 um between stripes, so that no part
 of MN1's n+ active is more than 19.4 um from a substrate tie (the kit's LU.b
-allows 20 um). The OTA's input pair is one interdigitated ABBA row with
-dummies at both ends in its own well. The front end has an n-well ring on
-vdda around the PMOS and a p+ ring on vss around the NMOS. The .mag and .gds
-go to build/layout/ and are never committed; `doc/layout.png` is drawn from
-that GDS by `flow/layout_png.py` with the klayout module of $PYTHON_EXE.
+allows 20 um; from the drawn geometry, and the leaf's size above from the
+GDS of `make layout` on commit f347cd2, 2026-12-24). The OTA's input pair is
+one interdigitated ABBA row with dummies at both ends in its own well. The
+front end has an n-well ring on vdda around the PMOS and a p+ ring on vss
+around the NMOS. The .mag and .gds go to build/layout/ and are never
+committed; `doc/layout.png` is drawn from that GDS by `flow/layout_png.py`
+with the klayout module of $PYTHON_EXE.
 
 ![drawn core](doc/layout.png)
 

@@ -183,13 +183,13 @@ the project's own rows of signoff/channel.toml. The figures are the
 clean-clone CI run's (commit ba91baa, 2026-12-21), with the array's column
 in every fixture. The input stage in this tree has MN1's tap stripes
 (Layout), which ba91baa's had not; on it the clean-clone CI run of f347cd2
-(2026-12-24) met and left open the same rows; of the figures that moved
-(README.md's results lists them all), noise is 0.5402, 0.7357 and 0.6416 and
-function 0.940, 0.846 and 1.042 at tt, ss_cold and ff_hot. Limits are the
-specification's. "Extracted" means that the bench ran the drawn leaves'
-extraction inside the schematic of the rest; "schematic" means that the
-bench holds no drawn leaf. Mismatch rows are the worst of 20 fixed-seed
-samples at tt.
+(2026-12-24, leaves extracted) met and left open the same rows; of the
+figures that moved (README.md's results lists them all), noise is 0.5402,
+0.7357 and 0.6416 and function 0.940, 0.846 and 1.042 at tt, ss_cold and
+ff_hot. Limits are the specification's. "Extracted" means that the bench ran
+the drawn leaves' extraction inside the schematic of the rest; "schematic"
+means that the bench holds no drawn leaf. Mismatch rows are the worst of 20
+fixed-seed samples at tt.
 
 | row | figure | limit | result | worst corner | source | status |
 |---|---|---|---|---|---|---|
@@ -443,10 +443,12 @@ dummy fingers at both ends of every row. Each quarter of MN1 is two rows of
 four fingers on either side of a p+ tap stripe, and a row with its dummies
 spans 38.8 µm between stripes, so no part of MN1's n+ active is more than
 19.4 µm from a substrate tie, where the kit's latch-up rule LU.b allows
-20 µm (the drawn geometry, layout/input_stage.tcl). The OTA's input pair is
-one interdigitated ABBA row in its own well. The DACs, the bolometers, the
-buffer, the level shifters and the sequencer are not drawn; the sequencer's
-own placed and routed block is doc/sequencer_layout.png (157 µm square).
+20 µm (from the drawn geometry of layout/input_stage.tcl, not a simulation; the
+size above from the GDS of `make layout` on commit f347cd2, 2026-12-24). The
+OTA's input pair is one interdigitated ABBA row in its own well. The DACs,
+the bolometers, the buffer, the level shifters and the sequencer are not
+drawn; the sequencer's own placed and routed block is
+doc/sequencer_layout.png (157 µm square).
 
 ## Not measured yet
 
@@ -455,11 +457,14 @@ own placed and routed block is doc/sequencer_layout.png (157 µm square).
   the row after a row saturated at the high rail reads 3 to 6 mV off
   (memory_first, open); after the low rail memory_first is met.
 - memory_second is open at ff_hot, after either rail (0.125 %; 0.139 % in
-  the CI run of f347cd2), where ngspice's floor alone is 0.78 mV.
+  the CI run of f347cd2, leaves extracted), where ngspice's floor alone is
+  0.78 mV.
 - model_agreement is met at tt and ss_cold and missed at ff_hot (8.46 %;
-  12.17 % in the CI run of f347cd2), where the transistors' step is still
-  taken against neighbouring rows; nedt (a stretch row) is 497 to 802 mK
-  (803 in f347cd2's run) against the 72 mK published at 4.25 V. The records through the model (the DACs' whole transfer, the noise
-  spectrum, the trim range over temperature) are not built yet.
+  12.17 % in the CI run of f347cd2; model against extracted), where the
+  transistors' step is still taken against neighbouring rows; nedt (a
+  stretch row, model) is 497 to 802 mK (803 in f347cd2's run) against the
+  72 mK published at 4.25 V. The records through the model (the DACs' whole
+  transfer, the noise spectrum, the trim range over temperature) are not
+  built yet.
 - power_off and power_on are open until the logic's power comes from a
   transient; the figures above are the analog part and an estimate.
